@@ -87,18 +87,18 @@ xmkb xb VBN VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 
 * switch pairs: minimum L, 2.5 um per LSB. Gates swing 0 to VDD12; the on switch sits in triode
 * under the cascode, so the unit source keeps Vds = XA - a few tens of mV (R4: headroom from the gate).
-xmw0a xa d0 s0 VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
-xmw0b xb d0b s0 VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
-xmw1a xa d1 s1 VSS sg13_lv_nmos w=5u l=0.13u ng=2
-xmw1b xb d1b s1 VSS sg13_lv_nmos w=5u l=0.13u ng=2
-xmw2a xa d2 s2 VSS sg13_lv_nmos w=10u l=0.13u ng=4
-xmw2b xb d2b s2 VSS sg13_lv_nmos w=10u l=0.13u ng=4
-xmw3a xa d3 s3 VSS sg13_lv_nmos w=20u l=0.13u ng=8
-xmw3b xb d3b s3 VSS sg13_lv_nmos w=20u l=0.13u ng=8
-xmw4a xa d4 s4 VSS sg13_lv_nmos w=40u l=0.13u ng=16
-xmw4b xb d4b s4 VSS sg13_lv_nmos w=40u l=0.13u ng=16
-xmw5a xa d5 s5 VSS sg13_lv_nmos w=80u l=0.13u ng=32
-xmw5b xb d5b s5 VSS sg13_lv_nmos w=80u l=0.13u ng=32
+xmw0a xa ga0 s0 VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
+xmw0b xb gb0 s0 VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
+xmw1a xa ga1 s1 VSS sg13_lv_nmos w=5u l=0.13u ng=2
+xmw1b xb gb1 s1 VSS sg13_lv_nmos w=5u l=0.13u ng=2
+xmw2a xa ga2 s2 VSS sg13_lv_nmos w=10u l=0.13u ng=4
+xmw2b xb gb2 s2 VSS sg13_lv_nmos w=10u l=0.13u ng=4
+xmw3a xa ga3 s3 VSS sg13_lv_nmos w=20u l=0.13u ng=8
+xmw3b xb gb3 s3 VSS sg13_lv_nmos w=20u l=0.13u ng=8
+xmw4a xa ga4 s4 VSS sg13_lv_nmos w=40u l=0.13u ng=16
+xmw4b xb gb4 s4 VSS sg13_lv_nmos w=40u l=0.13u ng=16
+xmw5a xa ga5 s5 VSS sg13_lv_nmos w=80u l=0.13u ng=32
+xmw5b xb gb5 s5 VSS sg13_lv_nmos w=80u l=0.13u ng=32
 
 * output cascodes, one a side: 4.2 mA at most, W = 160 um (the MSB switch's density twice over),
 * L = 0.13 um. Gate VBC from vm_bias's replica puts XA about 0.4 V: the sources' Vds.
@@ -106,42 +106,42 @@ xmca TAIL VBC xa VSS sg13_lv_nmos w=160u l=0.13u ng=32
 xmcb TAILD VBC xb VSS sg13_lv_nmos w=160u l=0.13u ng=32
 
 * switch drivers: D# for the dummy side from an inverter on VDD12 (min-size, gate load ~ 0.2 pF)
-xmi0n d0b D0 VSS VSS sg13_lv_nmos w=1u l=0.13u
-xmi0p d0b D0 VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
-xmi1n d1b D1 VSS VSS sg13_lv_nmos w=1u l=0.13u
-xmi1p d1b D1 VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
-xmi2n d2b D2 VSS VSS sg13_lv_nmos w=1u l=0.13u
-xmi2p d2b D2 VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
-xmi3n d3b D3 VSS VSS sg13_lv_nmos w=2u l=0.13u
-xmi3p d3b D3 VDD12 VDD12 sg13_lv_pmos w=4u l=0.13u
-xmi4n d4b D4 VSS VSS sg13_lv_nmos w=4u l=0.13u
-xmi4p d4b D4 VDD12 VDD12 sg13_lv_pmos w=8u l=0.13u
-xmi5n d5b D5 VSS VSS sg13_lv_nmos w=8u l=0.13u
-xmi5p d5b D5 VDD12 VDD12 sg13_lv_pmos w=16u l=0.13u
+xmi0n gb0 D0 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmi0p gb0 D0 VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
+xmi1n gb1 D1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmi1p gb1 D1 VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
+xmi2n gb2 D2 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmi2p gb2 D2 VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
+xmi3n gb3 D3 VSS VSS sg13_lv_nmos w=2u l=0.13u
+xmi3p gb3 D3 VDD12 VDD12 sg13_lv_pmos w=4u l=0.13u
+xmi4n gb4 D4 VSS VSS sg13_lv_nmos w=4u l=0.13u
+xmi4p gb4 D4 VDD12 VDD12 sg13_lv_pmos w=8u l=0.13u
+xmi5n gb5 D5 VSS VSS sg13_lv_nmos w=8u l=0.13u
+xmi5p gb5 D5 VDD12 VDD12 sg13_lv_pmos w=16u l=0.13u
 * the main side's gates come through two inverters, so a D pin sees one small gate and the main
 * switch is driven as hard as the dummy's
-xmj0n d0x D0 VSS VSS sg13_lv_nmos w=1u l=0.13u
-xmj0p d0x D0 VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
-xmk0n d0 d0x VSS VSS sg13_lv_nmos w=1u l=0.13u
-xmk0p d0 d0x VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
-xmj1n d1x D1 VSS VSS sg13_lv_nmos w=1u l=0.13u
-xmj1p d1x D1 VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
-xmk1n d1 d1x VSS VSS sg13_lv_nmos w=1u l=0.13u
-xmk1p d1 d1x VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
-xmj2n d2x D2 VSS VSS sg13_lv_nmos w=1u l=0.13u
-xmj2p d2x D2 VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
-xmk2n d2 d2x VSS VSS sg13_lv_nmos w=1u l=0.13u
-xmk2p d2 d2x VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
-xmj3n d3x D3 VSS VSS sg13_lv_nmos w=1u l=0.13u
-xmj3p d3x D3 VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
-xmk3n d3 d3x VSS VSS sg13_lv_nmos w=2u l=0.13u
-xmk3p d3 d3x VDD12 VDD12 sg13_lv_pmos w=4u l=0.13u
-xmj4n d4x D4 VSS VSS sg13_lv_nmos w=1u l=0.13u
-xmj4p d4x D4 VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
-xmk4n d4 d4x VSS VSS sg13_lv_nmos w=4u l=0.13u
-xmk4p d4 d4x VDD12 VDD12 sg13_lv_pmos w=8u l=0.13u
-xmj5n d5x D5 VSS VSS sg13_lv_nmos w=2u l=0.13u
-xmj5p d5x D5 VDD12 VDD12 sg13_lv_pmos w=4u l=0.13u
-xmk5n d5 d5x VSS VSS sg13_lv_nmos w=8u l=0.13u
-xmk5p d5 d5x VDD12 VDD12 sg13_lv_pmos w=16u l=0.13u
+xmj0n gx0 D0 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmj0p gx0 D0 VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
+xmk0n ga0 gx0 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmk0p ga0 gx0 VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
+xmj1n gx1 D1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmj1p gx1 D1 VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
+xmk1n ga1 gx1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmk1p ga1 gx1 VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
+xmj2n gx2 D2 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmj2p gx2 D2 VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
+xmk2n ga2 gx2 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmk2p ga2 gx2 VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
+xmj3n gx3 D3 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmj3p gx3 D3 VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
+xmk3n ga3 gx3 VSS VSS sg13_lv_nmos w=2u l=0.13u
+xmk3p ga3 gx3 VDD12 VDD12 sg13_lv_pmos w=4u l=0.13u
+xmj4n gx4 D4 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmj4p gx4 D4 VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
+xmk4n ga4 gx4 VSS VSS sg13_lv_nmos w=4u l=0.13u
+xmk4p ga4 gx4 VDD12 VDD12 sg13_lv_pmos w=8u l=0.13u
+xmj5n gx5 D5 VSS VSS sg13_lv_nmos w=2u l=0.13u
+xmj5p gx5 D5 VDD12 VDD12 sg13_lv_pmos w=4u l=0.13u
+xmk5n ga5 gx5 VSS VSS sg13_lv_nmos w=8u l=0.13u
+xmk5p ga5 gx5 VDD12 VDD12 sg13_lv_pmos w=16u l=0.13u
 .ends vm_slice

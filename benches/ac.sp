@@ -1,0 +1,52 @@
+* ac -- the gain row (specification, definitions: gain row): the least gain of the eight principal
+* states p = 0, 16 .. 112 at a = 0, 24 to 28 GHz in 0.5 GHz steps, trim pins at mid-scale. One
+* vm_dut a state, each with its codes from an Icarus run of the encoder (build/codes/principal.inc,
+* made by 'make codes'; design review R10). Also prints each state's least gain and the codes read
+* back from its pins at the operating point (R10), and the gain at 26 GHz of the reference state.
+.include fixture.sp
+.include codebits.sp
+.include dut.sp
+.include ../circuits/vm_top.spice
+.include ../build/codes/principal.inc
+vcc vcc 0 {vdd}
+vdd12 vdd12 0 {vdd12}
+* Vs = 1 V differential: gain = |V(outp) - V(outn)| / (Vs/2)
+vsp sp 0 dc 0 ac 0.5
+vsn sn 0 dc 0 ac 0.5 180
+x0 vcc vdd12 sp sn outp0 outn0 vm_dut si={st0_0_si} sq={st0_0_sq} ci={st0_0_ci} cq={st0_0_cq}
+x16 vcc vdd12 sp sn outp16 outn16 vm_dut si={st16_0_si} sq={st16_0_sq} ci={st16_0_ci} cq={st16_0_cq}
+x32 vcc vdd12 sp sn outp32 outn32 vm_dut si={st32_0_si} sq={st32_0_sq} ci={st32_0_ci} cq={st32_0_cq}
+x48 vcc vdd12 sp sn outp48 outn48 vm_dut si={st48_0_si} sq={st48_0_sq} ci={st48_0_ci} cq={st48_0_cq}
+x64 vcc vdd12 sp sn outp64 outn64 vm_dut si={st64_0_si} sq={st64_0_sq} ci={st64_0_ci} cq={st64_0_cq}
+x80 vcc vdd12 sp sn outp80 outn80 vm_dut si={st80_0_si} sq={st80_0_sq} ci={st80_0_ci} cq={st80_0_cq}
+x96 vcc vdd12 sp sn outp96 outn96 vm_dut si={st96_0_si} sq={st96_0_sq} ci={st96_0_ci} cq={st96_0_cq}
+x112 vcc vdd12 sp sn outp112 outn112 vm_dut si={st112_0_si} sq={st112_0_sq} ci={st112_0_ci} cq={st112_0_cq}
+.control
+set num_threads=1
+op
+foreach p 0 16 32 48 64 80 96 112
+  let si = v(x{$p}.si) gt 0.5
+  let sq = v(x{$p}.sq) gt 0.5
+  let ci = 32*(v(x{$p}.ci5) gt 0.5) + 16*(v(x{$p}.ci4) gt 0.5) + 8*(v(x{$p}.ci3) gt 0.5) + 4*(v(x{$p}.ci2) gt 0.5) + 2*(v(x{$p}.ci1) gt 0.5) + (v(x{$p}.ci0) gt 0.5)
+  let cq = 32*(v(x{$p}.cq5) gt 0.5) + 16*(v(x{$p}.cq4) gt 0.5) + 8*(v(x{$p}.cq3) gt 0.5) + 4*(v(x{$p}.cq2) gt 0.5) + 2*(v(x{$p}.cq1) gt 0.5) + (v(x{$p}.cq0) gt 0.5)
+  echo "code_p{$p}_si = $&si"
+  echo "code_p{$p}_sq = $&sq"
+  echo "code_p{$p}_ci = $&ci"
+  echo "code_p{$p}_cq = $&cq"
+end
+ac lin 9 24e9 28e9
+let gmin = 1000
+foreach p 0 16 32 48 64 80 96 112
+  let g = db(2*(v(outp$p) - v(outn$p)))
+  let gm = vecmin(g)
+  echo "gain_min_p{$p}_db = $&gm"
+  if gm < gmin
+    let gmin = gm
+  end
+end
+let g26 = db(2*(v(outp0) - v(outn0)))
+let g26r = g26[4]
+echo "gain_ref_26_db = $&g26r"
+echo "gain_min_db = $&gmin"
+.endc
+.end

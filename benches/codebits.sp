@@ -1,0 +1,44 @@
+* codebits.sp -- static logic levels on the macro's code and trim pins, for decks without the logic.
+* Decks that are not transients with the encoder take their codes from an Icarus run of it
+* (python3 -m tools.encoder_codes ... --out build/codes/NAME.inc, .param st<p>_<a>_si ...), never from a
+* copied table, and never from a DC sweep through d_cosim (design review R10). They write
+*   .include build/codes/NAME.inc
+*   xcodes si sq ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0 codebits
+*   + si={st0_0_si} sq={st0_0_sq} ci={st0_0_ci} cq={st0_0_cq}
+*   xtrim qt3 qt2 qt1 qt0 gt4 gt3 gt2 gt1 gt0 trimbits qt=8 gt=16
+* Each pin is an ideal source at 0 or {vdd12} (the corner's logic supply). Bit k of n is
+* floor(n/2^k) - 2*floor(n/2^(k+1)): ngspice's .param arithmetic has floor() but no modulo.
+* si, sq: 0 or 1 (1 = negative sign); ci, cq: 0..63; qt: 0..15; gt: 0..31. Nothing checks the range:
+* a code above it loses its high bits.
+* Within one session, alterparam on a top-level .param that an instance passes (ci={cinow}), then
+* reset, moves the levels (checked in ngspice 45 through signoff at tt and ss_cold), so a search can
+* step codes without a new deck; a number written in the instance line stays as parsed.
+
+.subckt codebits si sq ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0 si=0 sq=0 ci=0 cq=0
+vsi  si  0 {vdd12*si}
+vsq  sq  0 {vdd12*sq}
+vci5 ci5 0 {vdd12*(floor(ci/32) - 2*floor(ci/64))}
+vci4 ci4 0 {vdd12*(floor(ci/16) - 2*floor(ci/32))}
+vci3 ci3 0 {vdd12*(floor(ci/8)  - 2*floor(ci/16))}
+vci2 ci2 0 {vdd12*(floor(ci/4)  - 2*floor(ci/8))}
+vci1 ci1 0 {vdd12*(floor(ci/2)  - 2*floor(ci/4))}
+vci0 ci0 0 {vdd12*(floor(ci)    - 2*floor(ci/2))}
+vcq5 cq5 0 {vdd12*(floor(cq/32) - 2*floor(cq/64))}
+vcq4 cq4 0 {vdd12*(floor(cq/16) - 2*floor(cq/32))}
+vcq3 cq3 0 {vdd12*(floor(cq/8)  - 2*floor(cq/16))}
+vcq2 cq2 0 {vdd12*(floor(cq/4)  - 2*floor(cq/8))}
+vcq1 cq1 0 {vdd12*(floor(cq/2)  - 2*floor(cq/4))}
+vcq0 cq0 0 {vdd12*(floor(cq)    - 2*floor(cq/2))}
+.ends codebits
+
+.subckt trimbits qt3 qt2 qt1 qt0 gt4 gt3 gt2 gt1 gt0 qt=0 gt=0
+vqt3 qt3 0 {vdd12*(floor(qt/8)  - 2*floor(qt/16))}
+vqt2 qt2 0 {vdd12*(floor(qt/4)  - 2*floor(qt/8))}
+vqt1 qt1 0 {vdd12*(floor(qt/2)  - 2*floor(qt/4))}
+vqt0 qt0 0 {vdd12*(floor(qt)    - 2*floor(qt/2))}
+vgt4 gt4 0 {vdd12*(floor(gt/16) - 2*floor(gt/32))}
+vgt3 gt3 0 {vdd12*(floor(gt/8)  - 2*floor(gt/16))}
+vgt2 gt2 0 {vdd12*(floor(gt/4)  - 2*floor(gt/8))}
+vgt1 gt1 0 {vdd12*(floor(gt/2)  - 2*floor(gt/4))}
+vgt0 gt0 0 {vdd12*(floor(gt)    - 2*floor(gt/2))}
+.ends trimbits

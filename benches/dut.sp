@@ -1,0 +1,15 @@
+* dut.sp -- the macro as the benches see it: vm_top between the 100 ohm source and the next stage,
+* with IREF, its static codes and trim pins (codebits.sp: levels at 0 or {vdd12}). A deck
+* includes fixture.sp, codebits.sp, this file and ../circuits/vm_top.spice, then places one vm_dut
+* a state:  xNAME vcc vdd12 sp sn outp outn vm_dut si= sq= ci= cq= [qt= gt=]
+* with its codes from an Icarus run of the encoder (design review R10). The nodes inside
+* (xNAME.ci5, xNAME.xtop.tail_i ...) are what the decks read back.
+.subckt vm_dut vcc vdd12 sp sn outp outn si=0 sq=0 ci=0 cq=0 qt=8 gt=16
+xsrc sp sn rfin_p rfin_n rfsrc
+xtop rfin_p rfin_n outp outn si sq ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0
++ qt3 qt2 qt1 qt0 gt4 gt3 gt2 gt1 gt0 iref vcc vdd12 0 vm_top
+xload outp outn nextstage
+iiref 0 iref {iref}
+xcodes si sq ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0 codebits si={si} sq={sq} ci={ci} cq={cq}
+xtrim qt3 qt2 qt1 qt0 gt4 gt3 gt2 gt1 gt0 trimbits qt={qt} gt={gt}
+.ends vm_dut

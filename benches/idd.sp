@@ -1,0 +1,58 @@
+* idd -- supply_current row (specification, definitions: supply current): the current drawn from VCC
+* and VDD12 together, from a transient, at the state and trim codes that draw the most. Candidates:
+* p = 0 (I alone), p = 16 (both paths on) and p = 32 (Q alone), each at GT = 0 and GT = 31 (the trim
+* moves current between the paths), QT = 15; codes from an Icarus run of the encoder (R10). Each
+* candidate has its own VCC and VDD12 sources. No RF: the macro's bias does not move with a small
+* signal, and the follower sinks are resistive.
+.include fixture.sp
+.include codebits.sp
+.include dut.sp
+.include ../circuits/vm_top.spice
+.include ../build/codes/principal.inc
+vsp sp 0 0
+vsn sn 0 0
+vc1 vc1 0 {vdd}
+vl1 vl1 0 {vdd12}
+x1 vc1 vl1 sp sn o1p o1n vm_dut si={st0_0_si} sq={st0_0_sq} ci={st0_0_ci} cq={st0_0_cq} qt=15 gt=0
+vc2 vc2 0 {vdd}
+vl2 vl2 0 {vdd12}
+x2 vc2 vl2 sp sn o2p o2n vm_dut si={st0_0_si} sq={st0_0_sq} ci={st0_0_ci} cq={st0_0_cq} qt=15 gt=31
+vc3 vc3 0 {vdd}
+vl3 vl3 0 {vdd12}
+x3 vc3 vl3 sp sn o3p o3n vm_dut si={st16_0_si} sq={st16_0_sq} ci={st16_0_ci} cq={st16_0_cq} qt=15 gt=0
+vc4 vc4 0 {vdd}
+vl4 vl4 0 {vdd12}
+x4 vc4 vl4 sp sn o4p o4n vm_dut si={st16_0_si} sq={st16_0_sq} ci={st16_0_ci} cq={st16_0_cq} qt=15 gt=31
+vc5 vc5 0 {vdd}
+vl5 vl5 0 {vdd12}
+x5 vc5 vl5 sp sn o5p o5n vm_dut si={st32_0_si} sq={st32_0_sq} ci={st32_0_ci} cq={st32_0_cq} qt=15 gt=0
+vc6 vc6 0 {vdd}
+vl6 vl6 0 {vdd12}
+x6 vc6 vl6 sp sn o6p o6n vm_dut si={st32_0_si} sq={st32_0_sq} ci={st32_0_ci} cq={st32_0_cq} qt=15 gt=31
+.control
+set num_threads=1
+tran 2p 0.4n
+let imax = 0
+foreach k 1 2 3 4 5 6
+  let ik = -1e3*(i(vc{$k}) + i(vl{$k}))
+  meas tran i_cand{$k}_ma avg ik from=0.2n to=0.4n
+  let ci = 32*(v(x{$k}.ci5) gt 0.5) + 16*(v(x{$k}.ci4) gt 0.5) + 8*(v(x{$k}.ci3) gt 0.5) + 4*(v(x{$k}.ci2) gt 0.5) + 2*(v(x{$k}.ci1) gt 0.5) + (v(x{$k}.ci0) gt 0.5)
+  let cq = 32*(v(x{$k}.cq5) gt 0.5) + 16*(v(x{$k}.cq4) gt 0.5) + 8*(v(x{$k}.cq3) gt 0.5) + 4*(v(x{$k}.cq2) gt 0.5) + 2*(v(x{$k}.cq1) gt 0.5) + (v(x{$k}.cq0) gt 0.5)
+  let gtc = 16*(v(x{$k}.gt4) gt 0.5) + 8*(v(x{$k}.gt3) gt 0.5) + 4*(v(x{$k}.gt2) gt 0.5) + 2*(v(x{$k}.gt1) gt 0.5) + (v(x{$k}.gt0) gt 0.5)
+  let cie = ci[length(ci)-1]
+  let cqe = cq[length(cq)-1]
+  let gte = gtc[length(gtc)-1]
+  echo "code_cand{$k}_ci = $&cie"
+  echo "code_cand{$k}_cq = $&cqe"
+  echo "code_cand{$k}_gt = $&gte"
+  let ivcc = -1e3*i(vc{$k})
+  let ivcce = ivcc[length(ivcc)-1]
+  echo "i_vcc_cand{$k}_ma = $&ivcce"
+  let cur = i_cand{$k}_ma
+  if cur > imax
+    let imax = cur
+  end
+end
+echo "i_supply_ma = $&imax"
+.endc
+.end

@@ -1,0 +1,69 @@
+* job -- the whole circuit with its logic acting (specification, the sign-off check): the encoder
+* runs in Icarus through d_cosim (job_logic.sp: clock, reset, LOAD and nine words) and drives the
+* macro's SI, SQ, CI, CQ pins; a 26 GHz tone of -34 dBm available (Vs = 20 mV, well inside the
+* linear range) passes through while the states change every 1.2 ns. Trim pins at mid-scale.
+* Each state is measured over the last 0.5 ns of its window (13 whole periods): the fundamental of
+* V(RFOUT_P) - V(RFOUT_N) against the source's phase.
+*   job_phase: the worst |phase(p) - phase(0) - p x 2.8125 deg| of the eight principal states
+*   job_attenuation: gain of p = 0, a = 0 minus gain of p = 0, a = 15
+* Also prints each window's phase, gain, and the codes read on the pins in the window (R10).
+.include fixture.sp
+.include codebits.sp
+.include ../circuits/vm_top.spice
+.include job_logic.sp
+.param vs_pk=0.02
+vcc vcc 0 {vdd}
+vdd12 vdd12 0 {vdd12}
+iiref 0 iref {iref}
+vsp sp 0 sin(0 {vs_pk/2} 26e9)
+vsn sn 0 sin(0 {-vs_pk/2} 26e9)
+xsrc sp sn rfin_p rfin_n rfsrc
+xtop rfin_p rfin_n outp outn si sq ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0
++ qt3 qt2 qt1 qt0 gt4 gt3 gt2 gt1 gt0 iref vcc vdd12 0 vm_top
+xload outp outn nextstage
+xtrim qt3 qt2 qt1 qt0 gt4 gt3 gt2 gt1 gt0 trimbits qt=8 gt=16
+.control
+set num_threads=1
+tran 0.5p 11.2n 0 0.5p
+linearize v(outp) v(outn) v(si) v(sq) v(ci5) v(ci4) v(ci3) v(ci2) v(ci1) v(ci0) v(cq5) v(cq4) v(cq3) v(cq2) v(cq1) v(cq0)
+let w = 2*pi*26e9
+let vd = v(outp) - v(outn)
+let c = vd*cos(w*time)
+let s = vd*sin(w*time)
+let dt = time[1] - time[0]
+let n = floor(0.5e-9/dt + 0.5)
+let errmax = 0
+foreach k 0 1 2 3 4 5 6 7 8
+  let t1 = 1.6e-9 + 1.2e-9*{$k}
+  let i2 = floor(t1/dt + 0.5) - 1
+  let i1 = i2 - n + 1
+  let a = 2*mean(c[i1,i2])
+  let b = 2*mean(s[i1,i2])
+  let ph{$k} = 180/pi*ph(a - j(b))
+  let g{$k} = 20*log10(sqrt(a*a + b*b)/(0.02/2))
+  let phk = ph{$k}
+  let gk = g{$k}
+  echo "win{$k}_phase_deg = $&phk"
+  echo "win{$k}_gain_db = $&gk"
+  let ci = 32*(v(ci5)[i1] gt 0.5) + 16*(v(ci4)[i1] gt 0.5) + 8*(v(ci3)[i1] gt 0.5) + 4*(v(ci2)[i1] gt 0.5) + 2*(v(ci1)[i1] gt 0.5) + (v(ci0)[i1] gt 0.5)
+  let cq = 32*(v(cq5)[i1] gt 0.5) + 16*(v(cq4)[i1] gt 0.5) + 8*(v(cq3)[i1] gt 0.5) + 4*(v(cq2)[i1] gt 0.5) + 2*(v(cq1)[i1] gt 0.5) + (v(cq0)[i1] gt 0.5)
+  let csi = v(si)[i1] gt 0.5
+  let csq = v(sq)[i1] gt 0.5
+  echo "win{$k}_code_si = $&csi"
+  echo "win{$k}_code_sq = $&csq"
+  echo "win{$k}_code_ci = $&ci"
+  echo "win{$k}_code_cq = $&cq"
+end
+foreach k 1 2 3 4 5 6 7
+  let e = ph{$k} - ph0 - 45*{$k}
+  let e = e - 360*floor((e + 180)/360)
+  echo "win{$k}_phase_err_deg = $&e"
+  if abs(e) > errmax
+    let errmax = abs(e)
+  end
+end
+let atten = g0 - g8
+echo "phase_err_max_deg = $&errmax"
+echo "atten_db = $&atten"
+.endc
+.end

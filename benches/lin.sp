@@ -1,0 +1,48 @@
+* lin -- compression row (specification, definitions; design review R2): gain at -12 dBm available
+* input power minus small-signal gain, 26 GHz, in the reference state p = 0 and in p = 16 (both paths
+* on). The small-signal gain comes from AC (design review R8), the large-signal one from a 1 ns
+* transient: the fundamental of V(RFOUT_P) - V(RFOUT_N) over 0.5 to 1.0 ns (13 whole periods).
+* -12 dBm available from 100 ohm: Vs = sqrt(8 x 100 x 63.1 uW) = 0.2247 V peak, open circuit.
+* Codes from an Icarus run of the encoder (R10). Prints both states' figures and the one farther
+* from zero.
+.include fixture.sp
+.include codebits.sp
+.include dut.sp
+.include ../circuits/vm_top.spice
+.include ../build/codes/principal.inc
+.param vs_pk=0.2247
+vcc vcc 0 {vdd}
+vdd12 vdd12 0 {vdd12}
+vsp sp 0 dc 0 ac 0.5 sin(0 {vs_pk/2} 26e9)
+vsn sn 0 dc 0 ac 0.5 180 sin(0 {-vs_pk/2} 26e9)
+x0 vcc vdd12 sp sn outp0 outn0 vm_dut si={st0_0_si} sq={st0_0_sq} ci={st0_0_ci} cq={st0_0_cq}
+x16 vcc vdd12 sp sn outp16 outn16 vm_dut si={st16_0_si} sq={st16_0_sq} ci={st16_0_ci} cq={st16_0_cq}
+.control
+set num_threads=1
+ac lin 1 26e9 26e9
+let gss0 = db(2*mag(v(outp0) - v(outn0)))
+let gss16 = db(2*mag(v(outp16) - v(outn16)))
+set acplot = $curplot
+tran 0.25p 1.0n 0.5n 0.25p
+linearize v(outp0) v(outn0) v(outp16) v(outn16)
+let w = 2*pi*26e9
+let c = cos(w*time)
+let s = sin(w*time)
+let worst = 0
+foreach p 0 16
+  let vd = v(outp{$p}) - v(outn{$p})
+  let a = 2*mean(vd*c)
+  let b = 2*mean(vd*s)
+  let glg = 20*log10(sqrt(a*a + b*b)/(0.2247/2))
+  let gsm = {$acplot}.gss{$p}
+  let dg = glg - gsm
+  echo "gain_ss_p{$p}_db = $&gsm"
+  echo "gain_m12dbm_p{$p}_db = $&glg"
+  echo "gain_delta_p{$p}_db = $&dg"
+  if abs(dg) > abs(worst)
+    let worst = dg
+  end
+end
+echo "gain_delta_db = $&worst"
+.endc
+.end
