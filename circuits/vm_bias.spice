@@ -66,7 +66,10 @@ xcbc VBC VSS cap_cmim w=18u l=18u
 * whose two slopes cancel near 0.85 V. Qvb runs 0.25-0.5 mA (the input pair's density); its
 * feed resistor from VCC makes VB_IN move only 20 mV from 2.7 to 3.3 V.
 xrfd VCC VB_IN VSS rppd w=2u l=17.7u
-xqvb VB_IN vbb VSS VSS npn13G2 Nx=1
+xqvb vbc2 vbb VSS VSS npn13G2 Nx=1
+* a diode in Qvb's collector: alone, Qvb would see Vce = VB_IN = 1.72-1.77 V, over the 1.6 V rule;
+* R1 still hangs on VB_IN, so VB_IN = Vbe (1 + R1/R2) + Ip R1 holds, and Qvb sees about 0.85 V
+xqvd VB_IN VB_IN vbc2 VSS npn13G2 Nx=1
 xr1 VB_IN vbb VSS rppd w=1u l=24.6u
 xr2 vbb VSS VSS rppd w=1u l=37.3u
 * Ip = 50 uA (PTAT), two mirror units

@@ -1,0 +1,65 @@
+# noon-vector: what a user of the IP types (specification, section 1) and what CI runs.
+# Every simulation goes through `signoff sim` (models, corner, seed); only SIGNOFF PASS is signed off.
+PYTHON ?= python3
+CONFIG := signoff/noon_vector.toml
+STATE ?= 0
+AMP ?= 0
+SAMPLE ?= 7
+VDD ?= 2.7
+PRINCIPAL := 0,0 16,0 32,0 48,0 64,0 80,0 96,0 112,0
+RTL := rtl/vm_encoder.sv rtl/vm_encoder_table.svh rtl/tb_codes.sv
+
+.PHONY: all codes typ corners mc trim table test signoff layout states clean
+all: codes
+
+# Static codes for the decks, from an Icarus run of the encoder (design review R10), and the
+# encoder compiled alone for d_cosim (job bench). Remade whenever the RTL or its table moves.
+codes: build/codes/principal.inc build/codes/typ.inc build/logic/vm_encoder.vvp
+build/codes/principal.inc: $(RTL) tools/encoder_codes.py
+	$(PYTHON) -m tools.encoder_codes --states $(PRINCIPAL) --out $@
+build/codes/typ.inc: $(RTL) tools/encoder_codes.py FORCE
+	$(PYTHON) -m tools.encoder_codes --states $(STATE),$(AMP) --out $@.tmp
+	{ cat $@.tmp; echo ".param typ_p=$(STATE) typ_a=$(AMP) typ_si={st$(STATE)_$(AMP)_si} typ_sq={st$(STATE)_$(AMP)_sq} typ_ci={st$(STATE)_$(AMP)_ci} typ_cq={st$(STATE)_$(AMP)_cq}"; } > $@
+	rm -f $@.tmp
+build/logic/vm_encoder.vvp: $(RTL) tools/encoder_codes.py
+	$(PYTHON) -m tools.encoder_codes --vvp $@
+FORCE:
+
+# The whole modulator as transistors at 26 GHz, one state: make typ STATE=16 AMP=0
+typ: codes
+	signoff sim $(CONFIG) typ --corner tt
+corners: codes
+	signoff sim $(CONFIG) typ --corner tt,ss_cold,ss_hot,ff_cold
+
+# The fixed-seed mismatch run at the lowest supply, slow, -40 C: the trim on the ten samples
+mc: codes
+	signoff sim $(CONFIG) trim --corner ss_cold --samples 10 --at vdd=$(VDD)
+
+# The production trim on one mismatch sample: make trim SAMPLE=7
+trim: codes
+	$(PYTHON) -m trim --corner ss_cold --sample $(SAMPLE)
+
+# The encoder's table from one AC code sweep of the slice at tt (design review R7)
+table:
+	signoff sim $(CONFIG) slice_sweep --corner tt --out build/table
+	{ echo "# GENERATED from the run log of benches/slice_sweep.sp (signoff sim $(CONFIG) slice_sweep --corner tt) by 'make table': do not edit."; \
+	  echo "# G(code): differential RFOUT volts per differential volt at the I slice's input pair, 26 GHz, tt, GT = 16, QT = 8."; \
+	  echo "code,re,im"; \
+	  grep '^gcode' build/table/spec/slice_sweep/tt/run.log | awk '{print $$2","$$3","$$4}'; } > rtl/data/slice_sweep_tt.csv
+	test $$(grep -c '^[0-9]' rtl/data/slice_sweep_tt.csv) -eq 64
+	$(PYTHON) tools/gen_table.py rtl/data/slice_sweep_tt.csv rtl/vm_encoder_table.svh
+
+# The project's own tests (encoder in Icarus, trim procedure)
+test: codes
+	$(PYTHON) -m pytest -q tests
+
+# The sign-off check, whole
+signoff: codes
+	signoff run $(CONFIG)
+
+# Not built yet (signoff/pending lists them): fail rather than pretend
+layout states:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

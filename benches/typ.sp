@@ -1,0 +1,43 @@
+* typ -- 'make typ STATE=p AMP=a': the whole modulator as transistors at 26 GHz, one state, trim pins
+* at mid-scale; codes from an Icarus run of the encoder for that state (build/codes/typ.inc, made by
+* 'make codes STATE=p AMP=a'; R10). Prints the state, its codes read back from the pins, its gain and
+* phase at 26 GHz, and its least gain over 24 to 28 GHz. The phase is the output's against the source
+* (the reference state's own phase is this deck's figure at STATE=0 AMP=0).
+.include fixture.sp
+.include codebits.sp
+.include dut.sp
+.include ../circuits/vm_top.spice
+.include ../build/codes/typ.inc
+vcc vcc 0 {vdd}
+vdd12 vdd12 0 {vdd12}
+vsp sp 0 dc 0 ac 0.5
+vsn sn 0 dc 0 ac 0.5 180
+x0 vcc vdd12 sp sn outp outn vm_dut si={typ_si} sq={typ_sq} ci={typ_ci} cq={typ_cq}
+vp p 0 {typ_p}
+va a 0 {typ_a}
+.control
+set num_threads=1
+op
+let st_p = v(p)
+let st_a = v(a)
+let csi = v(x0.si) gt 0.5
+let csq = v(x0.sq) gt 0.5
+let cci = 32*(v(x0.ci5) gt 0.5) + 16*(v(x0.ci4) gt 0.5) + 8*(v(x0.ci3) gt 0.5) + 4*(v(x0.ci2) gt 0.5) + 2*(v(x0.ci1) gt 0.5) + (v(x0.ci0) gt 0.5)
+let ccq = 32*(v(x0.cq5) gt 0.5) + 16*(v(x0.cq4) gt 0.5) + 8*(v(x0.cq3) gt 0.5) + 4*(v(x0.cq2) gt 0.5) + 2*(v(x0.cq1) gt 0.5) + (v(x0.cq0) gt 0.5)
+echo "state_p = $&st_p"
+echo "state_a = $&st_a"
+echo "code_si = $&csi"
+echo "code_sq = $&csq"
+echo "code_ci = $&cci"
+echo "code_cq = $&ccq"
+ac lin 9 24e9 28e9
+let g = db(2*(v(outp) - v(outn)))
+let ph = 180/pi*ph(v(outp) - v(outn))
+let g26 = g[4]
+let ph26 = ph[4]
+let gmin = vecmin(g)
+echo "gain_26_db = $&g26"
+echo "phase_26_deg = $&ph26"
+echo "gain_min_db = $&gmin"
+.endc
+.end
