@@ -23,12 +23,20 @@ xmpq VBN_Q pf VDD12 VDD12 sg13_lv_pmos w=40u l=1u ng=8
 * VBN diodes: unit-source replicas (L = 0.5 um) scaled to 121 uA : 63.5 uA, so 4 mA full scale at GT = 16
 xmdi VBN_I VBN_I VSS VSS sg13_lv_nmos w=7.6u l=0.5u ng=2
 xmdq VBN_Q VBN_Q VSS VSS sg13_lv_nmos w=7.6u l=0.5u ng=2
-* trim units: W = 0.5 um, L = 3 um (1.33 uA), bit k is 2^k units wide; one device a bit
-xmt0 t0 IREF VSS VSS sg13_lv_nmos w=0.5u l=3u
-xmt1 t1 IREF VSS VSS sg13_lv_nmos w=1u l=3u
-xmt2 t2 IREF VSS VSS sg13_lv_nmos w=2u l=3u
-xmt3 t3 IREF VSS VSS sg13_lv_nmos w=4u l=3u
-xmt4 t4 IREF VSS VSS sg13_lv_nmos w=8u l=3u ng=2
+* trim units: W = 0.5 um, L = 3 um (1.33 uA), bit k is 2^k units wide; one device a bit. They mirror
+* a diode of their own L (33 uA from the PMOS mirror into 18.75 units' width), so u : I_base is a
+* ratio of like devices; mirrored straight from the L = 1 um reference, the trim's current span
+* drifted from 3.2 to 4.3 dB between corners (docs/notes/gt-trim-unit-ratio.md).
+xmpt trd pf VDD12 VDD12 sg13_lv_pmos w=9.2u l=1u ng=2
+xmtd trd trd VSS VSS sg13_lv_nmos w=9.4u l=3u ng=2
+xmt0 t0 trd VSS VSS sg13_lv_nmos w=0.5u l=3u
+xmt1 t1 trd VSS VSS sg13_lv_nmos w=1u l=3u
+xmt2 t2 trd VSS VSS sg13_lv_nmos w=2u l=3u
+xmt3 t3 trd VSS VSS sg13_lv_nmos w=4u l=3u
+xmt4 t4 trd VSS VSS sg13_lv_nmos w=8u l=3u ng=2
+* one more unit, always on NI: I_I = I_P - (32 - GT) u and I_Q = I_P - GT u are equal at GT = 16, so
+* mid-scale is balanced and the trim reaches 15 steps up and 16 down
+xmtc VBN_I trd VSS VSS sg13_lv_nmos w=0.5u l=3u
 * trim switches: GT_k = 1 takes bit k's sink from NQ (raising I_Q's loss, i.e. I up and Q down)
 xms0q VBN_Q GT0 t0 VSS sg13_lv_nmos w=1u l=0.13u
 xms0i VBN_I gt0b t0 VSS sg13_lv_nmos w=1u l=0.13u

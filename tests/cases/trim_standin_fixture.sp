@@ -4,7 +4,7 @@
 rsp sp p 50
 rsn sn n 50
 .ends rfsrc
-.subckt nextstage a b vcc
+.subckt nextstage a b
 ra a 0 5k
 rb b 0 5k
 .ends nextstage
