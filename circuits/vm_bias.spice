@@ -48,6 +48,7 @@ xms3q VBN_Q GT3 t3 VSS sg13_lv_nmos w=1u l=0.13u
 xms3i VBN_I gt3b t3 VSS sg13_lv_nmos w=1u l=0.13u
 xms4q VBN_Q GT4 t4 VSS sg13_lv_nmos w=1u l=0.13u
 xms4i VBN_I gt4b t4 VSS sg13_lv_nmos w=1u l=0.13u
+* GT_k# for the I-side switches: minimum inverters on VDD12 (static pins; each drives one 1 um gate)
 xmg0n gt0b GT0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xmg0p gt0b GT0 VDD12 VDD12 sg13_lv_pmos w=1u l=0.13u
 xmg1n gt1b GT1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -120,6 +121,8 @@ xmkn ln NREF VSS VSS sg13_lv_nmos w=27.4u l=1u ng=6
 xmsp lp S st VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xmsn ln sb st VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xmst st NREF VSS VSS sg13_lv_nmos w=82.3u l=1u ng=16
+* S# for the N-side switch: an inverter on VDD12 (the pin is static between loads; the job bench
+* changes signs every 1.2 ns and measures each state's last 0.5 ns)
 xmbn sb S VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmbp sb S VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
 .ends vm_sgndrv
