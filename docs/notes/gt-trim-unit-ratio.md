@@ -1,6 +1,7 @@
 # The I/Q full-scale trim (GT) drifted with the corner
 
-**Seen.** The gtrange bench (design review R1: I/Q gain at GT = 0, 16, 31, 26 GHz) gave a gain span
+**Seen.** The gtrange bench (design review R1: I/Q gain at GT = 0, 16, 31, 26 GHz; signoff sim at
+each corner on the first cut of vm_bias) gave a gain span
 of -1.84/+1.67 dB at tt, -2.35/+2.09 at ss_cold and -1.70/+1.54 at ff_cold, so its step (0.104 to
 0.143 dB) and its span could not both meet R1 at every corner. A scratch run of the I DAC's
 full-scale current at GT = 0, 16, 31 showed the cause upstream of the pairs: the current span was
@@ -14,7 +15,8 @@ process and temperature, so u : I_base moved by 40 % between corners.
 **Fix.** A diode of the trim units' own L (vm_bias: xmtd, 9.4 um / 3 um) fed from the PMOS mirror,
 which the units mirror; the span then held within 5 % over the corners. A fixed unit on the I
 reference centres mid-scale (GT = 16 balanced). u was then sized so that the span reaches 1.6 dB
-each way at every corner: +1.63/-1.85 dB at ss_cold, up to +1.78/-1.97 at tt.
+each way at every corner: +1.63/-1.85 dB at ss_cold, up to +1.78/-1.97 at tt (the CI run of
+commit 18abf0a).
 
 **Left.** The pairs' gain is compressive in current, so the span up is 0.2 dB shorter than down, and
 with 5 bits (the pins the architecture gives) a span of at least +/-1.6 dB at every corner costs a
