@@ -25,14 +25,10 @@ x112 vcc vdd12 sp sn outp112 outn112 vm_dut si={st112_0_si} sq={st112_0_sq} ci={
 set num_threads=1
 op
 foreach p 0 16 32 48 64 80 96 112
-  let si = v(x{$p}.si) gt 0.5
-  let sq = v(x{$p}.sq) gt 0.5
-  let ci = 32*(v(x{$p}.ci5) gt 0.5) + 16*(v(x{$p}.ci4) gt 0.5) + 8*(v(x{$p}.ci3) gt 0.5) + 4*(v(x{$p}.ci2) gt 0.5) + 2*(v(x{$p}.ci1) gt 0.5) + (v(x{$p}.ci0) gt 0.5)
-  let cq = 32*(v(x{$p}.cq5) gt 0.5) + 16*(v(x{$p}.cq4) gt 0.5) + 8*(v(x{$p}.cq3) gt 0.5) + 4*(v(x{$p}.cq2) gt 0.5) + 2*(v(x{$p}.cq1) gt 0.5) + (v(x{$p}.cq0) gt 0.5)
-  echo "code_p{$p}_si = $&si"
-  echo "code_p{$p}_sq = $&sq"
-  echo "code_p{$p}_ci = $&ci"
-  echo "code_p{$p}_cq = $&cq"
+  foreach c si sq ci cq
+    let code = v(x{$p}.{$c}_code)
+    echo "code_p{$p}_{$c} = $&code"
+  end
 end
 ac lin 9 24e9 28e9
 let gmin = 1000

@@ -42,3 +42,10 @@ vgt2 gt2 0 {vdd12*(floor(gt/4)  - 2*floor(gt/8))}
 vgt1 gt1 0 {vdd12*(floor(gt/2)  - 2*floor(gt/4))}
 vgt0 gt0 0 {vdd12*(floor(gt)    - 2*floor(gt/2))}
 .ends trimbits
+
+* codeprobe: the number a deck finds on the macro's pins, read back for printing (design review R10:
+* each bench prints the codes it applied). V(code) = sum of 2^k over the bits above 0.5 V (below
+* the lowest logic high, 1.08 V). It senses only; tie b5 to 0 for a shorter code.
+.subckt codeprobe code b5 b4 b3 b2 b1 b0
+bcode code 0 v = 32*u(v(b5)-0.5) + 16*u(v(b4)-0.5) + 8*u(v(b3)-0.5) + 4*u(v(b2)-0.5) + 2*u(v(b1)-0.5) + u(v(b0)-0.5)
+.ends codeprobe

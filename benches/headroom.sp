@@ -2,7 +2,8 @@
 * slice with its bias at full-scale code 63 and GT = 31 (the code that draws most from the I DAC); a
 * source in series between TAIL and the emitter inductors lowers TAIL 100 mV below its operating
 * point; the figure is the fall of the DAC's output current in percent. The quads' collectors sit on
-* VCC and the input bases on VB_IN through 2 kohm, as in the macro. Also prints each unit source's
+* VCC and the input bases on VB_IN through 2 kohm, as in the macro. Prints the CI and GT codes read
+* back from the pins (R10), each unit source's
 * Vds and the cascode's at both points (R4: headroom counted from the switch gate).
 .include codebits.sp
 vcc vcc 0 {vdd}
@@ -22,6 +23,8 @@ xbias iref gt4 gt3 gt2 gt1 gt0 si sq vbn_i vbn_q vbc vb_in vqon vcas sgn_ip sgn_
 + vcc vdd12 0 vm_bias
 xcodes si sq ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0 codebits si=0 sq=0 ci=63 cq=0
 xtrim qt3 qt2 qt1 qt0 gt4 gt3 gt2 gt1 gt0 trimbits qt=8 gt=31
+xpci ci_code ci5 ci4 ci3 ci2 ci1 ci0 codeprobe
+xpgt gt_code 0 gt4 gt3 gt2 gt1 gt0 codeprobe
 .control
 set num_threads=1
 dc vstep 0 -0.1 -0.1
@@ -31,6 +34,10 @@ let i1 = idac[1]
 let droop = 100*(i0 - i1)/i0
 let vt0 = v(tail_i)[0]
 let vt1 = v(tail_i)[1]
+let cci = v(ci_code)[0]
+let cgt = v(gt_code)[0]
+echo "code_ci = $&cci"
+echo "code_gt = $&cgt"
 echo "i_fullscale_ma = $&i0"
 echo "tail_op_v = $&vt0"
 echo "tail_low_v = $&vt1"

@@ -36,15 +36,11 @@ let imax = 0
 foreach k 1 2 3 4 5 6
   let ik = -1e3*(i(vc{$k}) + i(vl{$k}))
   meas tran i_cand{$k}_ma avg ik from=0.2n to=0.4n
-  let ci = 32*(v(x{$k}.ci5) gt 0.5) + 16*(v(x{$k}.ci4) gt 0.5) + 8*(v(x{$k}.ci3) gt 0.5) + 4*(v(x{$k}.ci2) gt 0.5) + 2*(v(x{$k}.ci1) gt 0.5) + (v(x{$k}.ci0) gt 0.5)
-  let cq = 32*(v(x{$k}.cq5) gt 0.5) + 16*(v(x{$k}.cq4) gt 0.5) + 8*(v(x{$k}.cq3) gt 0.5) + 4*(v(x{$k}.cq2) gt 0.5) + 2*(v(x{$k}.cq1) gt 0.5) + (v(x{$k}.cq0) gt 0.5)
-  let gtc = 16*(v(x{$k}.gt4) gt 0.5) + 8*(v(x{$k}.gt3) gt 0.5) + 4*(v(x{$k}.gt2) gt 0.5) + 2*(v(x{$k}.gt1) gt 0.5) + (v(x{$k}.gt0) gt 0.5)
-  let cie = ci[length(ci)-1]
-  let cqe = cq[length(cq)-1]
-  let gte = gtc[length(gtc)-1]
-  echo "code_cand{$k}_ci = $&cie"
-  echo "code_cand{$k}_cq = $&cqe"
-  echo "code_cand{$k}_gt = $&gte"
+  foreach c si sq ci cq qt gt
+    let code = v(x{$k}.{$c}_code)
+    let codee = code[length(code)-1]
+    echo "code_cand{$k}_{$c} = $&codee"
+  end
   let ivcc = -1e3*i(vc{$k})
   let ivcce = ivcc[length(ivcc)-1]
   echo "i_vcc_cand{$k}_ma = $&ivcce"

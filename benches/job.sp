@@ -22,10 +22,14 @@ xtop rfin_p rfin_n outp outn si sq ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 c
 + qt3 qt2 qt1 qt0 gt4 gt3 gt2 gt1 gt0 iref vcc vdd12 0 vm_top
 xload outp outn nextstage
 xtrim qt3 qt2 qt1 qt0 gt4 gt3 gt2 gt1 gt0 trimbits qt=8 gt=16
+xpci ci_code ci5 ci4 ci3 ci2 ci1 ci0 codeprobe
+xpcq cq_code cq5 cq4 cq3 cq2 cq1 cq0 codeprobe
+xpsi si_code 0 0 0 0 0 si codeprobe
+xpsq sq_code 0 0 0 0 0 sq codeprobe
 .control
 set num_threads=1
 tran 0.5p 11.2n 0 0.5p
-linearize v(outp) v(outn) v(si) v(sq) v(ci5) v(ci4) v(ci3) v(ci2) v(ci1) v(ci0) v(cq5) v(cq4) v(cq3) v(cq2) v(cq1) v(cq0)
+linearize v(outp) v(outn) v(si_code) v(sq_code) v(ci_code) v(cq_code)
 let w = 2*pi*26e9
 let vd = v(outp) - v(outn)
 let c = vd*cos(w*time)
@@ -45,14 +49,10 @@ foreach k 0 1 2 3 4 5 6 7 8
   let gk = g{$k}
   echo "win{$k}_phase_deg = $&phk"
   echo "win{$k}_gain_db = $&gk"
-  let ci = 32*(v(ci5)[i1] gt 0.5) + 16*(v(ci4)[i1] gt 0.5) + 8*(v(ci3)[i1] gt 0.5) + 4*(v(ci2)[i1] gt 0.5) + 2*(v(ci1)[i1] gt 0.5) + (v(ci0)[i1] gt 0.5)
-  let cq = 32*(v(cq5)[i1] gt 0.5) + 16*(v(cq4)[i1] gt 0.5) + 8*(v(cq3)[i1] gt 0.5) + 4*(v(cq2)[i1] gt 0.5) + 2*(v(cq1)[i1] gt 0.5) + (v(cq0)[i1] gt 0.5)
-  let csi = v(si)[i1] gt 0.5
-  let csq = v(sq)[i1] gt 0.5
-  echo "win{$k}_code_si = $&csi"
-  echo "win{$k}_code_sq = $&csq"
-  echo "win{$k}_code_ci = $&ci"
-  echo "win{$k}_code_cq = $&cq"
+  foreach c si sq ci cq
+    let code = v({$c}_code)[i1]
+    echo "win{$k}_code_{$c} = $&code"
+  end
 end
 foreach k 1 2 3 4 5 6 7
   let e = ph{$k} - ph0 - 45*{$k}

@@ -3,8 +3,8 @@
 * on). The small-signal gain comes from AC (design review R8), the large-signal one from a 1 ns
 * transient: the fundamental of V(RFOUT_P) - V(RFOUT_N) over 0.5 to 1.0 ns (13 whole periods).
 * -12 dBm available from 100 ohm: Vs = sqrt(8 x 100 x 63.1 uW) = 0.2247 V peak, open circuit.
-* Codes from an Icarus run of the encoder (R10). Prints both states' figures and the one farther
-* from zero.
+* Codes from an Icarus run of the encoder, printed as read back from the pins (R10). Prints both
+* states' figures and the one farther from zero.
 .include fixture.sp
 .include codebits.sp
 .include dut.sp
@@ -19,6 +19,13 @@ x0 vcc vdd12 sp sn outp0 outn0 vm_dut si={st0_0_si} sq={st0_0_sq} ci={st0_0_ci} 
 x16 vcc vdd12 sp sn outp16 outn16 vm_dut si={st16_0_si} sq={st16_0_sq} ci={st16_0_ci} cq={st16_0_cq}
 .control
 set num_threads=1
+op
+foreach p 0 16
+  foreach c si sq ci cq
+    let code = v(x{$p}.{$c}_code)
+    echo "code_p{$p}_{$c} = $&code"
+  end
+end
 ac lin 1 26e9 26e9
 let gss0 = db(2*mag(v(outp0) - v(outn0)))
 let gss16 = db(2*mag(v(outp16) - v(outn16)))

@@ -1,5 +1,6 @@
 * stab -- buffer_stability row: the emitter followers on their load (the next stage's pair), the
-* whole macro at the reference state p = 0, a = 0 (codes from an Icarus run of the encoder, R10),
+* whole macro at the reference state p = 0, a = 0 (codes from an Icarus run of the encoder, printed
+* as read back from the pins, R10),
 * kicked by a 1 mA, 10 ps current pulse into RFOUT_P and out of RFOUT_N at 0.1 ns. Figure: the
 * peak-to-peak ringing of V(RFOUT_P) - V(RFOUT_N) from 1.0 to 1.5 ns after the kick over that of
 * the first 0.5 ns after it.
@@ -16,6 +17,11 @@ x0 vcc vdd12 sp sn outp outn vm_dut si={st0_0_si} sq={st0_0_sq} ci={st0_0_ci} cq
 ikick outn outp pulse(0 1m 0.1n 2p 2p 10p 100n)
 .control
 set num_threads=1
+op
+foreach c si sq ci cq
+  let code = v(x0.{$c}_code)
+  echo "code_{$c} = $&code"
+end
 tran 0.5p 1.7n
 let vd = v(outp) - v(outn)
 meas tran pp_early pp vd from=0.1n to=0.6n

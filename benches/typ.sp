@@ -20,16 +20,10 @@ set num_threads=1
 op
 let st_p = v(p)
 let st_a = v(a)
-let csi = v(x0.si) gt 0.5
-let csq = v(x0.sq) gt 0.5
-let cci = 32*(v(x0.ci5) gt 0.5) + 16*(v(x0.ci4) gt 0.5) + 8*(v(x0.ci3) gt 0.5) + 4*(v(x0.ci2) gt 0.5) + 2*(v(x0.ci1) gt 0.5) + (v(x0.ci0) gt 0.5)
-let ccq = 32*(v(x0.cq5) gt 0.5) + 16*(v(x0.cq4) gt 0.5) + 8*(v(x0.cq3) gt 0.5) + 4*(v(x0.cq2) gt 0.5) + 2*(v(x0.cq1) gt 0.5) + (v(x0.cq0) gt 0.5)
-echo "state_p = $&st_p"
-echo "state_a = $&st_a"
-echo "code_si = $&csi"
-echo "code_sq = $&csq"
-echo "code_ci = $&cci"
-echo "code_cq = $&ccq"
+foreach c si sq ci cq
+  let code = v(x0.{$c}_code)
+  echo "code_{$c} = $&code"
+end
 ac lin 9 24e9 28e9
 let g = db(2*(v(outp) - v(outn)))
 let ph = 180/pi*ph(v(outp) - v(outn))
