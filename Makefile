@@ -9,7 +9,7 @@ VDD ?= 2.7
 PRINCIPAL := 0,0 16,0 32,0 48,0 64,0 80,0 96,0 112,0
 RTL := rtl/vm_encoder.sv rtl/vm_encoder_table.svh rtl/tb_codes.sv
 
-.PHONY: all codes typ corners mc trim table test signoff layout states clean
+.PHONY: all codes typ corners oppoint mc trim table test signoff layout states clean
 all: codes
 
 # Static codes for the decks, from an Icarus run of the encoder (design review R10), and the
@@ -30,6 +30,11 @@ typ: codes
 	signoff sim $(CONFIG) typ --corner tt
 corners: codes
 	signoff sim $(CONFIG) typ --corner tt,ss_cold,ss_hot,ff_cold
+
+# The operating points the circuits' comments quote: four corners, and tt at VCC = 2.7 and 3.3 V
+oppoint: codes
+	signoff sim $(CONFIG) oppoint --corner tt,ss_cold,ss_hot,ff_cold --out build/oppoint/corners
+	signoff sim $(CONFIG) oppoint --corner tt --at vdd=2.7,3.3 --out build/oppoint/vcc
 
 # The fixed-seed mismatch run at the lowest supply, slow, -40 C: the trim on the ten samples
 mc: codes

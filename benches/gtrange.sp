@@ -1,8 +1,8 @@
 * gtrange -- design review R1: the I/Q full-scale trim must span at least +/-1.6 dB of I/Q GAIN (not
 * of current) around mid-scale. States p = 0 (I alone) and p = 32 (Q alone) at 26 GHz, codes from an
-* Icarus run of the encoder (R10), at GT = 0, 16 and 31, QT at mid-scale. Imbalance = gain(p = 0)
-* - gain(p = 32). Prints the imbalance at each GT, the span each way from GT = 16, the mean step,
-* and the pull of the I/Q phase (quadrature) across GT's range.
+* Icarus run of the encoder (R10; printed as found on the pins), at GT = 0, 16 and 31, QT at
+* mid-scale. Imbalance = gain(p = 0) - gain(p = 32). Prints the imbalance at each GT, the span each
+* way from GT = 16, the mean step, and the pull of the I/Q phase (quadrature) across GT's range.
 .include fixture.sp
 .include codebits.sp
 .include dut.sp
@@ -20,6 +20,13 @@ xi31 vcc vdd12 sp sn oi31p oi31n vm_dut si={st0_0_si} sq={st0_0_sq} ci={st0_0_ci
 xq31 vcc vdd12 sp sn oq31p oq31n vm_dut si={st32_0_si} sq={st32_0_sq} ci={st32_0_ci} cq={st32_0_cq} gt=31
 .control
 set num_threads=1
+op
+foreach x i0 q0 i16 q16 i31 q31
+  foreach c si sq ci cq gt
+    let code = v(x{$x}.{$c}_code)
+    echo "code_{$x}_{$c} = $&code"
+  end
+end
 ac lin 1 26e9 26e9
 foreach g 0 16 31
   let vi = v(oi{$g}p) - v(oi{$g}n)

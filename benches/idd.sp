@@ -2,8 +2,8 @@
 * and VDD12 together, from a transient, at the state and trim codes that draw the most. Candidates:
 * p = 0 (I alone), p = 16 (both paths on) and p = 32 (Q alone), each at GT = 0 and GT = 31 (the trim
 * moves current between the paths), QT = 15; codes from an Icarus run of the encoder (R10). Each
-* candidate has its own VCC and VDD12 sources. No RF: the macro's bias does not move with a small
-* signal, and the follower sinks are resistive.
+* candidate has its own VCC and VDD12 sources, and each supply's share is printed too. No RF: the
+* macro's bias does not move with a small signal, and the follower sinks are resistive.
 .include fixture.sp
 .include codebits.sp
 .include dut.sp
@@ -42,8 +42,9 @@ foreach k 1 2 3 4 5 6
     echo "code_cand{$k}_{$c} = $&codee"
   end
   let ivcc = -1e3*i(vc{$k})
-  let ivcce = ivcc[length(ivcc)-1]
-  echo "i_vcc_cand{$k}_ma = $&ivcce"
+  let ivdd12 = -1e3*i(vl{$k})
+  meas tran i_vcc_cand{$k}_ma avg ivcc from=0.2n to=0.4n
+  meas tran i_vdd12_cand{$k}_ma avg ivdd12 from=0.2n to=0.4n
   let cur = i_cand{$k}_ma
   if cur > imax
     let imax = cur

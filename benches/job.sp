@@ -1,6 +1,6 @@
 * job -- the whole circuit with its logic acting (specification, the sign-off check): the encoder
 * runs in Icarus through d_cosim (job_logic.sp: clock, reset, LOAD and nine words) and drives the
-* macro's SI, SQ, CI, CQ pins; a 26 GHz tone of -34 dBm available (Vs = 20 mV, well inside the
+* macro's SI, SQ, CI, CQ pins; a 26 GHz tone of -33 dBm available (Vs = 20 mV, well inside the
 * linear range) passes through while the states change every 1.2 ns. Trim pins at mid-scale.
 * Each state is measured over the last 0.5 ns of its window (13 whole periods): the fundamental of
 * V(RFOUT_P) - V(RFOUT_N) against the source's phase.

@@ -7,7 +7,7 @@
 *  Architecture, decision (e): no npn13G2 above Vce 1.6 V (each kind of npn, P side; the N side is
 *      its mirror at the operating point).
 * The DAC code is the variable here, not a state: both slices at code c, signs positive, trim at
-* mid-scale.
+* mid-scale; the codes found on the pins are printed (R10).
 .include fixture.sp
 .include codebits.sp
 .include dut.sp
@@ -59,6 +59,10 @@ foreach c 0 32 63
   let lv[14] = v(x{$c}.xtop.xbias.vbb)
   let lv[15] = v(x{$c}.xtop.xbias.xsdi.st)
   let lv[16] = v(vdd12)
+  let cci = v(x{$c}.ci_code)
+  let ccq = v(x{$c}.cq_code)
+  echo "code_c{$c}_ci = $&cci"
+  echo "code_c{$c}_cq = $&ccq"
   let m = vecmax(vce)
   let l = vecmax(lv)
   let ti = v(x{$c}.xtop.tail_i)

@@ -8,23 +8,28 @@
 .subckt vm_bias IREF GT4 GT3 GT2 GT1 GT0 SI SQ VBN_I VBN_Q VBC VB_IN VQON VCAS
 + SGN_IP SGN_IN SGN_QP SGN_QN VCC VDD12 VSS
 
-* ---- IREF mirror. Reference diode: four 3.2 um x 1 um units for 100 uA (25 uA a unit, Vgs about
-* 0.55 V at ss_cold); every copy below is a multiple of that unit at L = 1 um.
+* ---- IREF mirror. Reference diode: four 3.2 um x 1 um units for 100 uA (25 uA a unit; its Vgs is
+* 0.40 V at ff_cold to 0.53 V at ss_hot); every copy below is a multiple of that unit at L = 1 um.
+* (Operating points quoted in this file: the oppoint bench, make oppoint, at p = 0 and GT = 16.)
 xmin IREF IREF VSS VSS sg13_lv_nmos w=12.8u l=1u ng=4
 
-* ---- DAC references (R1). NI and NQ are each fed 141.3 uA from VDD12 (I_base 100 uA + 31 u), and
-* the trim DAC sinks (31 - GT) u from NI and GT u from NQ, u = 1.333 uA: I_I = 100 uA + GT u,
-* I_Q = 100 uA + (31 - GT) u; the ratio spans +/-3.1 dB of current, 0.19 dB a step.
+* ---- DAC references (R1). The VBN_I and VBN_Q diodes are each fed I_P = 141 uA (5.65 units) from
+* VDD12; the trim DAC sinks (31 - GT) u from VBN_I and GT u from VBN_Q, and one more u always from
+* VBN_I: I_I = I_P - (32 - GT) u, I_Q = I_P - GT u, equal at GT = 16. u (below) is sized so that GT
+* moves the I/Q gain at least 1.6 dB each way at every corner (the gtrange bench).
 xmpf pf IREF VSS VSS sg13_lv_nmos w=18.1u l=1u ng=4
-* PMOS mirror from VDD12: L = 1 um, W = 40 um for 141 uA at Vsg about 0.55 V; outputs see Vsd >= 0.45 V
+* PMOS mirror from VDD12: L = 1 um, W = 40 um for 141 uA (Vsg 0.58 V at ff_cold to 0.72 V at ss_hot;
+* the outputs keep Vsd = VDD12 - VBN >= 0.52 V)
 xmpd pf pf VDD12 VDD12 sg13_lv_pmos w=40u l=1u ng=8
 xmpi VBN_I pf VDD12 VDD12 sg13_lv_pmos w=40u l=1u ng=8
 xmpq VBN_Q pf VDD12 VDD12 sg13_lv_pmos w=40u l=1u ng=8
-* VBN diodes: unit-source replicas (L = 0.5 um) scaled to 121 uA : 63.5 uA, so 4 mA full scale at GT = 16
+* VBN diodes: unit-source replicas (L = 0.5 um), 1.9 units wide: the I DAC's full scale is 3.25, 4.12
+* and 4.92 mA at GT = 0, 16 and 31 at tt (oppoint bench)
 xmdi VBN_I VBN_I VSS VSS sg13_lv_nmos w=7.6u l=0.5u ng=2
 xmdq VBN_Q VBN_Q VSS VSS sg13_lv_nmos w=7.6u l=0.5u ng=2
-* trim units: W = 0.5 um, L = 3 um (1.33 uA), bit k is 2^k units wide; one device a bit. They mirror
-* a diode of their own L (33 uA from the PMOS mirror into 18.75 units' width), so u : I_base is a
+* trim units: W = 0.5 um, L = 3 um, bit k is 2^k units wide; one device a bit. They mirror
+* a diode of their own L (32 uA by W ratio from the PMOS mirror into 18.75 units' width, so u is
+* about 1.7 uA), so u : I_P is a
 * ratio of like devices; mirrored straight from the L = 1 um reference, the trim's current span
 * drifted from 3.2 to 4.3 dB between corners (docs/notes/gt-trim-unit-ratio.md).
 xmpt trd pf VDD12 VDD12 sg13_lv_pmos w=9.2u l=1u ng=2
@@ -63,17 +68,18 @@ xmg4p gt4b GT4 VDD12 VDD12 sg13_lv_pmos w=1u l=0.13u
 xcbi VBN_I VSS cap_cmim w=18u l=18u
 xcbq VBN_Q VSS cap_cmim w=18u l=18u
 
-* ---- VBC (R4): a diode of low W/L fed from VCC, so VBC = Vth + about 0.55 V and the cascodes'
-* sources (XA) sit about 0.4 V up: the unit sources' Vds. 100 uA at 2.7 V; +/-15 % with VCC moves
-* VBC by about 20 mV only.
+* ---- VBC (R4): a diode of low W/L fed from VCC (100 uA at 2.7 V), so the cascodes' sources (XA)
+* sit 0.37 V (ss_cold) to 0.52 V (tt) up and the unit sources keep Vds 0.30 to 0.48 V. The feed
+* follows VCC: from 2.7 to 3.3 V at tt, VBC moves 137 mV and XA 117 mV (still inside the switch's
+* and cascode's room; the headroom row is judged at 2.7 V). A feed that ignores VCC is left for later.
 xrbc VCC VBC VSS rppd w=1u l=60u
 xmbc VBC VBC VSS VSS sg13_lv_nmos w=1u l=1.2u
 xcbc VBC VSS cap_cmim w=18u l=18u
 
 * ---- VB_IN (R6): Vbe multiplier with a PTAT pull on its base. VB_IN = Vbe (1 + R1/R2) + Ip R1
 * with R1/R2 = 0.66 and Ip R1 = 0.32 V at 27 C: TAIL = VB_IN - Vbe = 0.66 Vbe + 0.32 V (T/300),
-* whose two slopes cancel near 0.85 V. Qvb runs 0.25-0.5 mA (the input pair's density); its
-* feed resistor from VCC makes VB_IN move only 20 mV from 2.7 to 3.3 V.
+* whose two slopes cancel near 0.85 V (TAIL 0.86-0.92 V at codes 32 and 63 over the corners: rules
+* bench). Its feed resistor from VCC lets VB_IN move 43 mV from 2.7 to 3.3 V at tt.
 xrfd VCC VB_IN VSS rppd w=2u l=17.7u
 xqvb vbc2 vbb VSS VSS npn13G2 Nx=1
 * a diode in Qvb's collector: alone, Qvb would see Vce = VB_IN = 1.72-1.77 V, over the 1.6 V rule;
@@ -96,10 +102,12 @@ xmqs qd3 IREF VSS VSS sg13_lv_nmos w=38.4u l=1u ng=8
 xcqon VQON VSS cap_cmim w=25u l=25u
 xccas VCAS VSS cap_cmim w=18u l=18u
 
-* ---- sign drivers, one a path. Loads R_a = 700 ohm from VCC (quad bases settle in about 50 ps).
-* Each side carries a 214 uA keep-alive (0.15 V: the on level, VQON's) and the steered 643 uA drops
-* the off side 0.45 V more (0.35 V at -40 C, IREF being PTAT). Two npn cascodes (bases VCAS and
-* VB_IN) split VCC so no npn sees more than 1.6 V and the lv steering pair's drains stay near 0.85 V.
+* ---- sign drivers, one a path. Loads R_a = 700 ohm from VCC, kept low so the quad bases follow a
+* sign change well inside the job bench's 1.2 ns windows. Each side carries a 214 uA keep-alive
+* (the on level, VQON's: 0.14 to 0.25 V below VCC) and the steered 643 uA drops the off side
+* 0.39 V (ff_cold) to 0.61 V (ss_hot) more, IREF being PTAT and rppd's corners apart. Two npn
+* cascodes (bases VCAS and VB_IN) split VCC so no npn sees more than 1.6 V and the lv steering
+* pair's drains stay near 0.85 V.
 xsdi SI SGN_IP SGN_IN VCAS VB_IN IREF VCC VDD12 VSS vm_sgndrv
 xsdq SQ SGN_QP SGN_QN VCAS VB_IN IREF VCC VDD12 VSS vm_sgndrv
 .ends vm_bias
@@ -116,8 +124,8 @@ xqln un VB_IN ln VSS npn13G2 Nx=1
 * keep-alives, 214 uA each (8.56 units)
 xmkp lp NREF VSS VSS sg13_lv_nmos w=27.4u l=1u ng=6
 xmkn ln NREF VSS VSS sg13_lv_nmos w=27.4u l=1u ng=6
-* steering pair: S = 1 pulls the P side down (sign -); S = 0 the N side (sign +). 20 um for
-* 643 uA at 0.3 V overdrive from a 1.08 V gate.
+* steering pair: S = 1 pulls the P side down (sign -); S = 0 the N side (sign +). 20 um: the
+* common source sits 0.35 V (ss_cold) to 0.63 V (ff_cold) up, leaving the tail sink its Vds.
 xmsp lp S st VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xmsn ln sb st VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xmst st NREF VSS VSS sg13_lv_nmos w=82.3u l=1u ng=16

@@ -7,7 +7,7 @@
 *   DAC: unit sources (gate VBN) -> switch pair (D to the main side, D# to the dummy side)
 *        -> one cascode on each output (gate VBC) -> TAIL / TAILD. Keep-alive of 1/4 LSB on each
 *        output, through its cascode, so an idle TAIL never floats (R3).
-* Full scale 63 LSB = 4 mA at GT mid-scale (LSB 63.5 uA); main + dummy current is constant (R5).
+* Full scale 63 LSB, 4.1 mA at GT mid-scale at tt (LSB 65 uA); main + dummy current is constant (R5).
 .subckt vm_slice IN_P IN_N E_P E_N ED_P ED_N TAIL TAILD OUT_P OUT_N SGN_P SGN_N D5 D4 D3 D2 D1 D0
 + VBN VBC VQON VCC VDD12 VSS
 
@@ -72,8 +72,10 @@ xq10f VCC VQON dcn VSS npn13G2 Nx=1
 xq10g VCC VQON dcn VSS npn13G2 Nx=1
 xq10h VCC VQON dcn VSS npn13G2 Nx=1
 
-* ---- 6-bit binary DAC. Unit source W = 4 um, L = 0.5 um: 63.5 uA at Vgs about 0.53 V at ss_cold
-* (Vdsat about 0.15 V); L = 0.5 um for matching (DNL well under 0.5 LSB) and output resistance.
+* ---- 6-bit binary DAC. Unit source W = 4 um, L = 0.5 um: an LSB of 65 uA at tt and 46 uA at
+* ss_cold (IREF is PTAT), with VBN 0.50 and 0.53 V (oppoint bench); L = 0.5 um for matching and
+* output resistance
+* (its DNL under mismatch is not simulated yet: the model's step rows are pending).
 * One device a bit, width scaled, fingers scaled, so each bit draws its own mismatch (kit notes).
 xms0 s0 VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
 xms1 s1 VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
@@ -86,7 +88,8 @@ xmka xa VBN VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 xmkb xb VBN VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 
 * switch pairs: minimum L, 2.5 um per LSB. Gates swing 0 to VDD12; the on switch sits in triode
-* under the cascode, so the unit source keeps Vds = XA - a few tens of mV (R4: headroom from the gate).
+* under the cascode, so the unit source keeps Vds = XA less 35 mV (ff_cold) to 167 mV (ss_hot) at
+* full scale (oppoint bench; R4: headroom from the gate).
 xmw0a xa ga0 s0 VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
 xmw0b xb gb0 s0 VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
 xmw1a xa ga1 s1 VSS sg13_lv_nmos w=5u l=0.13u ng=2
@@ -100,12 +103,12 @@ xmw4b xb gb4 s4 VSS sg13_lv_nmos w=40u l=0.13u ng=16
 xmw5a xa ga5 s5 VSS sg13_lv_nmos w=80u l=0.13u ng=32
 xmw5b xb gb5 s5 VSS sg13_lv_nmos w=80u l=0.13u ng=32
 
-* output cascodes, one a side: 4.2 mA at most, W = 160 um (the MSB switch's density twice over),
-* L = 0.13 um. Gate VBC from vm_bias's replica puts XA about 0.4 V: the sources' Vds.
+* output cascodes, one a side: 5 mA at most (GT = 31, tt), W = 160 um (the MSB switch's width twice
+* over), L = 0.13 um. Gate VBC from vm_bias's diode puts XA 0.37-0.52 V: the sources' Vds.
 xmca TAIL VBC xa VSS sg13_lv_nmos w=160u l=0.13u ng=32
 xmcb TAILD VBC xb VSS sg13_lv_nmos w=160u l=0.13u ng=32
 
-* switch drivers: D# for the dummy side from an inverter on VDD12 (min-size, gate load ~ 0.2 pF)
+* switch drivers: D# for the dummy side from an inverter on VDD12, scaled with the bit's switch width
 xmi0n gb0 D0 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmi0p gb0 D0 VDD12 VDD12 sg13_lv_pmos w=2u l=0.13u
 xmi1n gb1 D1 VSS VSS sg13_lv_nmos w=1u l=0.13u

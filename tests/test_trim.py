@@ -136,7 +136,9 @@ def test_fixture_ports(tmp_path):
     two.write_text(".subckt nextstage a b\n.ends nextstage\n")
     three = tmp_path / "three.sp"
     three.write_text("* x\n.SUBCKT nextstage a b vcc\n.ends\n")
-    assert nextstage_ports(two) == ["a", "b"] and nextstage_ports(three) == ["a", "b", "vcc"]
+    assert nextstage_ports(two) == ["a", "b"]
+    with pytest.raises(SetupError, match="expected"):
+        nextstage_ports(three)
     assert nextstage_ports(CASES / "trim_standin_fixture.sp") == ["a", "b"]
     with pytest.raises(SetupError):
         nextstage_ports(CASES / "trim_standin_vm_top.spice")

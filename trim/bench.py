@@ -4,6 +4,8 @@ The deck holds vm_top between the bench fixtures (architecture, "Pins of the mac
 differential port and the next stage's pair on RFOUT), with every logic and trim pin on its own
 DC source at 0 or vdd12. A measurement sets the trim pins, then for each of states p = 0 and
 p = 32 sets SI, SQ, CI, CQ, runs `ac` at 26 GHz and reads V(rfout_p) - V(rfout_n).
+It does not place benches/dut.sp's vm_dut, whose pins move only through alterparam and a reset: here
+each pin is a top-level source that `alter` moves between AC runs of the one session.
 Gain = 20 log10(|Vout| / (Vs/2)) with Vs = 1 V open-circuit across the port (specification,
 definitions). Imbalance = gain(p=0) - gain(p=32); quadrature error = phase(p=32) - phase(p=0) - 90
 deg, wrapped.
@@ -195,14 +197,14 @@ def netlist_files(root: Path, netlist: list[Path]) -> list[Path]:
 
 
 def nextstage_ports(fixture: Path) -> list[str]:
-    """The ports of the fixture's nextstage: (a, b) or (a, b, vcc), as the fixture file has it."""
+    """The ports of the fixture's nextstage, which must be (a, b): its loads have their own supply."""
     m = re.search(r"^\s*\.subckt\s+nextstage\s+([^\n]*)$", Path(fixture).read_text(errors="replace"),
                   re.I | re.M)
     if not m:
         raise SetupError(f"{fixture} defines no nextstage")
     ports = [t for t in m.group(1).split() if "=" not in t]
-    if len(ports) not in (2, 3):
-        raise SetupError(f"nextstage in {fixture} has ports {ports}: expected (a b) or (a b vcc)")
+    if len(ports) != 2:
+        raise SetupError(f"nextstage in {fixture} has ports {ports}: expected (a b)")
     return ports
 
 
@@ -212,7 +214,7 @@ def write_deck(path: Path, header: Path, netlist: list[Path], fixture: Path, vdd
         raise SetupError(f"{header} is missing")
     if not Path(fixture).is_file():
         raise SetupError(f"{fixture} is missing")
-    load_vcc = " vcc" if len(nextstage_ports(fixture)) == 3 else ""
+    nextstage_ports(fixture)
     lines = [f"* trim procedure: {title}",
              f".include {Path(header).resolve()}"]
     lines += [f".include {Path(p).resolve()}" for p in netlist]
@@ -224,7 +226,7 @@ def write_deck(path: Path, header: Path, netlist: list[Path], fixture: Path, vdd
               f"vsn sn 0 dc 0 ac {VS / 2:g} 180",
               "xsrc sp sn rfin_p rfin_n rfsrc",
               "xdut " + " ".join(VM_TOP_PORTS) + " vm_top",
-              f"xload rfout_p rfout_n{load_vcc} nextstage",
+              "xload rfout_p rfout_n nextstage",
               "* logic and trim pins: static sources at 0 or vdd12, altered between runs"]
     lines += [f"v{p} {p} 0 dc 0" for p in LOGIC_PINS]
     lines += [".end"]

@@ -97,6 +97,7 @@ design review (`docs/design-review.md`).
 |---|---|
 | `make typ STATE=16 AMP=0` | the whole modulator as transistors at 26 GHz, tt, one state: its codes (from Icarus), gain and phase |
 | `make corners STATE=16 AMP=0` | the same at the four corners |
+| `make oppoint` | the operating points that the circuits' comments quote, at the four corners and at tt from 2.7 to 3.3 V |
 | `make mc VDD=2.7` | the trim on the ten fixed-seed mismatch samples at ss_cold |
 | `make trim SAMPLE=7` | the production trim on one mismatch sample at ss_cold: prints its GT and QT codes and the imbalance after trim |
 | `make table` | the encoder's table from one AC code sweep of the slice at tt (design review R7) |

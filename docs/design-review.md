@@ -19,7 +19,7 @@ same figures. Commits after 6e73530 changed documents only. "Met" means every co
 | R7: a ratio table misses job_attenuation | `job` bench at every corner (rows job_phase, job_attenuation), the table made by tools/gen_table.py from the tt code sweep | worst phase error of the principal states 5.11 deg (ss_cold; limit 22.5); a = 15 attenuation 7.41 (ff_cold) to 8.20 dB (ss_hot; window 6.5-8.5): met. The generator reports 4.60 dB for a ratio table on the same sweep |
 | R8: CI time under-counted | the README's table of results, with each bench's minutes | the whole CI took 3 minutes on 8 cores (195 s; job 1.7 to 2.3 minutes a corner) |
 | R9: the Gilbert gain line counted Le alone | `ac` at ss_hot (row gain) | least gain of the principal states -2.98 dB at ss_hot (budget about -3, limit -8): met |
-| R10: codes set through d_cosim don't reach DC or AC | every deck that is not the logic-in-the-loop transient takes its codes from an Icarus run of the encoder (`build/codes/*.inc`, `make codes`) and prints the codes it read back from the macro's pins through `codeprobe` (ac, lin, idd, headroom, stab, typ; job prints each window's codes; trim prints the codes it applied) | e.g. ac at tt: p = 16 read back as SI 0, SQ 0, CI 37, CQ 34, as the encoder gives |
+| R10: codes set through d_cosim don't reach DC or AC | every deck that is not the logic-in-the-loop transient takes its codes from an Icarus run of the encoder (`build/codes/*.inc`, `make codes`) and prints the codes it read back from the macro's pins through `codeprobe` (ac, lin, idd, headroom, stab, rules, gtrange, typ; job prints each window's codes; trim prints the codes it applied) | e.g. ac at tt: p = 16 read back as SI 0, SQ 0, CI 37, CQ 34, as the encoder gives |
 | Second review, case 1: mismatch rows on the model can lose the I/Q mismatch they judge | held for the plan (a block deck with the same seed draws other devices than vm_top's slices). The model is not built yet: the rule is in its description (docs/model.md, "One sample, one session") | not built yet; listed in signoff/pending (model-one-session and the model's rows) |
 
 Other checks the project keeps as its own rows (same run): no npn13G2 above Vce 1.6 V (row
