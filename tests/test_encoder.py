@@ -50,35 +50,54 @@ def test_word_without_load_changes_nothing():
 
 
 def test_quadrants_turn_the_first_quadrant_pair():
-    """p + 32 is the pair turned by 90 deg: I and Q codes swap, signs (1,0), (1,1), (0,1)."""
+    """p + 32 is the entry turned by 90 deg: I and Q codes swap and the signs follow j*V."""
     states = [(p, a) for a in range(16) for p in range(128)]
     got = dict(zip(states, ec.codes(states)))
+    entries = read_table(ec.TABLE)
+    flipped = 0
     for a in range(16):
         for p in range(32):
+            nq = entries[a * 32 + p][0]
+            flipped += nq
             q0 = got[(p, a)]
-            assert (q0["si"], q0["sq"]) == (0, 0)
-            assert got[(p + 32, a)] == dict(si=1, sq=0, ci=q0["cq"], cq=q0["ci"])
-            assert got[(p + 64, a)] == dict(si=1, sq=1, ci=q0["ci"], cq=q0["cq"])
-            assert got[(p + 96, a)] == dict(si=0, sq=1, ci=q0["cq"], cq=q0["ci"])
+            assert (q0["si"], q0["sq"]) == (0, nq)
+            assert got[(p + 32, a)] == dict(si=1 - nq, sq=0, ci=q0["cq"], cq=q0["ci"])
+            assert got[(p + 64, a)] == dict(si=1, sq=1 - nq, ci=q0["ci"], cq=q0["cq"])
+            assert got[(p + 96, a)] == dict(si=nq, sq=1, ci=q0["cq"], cq=q0["ci"])
+    assert 0 < flipped < 512, "the committed table should use the Q sign bit somewhere, not everywhere"
+
+
+def test_quadrants_of_a_flipped_entry_by_vector():
+    """A flipped entry turned by the encoder is j^q times V1 = G(ci1) - j*G(cq1)."""
+    entries = read_table(ec.TABLE)
+    idx = next(i for i, (nq, ci, cq) in sorted(entries.items()) if nq == 1 and ci != cq)
+    p, a = idx % 32, idx // 32
+    _, ci1, cq1 = entries[idx]
+    gain = {ci1: 3.0, cq1: 0.5}      # stand-in slice gains: unequal, so a swap or a sign shows
+    v1 = gain[ci1] - 1j * gain[cq1]
+    for q in range(4):
+        c = ec.codes([(p + 32 * q, a)])[0]
+        v = (1 - 2 * c["si"]) * gain[c["ci"]] + 1j * (1 - 2 * c["sq"]) * gain[c["cq"]]
+        assert abs(v - (1j ** q) * v1) < 1e-9, f"quadrant {q}: {c} gives {v}, want {(1j ** q) * v1}"
 
 
 def read_table(path):
     entries = {}
     with open(path) as fh:
         for line in fh:
-            m = re.match(r"\s*9'd(\d+)\s*:\s*vm_table = \{6'd(\d+)\s*, 6'd(\d+)\s*\};", line)
+            m = re.match(r"\s*9'd(\d+)\s*:\s*vm_table = \{1'd([01]), 6'd(\d+)\s*, 6'd(\d+)\s*\};", line)
             if m:
-                idx, ci, cq = (int(x) for x in m.groups())
+                idx, nq, ci, cq = (int(x) for x in m.groups())
                 assert idx not in entries, f"index {idx} twice"
-                entries[idx] = (ci, cq)
+                entries[idx] = (nq, ci, cq)
     return entries
 
 
 def test_table_entries_in_range_and_complete():
     entries = read_table(ec.TABLE)
     assert sorted(entries) == list(range(512))
-    assert all(0 <= c <= 63 for pair in entries.values() for c in pair)
-    assert entries[0] == (63, 0), "p = 0, a = 0 is the reference vector G(63) + j*G(0)"
+    assert all(0 <= c <= 63 for entry in entries.values() for c in entry[1:])
+    assert entries[0] == (0, 63, 0), "p = 0, a = 0 is the reference vector G(63) + j*G(0)"
 
 
 def test_table_matches_encoder():
@@ -86,7 +105,7 @@ def test_table_matches_encoder():
     entries = read_table(ec.TABLE)
     states = [(p, a) for a in (0, 5, 15) for p in range(32)]
     for (p, a), c in zip(states, ec.codes(states)):
-        assert (c["ci"], c["cq"]) == entries[a * 32 + p]
+        assert (c["sq"], c["ci"], c["cq"]) == entries[a * 32 + p]
 
 
 def test_table_is_generated_from_the_input_it_names(tmp_path):

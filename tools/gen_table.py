@@ -5,12 +5,13 @@
 CSV is the slice's AC code sweep at 26 GHz, tt: lines starting with '#' are comments, then a header
 `code,re,im` and 64 rows, G(code) for code 0..63 (keep-alive included, so G(0) is small, not zero).
 
-With both signs positive the output vector is V(ci, cq) = G(ci) + j*G(cq). The reference state
-(p = 0, a = 0) is V(63, 0): magnitude A0, angle phi0. For p in 0..31 and a in 0..15 the target is
+With the I sign positive the output vector is V(nq, ci, cq) = G(ci) + j*(-1)^nq*G(cq). The reference
+state (p = 0, a = 0) is V(0, 63, 0): magnitude A0, angle phi0. For p in 0..31 and a in 0..15 the
+target is
 
     T(p, a) = A0 * 10^(-a/40) * exp(j*(phi0 + p * 2.8125 deg))
 
-and the table holds the (ci, cq) in 0..63 x 0..63 that minimises
+and the table holds the (nq, ci, cq) in {0, 1} x 0..63 x 0..63 that minimises
 
     cost = (phase error / SIGMA_PHASE_DEG)^2 + (amplitude error / SIGMA_AMP_DB)^2
 
@@ -24,10 +25,10 @@ has about 0.6 deg in the budget) and the amplitude rows loose (1 dB RMS), so a d
 as much as half a dB of amplitude: the search spends the DAC's resolution on phase. Where no pair is
 within the bound, the plain cost decides and the summary counts the state.
 
-The first-quadrant pair can only turn the vector counterclockwise from the I axis (cq >= 0 with a
-positive Q sign). Where the slice's phase leads at low current (a degenerated pair's phase lag grows
-with its gm), states near p = 0 at a > 0 keep that lead as phase error; the phase rows are at full
-amplitude, where the reference itself is the p = 0 state. The code sweep, not a ratio such as
+A degenerated pair's phase lag grows with its gm, so the slice leads at low current: I at code 27
+is about 3 deg ahead of code 63. States near p = 0 at a > 0 then need a small negative Q to turn
+back, which the Q sign bit nq gives; without it they kept the lead as AM-PM (6.4 deg at p = 0,
+a = 15 at tt). The code sweep, not a ratio such as
 round(63*10^(-a/40)*cos), sets the codes: the degenerated pair's gain is not proportional to its
 current (design review R7).
 """
@@ -79,6 +80,12 @@ def sweep_comment(path):
     return ""
 
 
+def vector(g, entry):
+    """Output vector of a table entry (nq, ci, cq) with the I sign positive."""
+    nq, ci, cq = entry
+    return g[ci] + 1j * (1 - 2 * nq) * g[cq]
+
+
 def errors(v, t):
     """(phase error in deg, amplitude error in dB) of vector v against target t."""
     r = v / t
@@ -86,11 +93,12 @@ def errors(v, t):
 
 
 def invert(g):
-    """table[p][a] = (ci, cq) and the reference (A0, phi0) for gains g[0..63]."""
+    """table[p][a] = (nq, ci, cq) and the reference (A0, phi0) for gains g[0..63]."""
     ref = g[N_CODE - 1] + 1j * g[0]
     a0, phi0 = abs(ref), cmath.phase(ref)
     # all candidate vectors once; the weighted cost is evaluated only near the target
-    cand = [(g[ci] + 1j * g[cq], ci, cq) for ci in range(N_CODE) for cq in range(N_CODE)]
+    cand = [(g[ci] + 1j * (1 - 2 * nq) * g[cq], nq, ci, cq)
+            for nq in (0, 1) for ci in range(N_CODE) for cq in range(N_CODE)]
     k_amp = math.log(10) / 20          # dB -> natural log of magnitude
     w_ph = 1 / math.radians(SIGMA_PHASE_DEG)
     w_am = 1 / (SIGMA_AMP_DB * k_amp)
@@ -100,13 +108,14 @@ def invert(g):
         row = []
         for a in range(N_AMP):
             t = a0 * 10 ** (-a / 40) * cmath.exp(1j * (phi0 + math.radians(p * STEP_DEG)))
-            best = None                        # (outside the bound, cost, ci, cq)
-            for v, ci, cq in cand:
+            best = None                        # (outside the bound, cost, nq, ci, cq)
+            for v, nq, ci, cq in cand:
                 lr = cmath.log(v / t)          # real: ln|V/T|, imag: phase error in rad
-                key = (a > 0 and abs(lr.real) > tol, (w_ph * lr.imag) ** 2 + (w_am * lr.real) ** 2, ci, cq)
+                key = (a > 0 and abs(lr.real) > tol, (w_ph * lr.imag) ** 2 + (w_am * lr.real) ** 2,
+                       nq, ci, cq)
                 if best is None or key < best:
                     best = key
-            row.append((best[2], best[3]))
+            row.append(best[2:])
         table.append(row)
     return table, a0, phi0
 
@@ -116,18 +125,17 @@ def summary(g, table, a0, phi0):
     ph_err, am_err = [], []
     for p in range(N_PHASE):
         for a in range(N_AMP):
-            ci, cq = table[p][a]
             t = a0 * 10 ** (-a / 40) * cmath.exp(1j * (phi0 + math.radians(p * STEP_DEG)))
-            e_ph, e_am = errors(g[ci] + 1j * g[cq], t)
+            e_ph, e_am = errors(vector(g, table[p][a]), t)
             ph_err.append((abs(e_ph), p, a))
             am_err.append((abs(e_am), p, a))
     ph0 = [e for e, p, a in ph_err if a == 0]
     rms = lambda xs: math.sqrt(sum(x * x for x in xs) / len(xs))
-    v0 = g[table[0][0][0]] + 1j * g[table[0][0][1]]
-    v15 = g[table[0][15][0]] + 1j * g[table[0][15][1]]
+    v0 = vector(g, table[0][0])
+    v15 = vector(g, table[0][15])
     ratio15 = round(63 * 10 ** (-15 / 40))
     # adjacent steps at a = 0, 31 -> 32 included (p = 32 is the p = 0 pair turned by 90 deg)
-    ang = [cmath.phase(g[table[p][0][0]] + 1j * g[table[p][0][1]]) for p in range(N_PHASE)]
+    ang = [cmath.phase(vector(g, table[p][0])) for p in range(N_PHASE)]
     ang.append(ang[0] + math.pi / 2)
     steps = [math.degrees((ang[k + 1] - ang[k] + math.pi) % (2 * math.pi) - math.pi) for k in range(N_PHASE)]
     return {
@@ -153,7 +161,7 @@ def render(table, src, comment, s):
         f"// GENERATED by tools/gen_table.py from {src}: do not edit, regenerate.",
         f"//   python3 tools/gen_table.py {src} rtl/vm_encoder_table.svh",
         f"// Sweep: {comment or '(no comment line)'}",
-        "// First-quadrant codes, both signs positive: V = G(ci) + j*G(cq) inverted to the target",
+        "// First-quadrant codes, I sign positive: V = G(ci) + j*(-1)^nq*G(cq) inverted to the target",
         "// A0*10^(-a/40)*exp(j*(phi0 + p*2.8125 deg)), A0 and phi0 those of G(63) + j*G(0);",
         f"// cost (phase err / {SIGMA_PHASE_DEG} deg)^2 + (amplitude err / {SIGMA_AMP_DB} dB)^2,"
         f" amplitude error within {AMP_TOL_DB} dB for a > 0 ({s['states_outside_amp_bound']} states outside).",
@@ -163,14 +171,14 @@ def render(table, src, comment, s):
         f"// adjacent steps at a = 0 {s['step_min_a0_deg']:.2f} to {s['step_max_a0_deg']:.2f} deg;"
         f" attenuation of a = 15 at p = 0 {s['atten_a15_db']:.2f} dB"
         f" (a ratio table would give {s['ratio_table_atten_a15_db']:.2f} dB).",
-        "// vm_table(p, a) = {ci, cq}; index {a, p}.",
-        "function automatic logic [11:0] vm_table(input logic [4:0] p, input logic [3:0] a);",
+        "// vm_table(p, a) = {nq, ci, cq}; index {a, p}.",
+        "function automatic logic [12:0] vm_table(input logic [4:0] p, input logic [3:0] a);",
         "  case ({a, p})",
     ]
     for a in range(N_AMP):
         for p in range(N_PHASE):
-            ci, cq = table[p][a]
-            lines.append(f"    9'd{a * N_PHASE + p:<3d}: vm_table = {{6'd{ci:<2d}, 6'd{cq:<2d}}};"
+            nq, ci, cq = table[p][a]
+            lines.append(f"    9'd{a * N_PHASE + p:<3d}: vm_table = {{1'd{nq}, 6'd{ci:<2d}, 6'd{cq:<2d}}};"
                          f"  // p={p:<2d} a={a}")
     lines += [
         "    default: vm_table = 'x;",
