@@ -9,7 +9,7 @@ VDD ?= 2.7
 PRINCIPAL := 0,0 16,0 32,0 48,0 64,0 80,0 96,0 112,0
 RTL := rtl/vm_encoder.sv rtl/vm_encoder_table.svh rtl/tb_codes.sv
 
-.PHONY: all codes typ corners oppoint mc trim table test signoff layout states clean
+.PHONY: all codes typ corners oppoint crossed mc trim table test signoff layout states clean
 all: codes
 
 # Static codes for the decks, from an Icarus run of the encoder (design review R10), and the
@@ -36,6 +36,11 @@ oppoint: codes
 	signoff sim $(CONFIG) oppoint --corner tt,ss_cold,ss_hot,ff_cold --out build/oppoint/corners
 	signoff sim $(CONFIG) oppoint --corner tt --at vdd=2.7,3.3 --out build/oppoint/vcc
 
+# Each block's shortest bench at the crossed corners (corners/crossed.toml), outside CI
+CROSSED := ss_cold_hv,ff_hot_lv,ssdev_bcspass,ffdev_wcspass
+crossed: codes
+	for b in qap qtrange headroom rules stab ac; do signoff sim corners/crossed.toml $$b --corner $(CROSSED) --out build/crossed/$$b || exit 1; done
+
 # The fixed-seed mismatch run at the lowest supply, slow, -40 C: the trim on the ten samples
 mc: codes
 	signoff sim $(CONFIG) trim --corner ss_cold --samples 10 --at vdd=$(VDD)
@@ -44,15 +49,26 @@ mc: codes
 trim: codes
 	$(PYTHON) -m trim --corner ss_cold --sample $(SAMPLE)
 
-# The encoder's table from one AC code sweep of the slice at tt (design review R7)
+# Every phase state and the amplitude states of p = 0 and 48 on transistors, before and after
+# trim: make sweep CORNER=ss_cold SAMPLES=10 (SAMPLES=0 for the corner's nominal models)
+CORNER ?= ss_cold
+SAMPLES ?= 10
+JOBS ?= 4
+.PHONY: sweep
+sweep:
+	$(PYTHON) -m sweep --corner $(CORNER) --samples $(SAMPLES) --jobs $(JOBS)
+
+# The encoder's table from one AC code sweep of the I slice in the whole macro. tt is the corner
+# whose G(code) phase lies nearest the mean of ss_hot's and ff_cold's (0.24 deg RMS over codes 2 to 62).
+TABLE_CORNER := tt
 table:
-	signoff sim $(CONFIG) slice_sweep --corner tt --out build/table
-	{ echo "# GENERATED from the run log of benches/slice_sweep.sp (signoff sim $(CONFIG) slice_sweep --corner tt) by 'make table': do not edit."; \
-	  echo "# G(code): differential RFOUT volts per differential volt at the I slice's input pair, 26 GHz, tt, GT = 16, QT = 8."; \
+	signoff sim $(CONFIG) slice_sweep --corner $(TABLE_CORNER) --out build/table
+	{ echo "# GENERATED from the run log of benches/slice_sweep.sp (signoff sim $(CONFIG) slice_sweep --corner $(TABLE_CORNER)) by 'make table': do not edit."; \
+	  echo "# G(code): differential RFOUT volts per volt of Vs/2, 26 GHz, $(TABLE_CORNER), I slice at the code with its sign positive, Q slice at 0, GT = 16, QT = 8."; \
 	  echo "code,re,im"; \
-	  grep '^gcode' build/table/spec/slice_sweep/tt/run.log | awk '{print $$2","$$3","$$4}'; } > rtl/data/slice_sweep_tt.csv
-	test $$(grep -c '^[0-9]' rtl/data/slice_sweep_tt.csv) -eq 64
-	$(PYTHON) tools/gen_table.py rtl/data/slice_sweep_tt.csv rtl/vm_encoder_table.svh
+	  grep '^gcode' build/table/spec/slice_sweep/$(TABLE_CORNER)/run.log | awk '{print $$2","$$3","$$4}'; } > rtl/data/slice_sweep_$(TABLE_CORNER).csv
+	test $$(grep -c '^[0-9]' rtl/data/slice_sweep_$(TABLE_CORNER).csv) -eq 64
+	$(PYTHON) tools/gen_table.py rtl/data/slice_sweep_$(TABLE_CORNER).csv rtl/vm_encoder_table.svh
 
 # The project's own tests (encoder in Icarus, trim procedure)
 test: codes
@@ -62,8 +78,13 @@ test: codes
 signoff: codes
 	signoff run $(CONFIG)
 
-# Not built yet (signoff/pending lists them): fail rather than pretend
-layout states:
+# The drawn core: its GDS and picture, then DRC, LVS, extraction and its headroom row
+layout:
+	$${PYTHON_EXE:-python3} layout/vm_slice.py
+	signoff run signoff/vm_slice.toml
+
+# Not built yet (signoff/pending lists it): fail rather than pretend
+states:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

@@ -1,8 +1,4 @@
-* ac -- the gain row (specification, definitions: gain row): the least gain of the eight principal
-* states p = 0, 16 .. 112 at a = 0, 24 to 28 GHz in 0.5 GHz steps, trim pins at mid-scale. One
-* vm_dut a state, each with its codes from an Icarus run of the encoder (build/codes/principal.inc,
-* made by 'make codes'; design review R10). Also prints each state's least gain and the codes read
-* back from its pins at the operating point (R10), and the gain at 26 GHz of the reference state.
+* ac: least gain over the band
 .include fixture.sp
 .include codebits.sp
 .include dut.sp
@@ -10,9 +6,10 @@
 .include ../build/codes/principal.inc
 vcc vcc 0 {vdd}
 vdd12 vdd12 0 {vdd12}
-* Vs = 1 V differential: gain = |V(outp) - V(outn)| / (Vs/2)
+* source, Vs = 1 V differential
 vsp sp 0 dc 0 ac 0.5
 vsn sn 0 dc 0 ac 0.5 180
+* principal states, codes from the encoder's Icarus run
 x0 vcc vdd12 sp sn outp0 outn0 vm_dut si={st0_0_si} sq={st0_0_sq} ci={st0_0_ci} cq={st0_0_cq}
 x16 vcc vdd12 sp sn outp16 outn16 vm_dut si={st16_0_si} sq={st16_0_sq} ci={st16_0_ci} cq={st16_0_cq}
 x32 vcc vdd12 sp sn outp32 outn32 vm_dut si={st32_0_si} sq={st32_0_sq} ci={st32_0_ci} cq={st32_0_cq}
@@ -23,6 +20,8 @@ x96 vcc vdd12 sp sn outp96 outn96 vm_dut si={st96_0_si} sq={st96_0_sq} ci={st96_
 x112 vcc vdd12 sp sn outp112 outn112 vm_dut si={st112_0_si} sq={st112_0_sq} ci={st112_0_ci} cq={st112_0_cq}
 .control
 set num_threads=1
+
+* print the codes found on the pins
 op
 foreach p 0 16 32 48 64 80 96 112
   foreach c si sq ci cq
@@ -30,6 +29,8 @@ foreach p 0 16 32 48 64 80 96 112
     echo "code_p{$p}_{$c} = $&code"
   end
 end
+
+* find each state's least gain, 24 to 28 GHz in 0.5 GHz steps
 ac lin 9 24e9 28e9
 let gmin = 1000
 foreach p 0 16 32 48 64 80 96 112

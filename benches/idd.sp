@@ -1,16 +1,13 @@
-* idd -- supply_current row (specification, definitions: supply current): the current drawn from VCC
-* and VDD12 together, from a transient, at the state and trim codes that draw the most. Candidates:
-* p = 0 (I alone), p = 16 (both paths on) and p = 32 (Q alone), each at GT = 0 and GT = 31 (the trim
-* moves current between the paths), QT = 15; codes from an Icarus run of the encoder (R10). Each
-* candidate has its own VCC and VDD12 sources, and each supply's share is printed too. No RF: the
-* macro's bias does not move with a small signal, and the follower sinks are resistive.
+* idd: supply current
 .include fixture.sp
 .include codebits.sp
 .include dut.sp
 .include ../circuits/vm_top.spice
 .include ../build/codes/principal.inc
+* no RF: the bias does not move with a small signal
 vsp sp 0 0
 vsn sn 0 0
+* candidates p = 0, 16, 32 at GT = 0 and 31, QT = 15, each on its own supplies
 vc1 vc1 0 {vdd}
 vl1 vl1 0 {vdd12}
 x1 vc1 vl1 sp sn o1p o1n vm_dut si={st0_0_si} sq={st0_0_sq} ci={st0_0_ci} cq={st0_0_cq} qt=15 gt=0
@@ -31,6 +28,10 @@ vl6 vl6 0 {vdd12}
 x6 vc6 vl6 sp sn o6p o6n vm_dut si={st32_0_si} sq={st32_0_sq} ci={st32_0_ci} cq={st32_0_cq} qt=15 gt=31
 .control
 set num_threads=1
+
+* take the current from a transient
+* A failed operating point falls back to a transient one without a word, so no figure here comes
+* from .op.
 tran 2p 0.4n
 let imax = 0
 foreach k 1 2 3 4 5 6

@@ -1,36 +1,18 @@
-* job_logic.sp -- the encoder in the loop of the whole-circuit transient (job bench): vm_encoder
-* runs in Icarus through d_cosim, with its clock, reset, load and nine words, and drives the macro's
-* logic pins si sq ci5..ci0 cq5..cq0 at 0 or {vdd12}. Include it at the top level of the deck:
-*     .include benches/job_logic.sp
-* It needs the compiled encoder, made from the sources before the run:
-*     python3 -m tools.encoder_codes --vvp build/logic/vm_encoder.vvp
-* (iverilog -g2012 -I rtl -s vm_encoder: vm_encoder must be the only root module, since d_cosim
-* takes the first root's ports as its own). signoff links "$ROOT/..." in sim_args into the run folder
-* (./cosimNNNN) and refuses a missing file ("sim_args: there is no file ..."); ngspice alone would
-* print "Unable to open input file.", run on with every pin at 0 V and exit 0. A stale file is not
-* caught by either: build it from the sources before each run, and let the deck print the codes it
-* read on the pins in each window beside its figures (design review R10).
+* job_logic: the encoder in the loop
+* vm_encoder runs in Icarus through d_cosim with its clock, reset, LOAD and nine words, and drives the
+* macro's si, sq, ci5..ci0 and cq5..cq0 at 0 or {vdd12}. Include it at the deck's top level; it needs
+* build/logic/vm_encoder.vvp, made from the sources before each run (make codes), because neither
+* signoff nor ngspice notices a stale file. vm_encoder must be the only root module, since d_cosim
+* takes the first root's ports as its own.
 *
-* States, in order: p = 0, 16, 32 ... 112 at a = 0 (the principal states), then p = 0 at a = 15.
+* Windows of 1.2 ns, one rising CLK edge each at 0.4 + 1.2 k ns; the word changes at the falling
+* edge before. States in order: p = 0, 16 ... 112 at a = 0, then p = 0 at a = 15. The pins move
+* about 22 ps after an edge (bridge 1 ps, d_cosim 1 ps, ramp 20 ps). Reset pulses from 0.05 to
+* 0.15 ns, since an input held low from t = 0 gives Icarus no edge.
 *
-* Timing (ns). CLK has one rising edge a window, at jl_t0 + k*jl_tw; LOAD is high from 0.2 ns on, so
-* each edge loads the word that was put on PH/AMP half a period before (at the falling edge):
-*     window k = 0..8:  from 0.4 + 1.2*k  to  1.6 + 1.2*k     (state 8 ends at 11.2: tran to 11.2n)
-*     k: 0 p=0  0.4-1.6 | 1 p=16 1.6-2.8 | 2 p=32 2.8-4.0 | 3 p=48 4.0-5.2 | 4 p=64 5.2-6.4
-*        5 p=80 6.4-7.6 | 6 p=96 7.6-8.8 | 7 p=112 8.8-10.0 | 8 p=0 a=15 10.0-11.2
-* The pins reach their new level about 22 ps after the edge (1 ps input bridge, 1 ps d_cosim,
-* 20 ps ramp); measure each state late in its window, after the RF has settled.
-* At the operating point every pin is 0 V (d_cosim's outputs start at zero, and no edge has reached
-* the encoder yet); RST_N falls at 0.05 ns and rises at 0.15 ns, which puts the reference state's
-* codes (p = 0, a = 0) on the pins from 0.05 ns, so window 0 starts from an RF that has had 0.35 ns.
-*
-* Clock: 833 MHz, one edge a window, because the job asks no more of it (one load a state) and the
-* table behind the flops is about 13 gate levels deep: at 5 GHz the flow could not meet 200 ps at the
-* slow corner, and the bench should not run the logic faster than the flow times it. Icarus runs
-* the RTL with zero delay, so the clock rate changes nothing else here.
-*
-* XSPICE bridges and d_cosim default to 1 ns delays (tool notes): all are set here. The Icarus time
-* step is the module's precision, 1 ps (`timescale 1ns/1ps`).
+* The clock runs at 833 MHz, one load a window: the table behind the flops is about 13 gate levels
+* deep and the bench must not run the logic faster than the flow times it.
+* XSPICE bridges and d_cosim default to 1 ns delays, so every delay is set here.
 
 .param jl_tw = 1.2n           $ one state's window = one clock period
 .param jl_t0 = 0.4n           $ first loading edge (start of window 0)

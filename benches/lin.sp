@@ -1,24 +1,22 @@
-* lin -- compression row (specification, definitions; design review R2): gain at -12 dBm available
-* input power minus small-signal gain, 26 GHz, in the reference state p = 0 and in p = 16 (both paths
-* on). The small-signal gain comes from AC (design review R8), the large-signal one from a 1 ns
-* transient: the fundamental of V(RFOUT_P) - V(RFOUT_N) over 0.5 to 1.0 ns (13 whole periods).
-* -12 dBm available from 100 ohm: Vs = sqrt(8 x 100 x 63.1 uW) = 0.2247 V peak, open circuit.
-* Codes from an Icarus run of the encoder, printed as read back from the pins (R10). Prints both
-* states' figures and the one farther from zero.
+* lin: compression at -12 dBm
 .include fixture.sp
 .include codebits.sp
 .include dut.sp
 .include ../circuits/vm_top.spice
 .include ../build/codes/principal.inc
+* -12 dBm available from 100 ohm: Vs = sqrt(8 x 100 x 63.1 uW) = 0.2247 V peak, open circuit
 .param vs_pk=0.2247
 vcc vcc 0 {vdd}
 vdd12 vdd12 0 {vdd12}
 vsp sp 0 dc 0 ac 0.5 sin(0 {vs_pk/2} 26e9)
 vsn sn 0 dc 0 ac 0.5 180 sin(0 {-vs_pk/2} 26e9)
+* states p = 0 and 16
 x0 vcc vdd12 sp sn outp0 outn0 vm_dut si={st0_0_si} sq={st0_0_sq} ci={st0_0_ci} cq={st0_0_cq}
 x16 vcc vdd12 sp sn outp16 outn16 vm_dut si={st16_0_si} sq={st16_0_sq} ci={st16_0_ci} cq={st16_0_cq}
 .control
 set num_threads=1
+
+* print the codes found on the pins
 op
 foreach p 0 16
   foreach c si sq ci cq
@@ -26,10 +24,14 @@ foreach p 0 16
     echo "code_p{$p}_{$c} = $&code"
   end
 end
+
+* take the small-signal gain from AC
 ac lin 1 26e9 26e9
 let gss0 = db(2*mag(v(outp0) - v(outn0)))
 let gss16 = db(2*mag(v(outp16) - v(outn16)))
 set acplot = $curplot
+
+* take the fundamental over 0.5 to 1.0 ns, 13 whole periods
 tran 0.25p 1.0n 0.5n 0.25p
 linearize v(outp0) v(outn0) v(outp16) v(outn16)
 let w = 2*pi*26e9

@@ -2,12 +2,13 @@
 .subckt vm_out OUT_P OUT_N RFOUT_P RFOUT_N VCC VSS
 
 * load
-* 576 pH resonates the quad collectors, the followers' bases and the wire to them (about 77 fF
-* on OUT) near 26 to 27 GHz; the band's gain peaks at 25.5 GHz at ss_hot and 28.5 GHz at ff_cold
-xlp VCC OUT_P ind_q12 l=576p
-xln VCC OUT_N ind_q12 l=576p
-* 122 ohm (4/1.6 um of rppd): with the coil's own 1.1 kohm loss, R_L near 110 ohm and a tank Q
-* of about 1.2
+* 380 pH resonates about 96 fF on OUT near 26 GHz: both extracted slices' quad collectors and
+* output wiring, the wire to the load and the followers' bases. The drawn slices' outputs added
+* some 26 fF a side each to the schematic's estimate, which had asked for 576 pH.
+xlp VCC OUT_P ind_q12 l=380p
+xln VCC OUT_N ind_q12 l=380p
+* 122 ohm (4/1.6 um of rppd): with the coil's own 740 ohm loss, R_L near 105 ohm and a tank Q
+* of about 1.7
 xrlp VCC OUT_P VSS rppd w=4u l=1.6u
 xrln VCC OUT_N VSS rppd w=4u l=1.6u
 
