@@ -1,6 +1,9 @@
 """The encoder's behaviour in Icarus, through tools/encoder_codes.py, and its generated table."""
+import cmath
+import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -54,26 +57,42 @@ def test_quadrants_turn_the_first_quadrant_pair():
     states = [(p, a) for a in range(16) for p in range(128)]
     got = dict(zip(states, ec.codes(states)))
     entries = read_table(ec.TABLE)
-    flipped = 0
     for a in range(16):
         for p in range(32):
             nq = entries[a * 32 + p][0]
-            flipped += nq
             q0 = got[(p, a)]
             assert (q0["si"], q0["sq"]) == (0, nq)
             assert got[(p + 32, a)] == dict(si=1 - nq, sq=0, ci=q0["cq"], cq=q0["ci"])
             assert got[(p + 64, a)] == dict(si=1, sq=1 - nq, ci=q0["ci"], cq=q0["cq"])
             assert got[(p + 96, a)] == dict(si=nq, sq=1, ci=q0["cq"], cq=q0["ci"])
-    assert 0 < flipped < 512, "the committed table should use the Q sign bit somewhere, not everywhere"
 
 
-def test_quadrants_of_a_flipped_entry_by_vector():
+def leading_sweep(path):
+    """A stand-in slice whose phase leads by up to 4 deg at mid codes, as a degenerated pair does."""
+    with open(path, "w") as fh:
+        fh.write("code,re,im\n")
+        for c in range(64):
+            g = (c + 0.25) / 63.25 * cmath.exp(1j * math.radians(4.0 * math.sin(math.pi * c / 63)))
+            fh.write(f"{c},{g.real:.6f},{g.imag:.6f}\n")
+
+
+def test_quadrants_of_a_flipped_entry_by_vector(tmp_path, monkeypatch):
     """A flipped entry turned by the encoder is j^q times V1 = G(ci1) - j*G(cq1)."""
-    entries = read_table(ec.TABLE)
-    idx = next(i for i, (nq, ci, cq) in sorted(entries.items()) if nq == 1 and ci != cq)
-    p, a = idx % 32, idx // 32
-    _, ci1, cq1 = entries[idx]
-    gain = {ci1: 3.0, cq1: 0.5}      # stand-in slice gains: unequal, so a swap or a sign shows
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    for name in ("vm_encoder.sv", "tb_codes.sv"):
+        shutil.copy(os.path.join(ec.RTL, name), rtl / name)
+    leading_sweep(tmp_path / "lead.csv")
+    subprocess.run([sys.executable, os.path.join(ROOT, "tools", "gen_table.py"), str(tmp_path / "lead.csv"),
+                    str(rtl / "vm_encoder_table.svh")], check=True, capture_output=True)
+    monkeypatch.setattr(ec, "RTL", str(rtl))
+    monkeypatch.setattr(ec, "SOURCES", [str(rtl / "vm_encoder.sv"), str(rtl / "tb_codes.sv")])
+    entries = read_table(rtl / "vm_encoder_table.svh")
+    flipped = [i for i, (nq, ci, cq) in sorted(entries.items()) if nq == 1 and ci != cq]
+    assert flipped, "the leading stand-in should need the Q sign bit near p = 0"
+    p, a = flipped[0] % 32, flipped[0] // 32
+    _, ci1, cq1 = entries[flipped[0]]
+    gain = {ci1: 3.0, cq1: 0.5}      # unequal, so a swap or a sign shows
     v1 = gain[ci1] - 1j * gain[cq1]
     for q in range(4):
         c = ec.codes([(p + 32 * q, a)])[0]

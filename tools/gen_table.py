@@ -25,10 +25,11 @@ has about 0.6 deg in the budget) and the amplitude rows loose (1 dB RMS), so a d
 as much as half a dB of amplitude: the search spends the DAC's resolution on phase. Where no pair is
 within the bound, the plain cost decides and the summary counts the state.
 
-A degenerated pair's phase lag grows with its gm, so the slice leads at low current: I at code 27
-is about 3 deg ahead of code 63. States near p = 0 at a > 0 then need a small negative Q to turn
+A degenerated pair's phase lag grows with its gm, so the slice can lead at low current: on the
+schematic at tt, I at code 27 was about 3 deg ahead of code 63. States near p = 0 at a > 0 then need a small negative Q to turn
 back, which the Q sign bit nq gives; without it they kept the lead as AM-PM (6.4 deg at p = 0,
-a = 15 at tt). The code sweep, not a ratio such as
+a = 15 with the schematic slice at tt). The extracted slice lags at every code at tt, so a table
+made from it there may leave nq at 0 everywhere. The code sweep, not a ratio such as
 round(63*10^(-a/40)*cos), sets the codes: the degenerated pair's gain is not proportional to its
 current (design review R7).
 """
