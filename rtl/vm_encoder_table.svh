@@ -4,523 +4,523 @@
 // First-quadrant codes, I sign positive: V = G(ci) + j*(-1)^nq*G(cq) inverted to the target
 // A0*10^(-a/40)*exp(j*(phi0 + p*2.8125 deg)), A0 and phi0 those of G(63) + j*G(0);
 // cost (phase err / 1.0 deg)^2 + (amplitude err / 0.5 dB)^2, amplitude error within 0.25 dB for a > 0 (0 states outside).
-// Predicted by the sweep: RMS phase error at a = 0 0.214 deg, worst at a = 0 0.447 deg, worst at any a 5.724 deg; RMS amplitude error 0.125 dB, worst 0.557 dB (at a = 0 0.557 dB);
-// adjacent steps at a = 0 2.33 to 3.67 deg; attenuation of a = 15 at p = 0 7.42 dB (a ratio table would give 4.59 dB).
+// Predicted by the sweep: RMS phase error at a = 0 0.188 deg, worst at a = 0 0.504 deg, worst at any a 1.490 deg; RMS amplitude error 0.121 dB, worst 0.554 dB (at a = 0 0.554 dB);
+// adjacent steps at a = 0 2.19 to 3.58 deg; attenuation of a = 15 at p = 0 7.41 dB (a ratio table would give 4.77 dB).
 // vm_table(p, a) = {nq, ci, cq}; index {a, p}.
 function automatic logic [12:0] vm_table(input logic [4:0] p, input logic [3:0] a);
   case ({a, p})
     9'd0  : vm_table = {1'd0, 6'd63, 6'd0 };  // p=0  a=0
     9'd1  : vm_table = {1'd0, 6'd62, 6'd2 };  // p=1  a=0
-    9'd2  : vm_table = {1'd0, 6'd61, 6'd4 };  // p=2  a=0
-    9'd3  : vm_table = {1'd0, 6'd60, 6'd6 };  // p=3  a=0
-    9'd4  : vm_table = {1'd0, 6'd61, 6'd9 };  // p=4  a=0
-    9'd5  : vm_table = {1'd0, 6'd60, 6'd11};  // p=5  a=0
-    9'd6  : vm_table = {1'd0, 6'd58, 6'd13};  // p=6  a=0
-    9'd7  : vm_table = {1'd0, 6'd58, 6'd16};  // p=7  a=0
-    9'd8  : vm_table = {1'd0, 6'd55, 6'd18};  // p=8  a=0
-    9'd9  : vm_table = {1'd0, 6'd54, 6'd21};  // p=9  a=0
-    9'd10 : vm_table = {1'd0, 6'd50, 6'd23};  // p=10 a=0
-    9'd11 : vm_table = {1'd0, 6'd48, 6'd26};  // p=11 a=0
-    9'd12 : vm_table = {1'd0, 6'd46, 6'd29};  // p=12 a=0
-    9'd13 : vm_table = {1'd0, 6'd44, 6'd32};  // p=13 a=0
-    9'd14 : vm_table = {1'd0, 6'd41, 6'd35};  // p=14 a=0
-    9'd15 : vm_table = {1'd0, 6'd38, 6'd38};  // p=15 a=0
-    9'd16 : vm_table = {1'd0, 6'd36, 6'd41};  // p=16 a=0
-    9'd17 : vm_table = {1'd0, 6'd33, 6'd44};  // p=17 a=0
-    9'd18 : vm_table = {1'd0, 6'd30, 6'd47};  // p=18 a=0
-    9'd19 : vm_table = {1'd0, 6'd27, 6'd49};  // p=19 a=0
-    9'd20 : vm_table = {1'd0, 6'd25, 6'd53};  // p=20 a=0
-    9'd21 : vm_table = {1'd0, 6'd22, 6'd55};  // p=21 a=0
-    9'd22 : vm_table = {1'd0, 6'd20, 6'd58};  // p=22 a=0
-    9'd23 : vm_table = {1'd0, 6'd18, 6'd61};  // p=23 a=0
-    9'd24 : vm_table = {1'd0, 6'd15, 6'd62};  // p=24 a=0
-    9'd25 : vm_table = {1'd0, 6'd13, 6'd63};  // p=25 a=0
-    9'd26 : vm_table = {1'd0, 6'd10, 6'd63};  // p=26 a=0
-    9'd27 : vm_table = {1'd0, 6'd8 , 6'd63};  // p=27 a=0
-    9'd28 : vm_table = {1'd0, 6'd6 , 6'd63};  // p=28 a=0
-    9'd29 : vm_table = {1'd0, 6'd4 , 6'd63};  // p=29 a=0
-    9'd30 : vm_table = {1'd0, 6'd2 , 6'd63};  // p=30 a=0
-    9'd31 : vm_table = {1'd0, 6'd0 , 6'd63};  // p=31 a=0
+    9'd2  : vm_table = {1'd0, 6'd62, 6'd4 };  // p=2  a=0
+    9'd3  : vm_table = {1'd0, 6'd61, 6'd6 };  // p=3  a=0
+    9'd4  : vm_table = {1'd0, 6'd60, 6'd8 };  // p=4  a=0
+    9'd5  : vm_table = {1'd0, 6'd59, 6'd10};  // p=5  a=0
+    9'd6  : vm_table = {1'd0, 6'd60, 6'd13};  // p=6  a=0
+    9'd7  : vm_table = {1'd0, 6'd57, 6'd15};  // p=7  a=0
+    9'd8  : vm_table = {1'd0, 6'd57, 6'd18};  // p=8  a=0
+    9'd9  : vm_table = {1'd0, 6'd54, 6'd20};  // p=9  a=0
+    9'd10 : vm_table = {1'd0, 6'd53, 6'd23};  // p=10 a=0
+    9'd11 : vm_table = {1'd0, 6'd50, 6'd25};  // p=11 a=0
+    9'd12 : vm_table = {1'd0, 6'd48, 6'd28};  // p=12 a=0
+    9'd13 : vm_table = {1'd0, 6'd46, 6'd31};  // p=13 a=0
+    9'd14 : vm_table = {1'd0, 6'd43, 6'd34};  // p=14 a=0
+    9'd15 : vm_table = {1'd0, 6'd41, 6'd37};  // p=15 a=0
+    9'd16 : vm_table = {1'd0, 6'd38, 6'd40};  // p=16 a=0
+    9'd17 : vm_table = {1'd0, 6'd35, 6'd43};  // p=17 a=0
+    9'd18 : vm_table = {1'd0, 6'd32, 6'd45};  // p=18 a=0
+    9'd19 : vm_table = {1'd0, 6'd30, 6'd49};  // p=19 a=0
+    9'd20 : vm_table = {1'd0, 6'd27, 6'd51};  // p=20 a=0
+    9'd21 : vm_table = {1'd0, 6'd25, 6'd55};  // p=21 a=0
+    9'd22 : vm_table = {1'd0, 6'd22, 6'd56};  // p=22 a=0
+    9'd23 : vm_table = {1'd0, 6'd20, 6'd59};  // p=23 a=0
+    9'd24 : vm_table = {1'd0, 6'd17, 6'd60};  // p=24 a=0
+    9'd25 : vm_table = {1'd0, 6'd15, 6'd63};  // p=25 a=0
+    9'd26 : vm_table = {1'd0, 6'd13, 6'd63};  // p=26 a=0
+    9'd27 : vm_table = {1'd0, 6'd10, 6'd63};  // p=27 a=0
+    9'd28 : vm_table = {1'd0, 6'd8 , 6'd63};  // p=28 a=0
+    9'd29 : vm_table = {1'd0, 6'd6 , 6'd63};  // p=29 a=0
+    9'd30 : vm_table = {1'd0, 6'd4 , 6'd63};  // p=30 a=0
+    9'd31 : vm_table = {1'd0, 6'd2 , 6'd63};  // p=31 a=0
     9'd32 : vm_table = {1'd0, 6'd58, 6'd0 };  // p=0  a=1
     9'd33 : vm_table = {1'd0, 6'd57, 6'd2 };  // p=1  a=1
-    9'd34 : vm_table = {1'd0, 6'd56, 6'd4 };  // p=2  a=1
-    9'd35 : vm_table = {1'd0, 6'd55, 6'd6 };  // p=3  a=1
-    9'd36 : vm_table = {1'd0, 6'd54, 6'd8 };  // p=4  a=1
-    9'd37 : vm_table = {1'd0, 6'd53, 6'd10};  // p=5  a=1
-    9'd38 : vm_table = {1'd0, 6'd54, 6'd13};  // p=6  a=1
-    9'd39 : vm_table = {1'd0, 6'd52, 6'd15};  // p=7  a=1
-    9'd40 : vm_table = {1'd0, 6'd50, 6'd17};  // p=8  a=1
-    9'd41 : vm_table = {1'd0, 6'd47, 6'd19};  // p=9  a=1
-    9'd42 : vm_table = {1'd0, 6'd46, 6'd22};  // p=10 a=1
-    9'd43 : vm_table = {1'd0, 6'd43, 6'd24};  // p=11 a=1
-    9'd44 : vm_table = {1'd0, 6'd42, 6'd27};  // p=12 a=1
-    9'd45 : vm_table = {1'd0, 6'd39, 6'd29};  // p=13 a=1
-    9'd46 : vm_table = {1'd0, 6'd37, 6'd32};  // p=14 a=1
-    9'd47 : vm_table = {1'd0, 6'd35, 6'd35};  // p=15 a=1
-    9'd48 : vm_table = {1'd0, 6'd32, 6'd37};  // p=16 a=1
-    9'd49 : vm_table = {1'd0, 6'd30, 6'd40};  // p=17 a=1
-    9'd50 : vm_table = {1'd0, 6'd27, 6'd42};  // p=18 a=1
-    9'd51 : vm_table = {1'd0, 6'd25, 6'd45};  // p=19 a=1
-    9'd52 : vm_table = {1'd0, 6'd23, 6'd49};  // p=20 a=1
-    9'd53 : vm_table = {1'd0, 6'd21, 6'd52};  // p=21 a=1
-    9'd54 : vm_table = {1'd0, 6'd18, 6'd53};  // p=22 a=1
-    9'd55 : vm_table = {1'd0, 6'd16, 6'd55};  // p=23 a=1
-    9'd56 : vm_table = {1'd0, 6'd14, 6'd58};  // p=24 a=1
-    9'd57 : vm_table = {1'd0, 6'd12, 6'd60};  // p=25 a=1
-    9'd58 : vm_table = {1'd0, 6'd10, 6'd61};  // p=26 a=1
-    9'd59 : vm_table = {1'd0, 6'd8 , 6'd63};  // p=27 a=1
-    9'd60 : vm_table = {1'd0, 6'd6 , 6'd63};  // p=28 a=1
-    9'd61 : vm_table = {1'd0, 6'd4 , 6'd63};  // p=29 a=1
-    9'd62 : vm_table = {1'd0, 6'd2 , 6'd63};  // p=30 a=1
-    9'd63 : vm_table = {1'd0, 6'd0 , 6'd63};  // p=31 a=1
-    9'd64 : vm_table = {1'd0, 6'd53, 6'd0 };  // p=0  a=2
+    9'd34 : vm_table = {1'd0, 6'd57, 6'd4 };  // p=2  a=1
+    9'd35 : vm_table = {1'd0, 6'd56, 6'd6 };  // p=3  a=1
+    9'd36 : vm_table = {1'd0, 6'd55, 6'd8 };  // p=4  a=1
+    9'd37 : vm_table = {1'd0, 6'd54, 6'd10};  // p=5  a=1
+    9'd38 : vm_table = {1'd0, 6'd53, 6'd12};  // p=6  a=1
+    9'd39 : vm_table = {1'd0, 6'd51, 6'd14};  // p=7  a=1
+    9'd40 : vm_table = {1'd0, 6'd52, 6'd17};  // p=8  a=1
+    9'd41 : vm_table = {1'd0, 6'd50, 6'd19};  // p=9  a=1
+    9'd42 : vm_table = {1'd0, 6'd47, 6'd21};  // p=10 a=1
+    9'd43 : vm_table = {1'd0, 6'd46, 6'd24};  // p=11 a=1
+    9'd44 : vm_table = {1'd0, 6'd43, 6'd26};  // p=12 a=1
+    9'd45 : vm_table = {1'd0, 6'd42, 6'd29};  // p=13 a=1
+    9'd46 : vm_table = {1'd0, 6'd39, 6'd31};  // p=14 a=1
+    9'd47 : vm_table = {1'd0, 6'd37, 6'd34};  // p=15 a=1
+    9'd48 : vm_table = {1'd0, 6'd34, 6'd36};  // p=16 a=1
+    9'd49 : vm_table = {1'd0, 6'd32, 6'd39};  // p=17 a=1
+    9'd50 : vm_table = {1'd0, 6'd30, 6'd42};  // p=18 a=1
+    9'd51 : vm_table = {1'd0, 6'd27, 6'd44};  // p=19 a=1
+    9'd52 : vm_table = {1'd0, 6'd25, 6'd47};  // p=20 a=1
+    9'd53 : vm_table = {1'd0, 6'd23, 6'd50};  // p=21 a=1
+    9'd54 : vm_table = {1'd0, 6'd20, 6'd51};  // p=22 a=1
+    9'd55 : vm_table = {1'd0, 6'd18, 6'd54};  // p=23 a=1
+    9'd56 : vm_table = {1'd0, 6'd16, 6'd56};  // p=24 a=1
+    9'd57 : vm_table = {1'd0, 6'd14, 6'd58};  // p=25 a=1
+    9'd58 : vm_table = {1'd0, 6'd12, 6'd60};  // p=26 a=1
+    9'd59 : vm_table = {1'd0, 6'd10, 6'd61};  // p=27 a=1
+    9'd60 : vm_table = {1'd0, 6'd8 , 6'd62};  // p=28 a=1
+    9'd61 : vm_table = {1'd0, 6'd6 , 6'd63};  // p=29 a=1
+    9'd62 : vm_table = {1'd0, 6'd4 , 6'd63};  // p=30 a=1
+    9'd63 : vm_table = {1'd0, 6'd2 , 6'd63};  // p=31 a=1
+    9'd64 : vm_table = {1'd1, 6'd58, 6'd0 };  // p=0  a=2
     9'd65 : vm_table = {1'd0, 6'd52, 6'd2 };  // p=1  a=2
-    9'd66 : vm_table = {1'd0, 6'd51, 6'd4 };  // p=2  a=2
+    9'd66 : vm_table = {1'd0, 6'd52, 6'd4 };  // p=2  a=2
     9'd67 : vm_table = {1'd0, 6'd51, 6'd6 };  // p=3  a=2
-    9'd68 : vm_table = {1'd0, 6'd50, 6'd8 };  // p=4  a=2
-    9'd69 : vm_table = {1'd0, 6'd49, 6'd10};  // p=5  a=2
-    9'd70 : vm_table = {1'd0, 6'd48, 6'd12};  // p=6  a=2
-    9'd71 : vm_table = {1'd0, 6'd47, 6'd14};  // p=7  a=2
-    9'd72 : vm_table = {1'd0, 6'd45, 6'd16};  // p=8  a=2
-    9'd73 : vm_table = {1'd0, 6'd43, 6'd18};  // p=9  a=2
-    9'd74 : vm_table = {1'd0, 6'd41, 6'd20};  // p=10 a=2
-    9'd75 : vm_table = {1'd0, 6'd40, 6'd23};  // p=11 a=2
-    9'd76 : vm_table = {1'd0, 6'd38, 6'd25};  // p=12 a=2
-    9'd77 : vm_table = {1'd0, 6'd36, 6'd27};  // p=13 a=2
-    9'd78 : vm_table = {1'd0, 6'd34, 6'd30};  // p=14 a=2
-    9'd79 : vm_table = {1'd0, 6'd32, 6'd32};  // p=15 a=2
-    9'd80 : vm_table = {1'd0, 6'd30, 6'd35};  // p=16 a=2
-    9'd81 : vm_table = {1'd0, 6'd27, 6'd36};  // p=17 a=2
-    9'd82 : vm_table = {1'd0, 6'd25, 6'd39};  // p=18 a=2
-    9'd83 : vm_table = {1'd0, 6'd23, 6'd42};  // p=19 a=2
-    9'd84 : vm_table = {1'd0, 6'd21, 6'd44};  // p=20 a=2
-    9'd85 : vm_table = {1'd0, 6'd19, 6'd47};  // p=21 a=2
-    9'd86 : vm_table = {1'd0, 6'd17, 6'd49};  // p=22 a=2
-    9'd87 : vm_table = {1'd0, 6'd15, 6'd51};  // p=23 a=2
-    9'd88 : vm_table = {1'd0, 6'd13, 6'd53};  // p=24 a=2
-    9'd89 : vm_table = {1'd0, 6'd11, 6'd55};  // p=25 a=2
-    9'd90 : vm_table = {1'd0, 6'd9 , 6'd56};  // p=26 a=2
-    9'd91 : vm_table = {1'd0, 6'd7 , 6'd57};  // p=27 a=2
-    9'd92 : vm_table = {1'd0, 6'd5 , 6'd57};  // p=28 a=2
-    9'd93 : vm_table = {1'd0, 6'd3 , 6'd57};  // p=29 a=2
-    9'd94 : vm_table = {1'd0, 6'd2 , 6'd60};  // p=30 a=2
-    9'd95 : vm_table = {1'd0, 6'd0 , 6'd59};  // p=31 a=2
-    9'd96 : vm_table = {1'd0, 6'd48, 6'd0 };  // p=0  a=3
+    9'd68 : vm_table = {1'd0, 6'd51, 6'd8 };  // p=4  a=2
+    9'd69 : vm_table = {1'd0, 6'd51, 6'd10};  // p=5  a=2
+    9'd70 : vm_table = {1'd0, 6'd50, 6'd12};  // p=6  a=2
+    9'd71 : vm_table = {1'd0, 6'd49, 6'd14};  // p=7  a=2
+    9'd72 : vm_table = {1'd0, 6'd47, 6'd16};  // p=8  a=2
+    9'd73 : vm_table = {1'd0, 6'd45, 6'd18};  // p=9  a=2
+    9'd74 : vm_table = {1'd0, 6'd43, 6'd20};  // p=10 a=2
+    9'd75 : vm_table = {1'd0, 6'd41, 6'd22};  // p=11 a=2
+    9'd76 : vm_table = {1'd0, 6'd39, 6'd24};  // p=12 a=2
+    9'd77 : vm_table = {1'd0, 6'd38, 6'd27};  // p=13 a=2
+    9'd78 : vm_table = {1'd0, 6'd36, 6'd29};  // p=14 a=2
+    9'd79 : vm_table = {1'd0, 6'd33, 6'd31};  // p=15 a=2
+    9'd80 : vm_table = {1'd0, 6'd32, 6'd34};  // p=16 a=2
+    9'd81 : vm_table = {1'd0, 6'd30, 6'd37};  // p=17 a=2
+    9'd82 : vm_table = {1'd0, 6'd27, 6'd38};  // p=18 a=2
+    9'd83 : vm_table = {1'd0, 6'd25, 6'd41};  // p=19 a=2
+    9'd84 : vm_table = {1'd0, 6'd23, 6'd43};  // p=20 a=2
+    9'd85 : vm_table = {1'd0, 6'd21, 6'd45};  // p=21 a=2
+    9'd86 : vm_table = {1'd0, 6'd19, 6'd48};  // p=22 a=2
+    9'd87 : vm_table = {1'd0, 6'd17, 6'd50};  // p=23 a=2
+    9'd88 : vm_table = {1'd0, 6'd15, 6'd52};  // p=24 a=2
+    9'd89 : vm_table = {1'd0, 6'd13, 6'd53};  // p=25 a=2
+    9'd90 : vm_table = {1'd0, 6'd11, 6'd55};  // p=26 a=2
+    9'd91 : vm_table = {1'd0, 6'd9 , 6'd56};  // p=27 a=2
+    9'd92 : vm_table = {1'd0, 6'd7 , 6'd56};  // p=28 a=2
+    9'd93 : vm_table = {1'd0, 6'd6 , 6'd60};  // p=29 a=2
+    9'd94 : vm_table = {1'd0, 6'd4 , 6'd59};  // p=30 a=2
+    9'd95 : vm_table = {1'd0, 6'd2 , 6'd59};  // p=31 a=2
+    9'd96 : vm_table = {1'd1, 6'd54, 6'd0 };  // p=0  a=3
     9'd97 : vm_table = {1'd0, 6'd47, 6'd2 };  // p=1  a=3
-    9'd98 : vm_table = {1'd0, 6'd46, 6'd4 };  // p=2  a=3
-    9'd99 : vm_table = {1'd0, 6'd46, 6'd6 };  // p=3  a=3
-    9'd100: vm_table = {1'd0, 6'd44, 6'd7 };  // p=4  a=3
-    9'd101: vm_table = {1'd0, 6'd43, 6'd9 };  // p=5  a=3
-    9'd102: vm_table = {1'd0, 6'd43, 6'd11};  // p=6  a=3
-    9'd103: vm_table = {1'd0, 6'd42, 6'd13};  // p=7  a=3
-    9'd104: vm_table = {1'd0, 6'd41, 6'd15};  // p=8  a=3
-    9'd105: vm_table = {1'd0, 6'd39, 6'd17};  // p=9  a=3
-    9'd106: vm_table = {1'd0, 6'd38, 6'd19};  // p=10 a=3
-    9'd107: vm_table = {1'd0, 6'd36, 6'd21};  // p=11 a=3
-    9'd108: vm_table = {1'd0, 6'd34, 6'd23};  // p=12 a=3
-    9'd109: vm_table = {1'd0, 6'd32, 6'd25};  // p=13 a=3
-    9'd110: vm_table = {1'd0, 6'd32, 6'd28};  // p=14 a=3
-    9'd111: vm_table = {1'd0, 6'd29, 6'd30};  // p=15 a=3
-    9'd112: vm_table = {1'd0, 6'd27, 6'd32};  // p=16 a=3
-    9'd113: vm_table = {1'd0, 6'd25, 6'd34};  // p=17 a=3
-    9'd114: vm_table = {1'd0, 6'd23, 6'd36};  // p=18 a=3
-    9'd115: vm_table = {1'd0, 6'd21, 6'd38};  // p=19 a=3
-    9'd116: vm_table = {1'd0, 6'd19, 6'd40};  // p=20 a=3
-    9'd117: vm_table = {1'd0, 6'd17, 6'd42};  // p=21 a=3
-    9'd118: vm_table = {1'd0, 6'd16, 6'd46};  // p=22 a=3
-    9'd119: vm_table = {1'd0, 6'd14, 6'd47};  // p=23 a=3
-    9'd120: vm_table = {1'd0, 6'd12, 6'd49};  // p=24 a=3
-    9'd121: vm_table = {1'd0, 6'd10, 6'd50};  // p=25 a=3
-    9'd122: vm_table = {1'd0, 6'd8 , 6'd50};  // p=26 a=3
-    9'd123: vm_table = {1'd0, 6'd6 , 6'd50};  // p=27 a=3
-    9'd124: vm_table = {1'd0, 6'd5 , 6'd54};  // p=28 a=3
-    9'd125: vm_table = {1'd0, 6'd3 , 6'd54};  // p=29 a=3
-    9'd126: vm_table = {1'd0, 6'd1 , 6'd53};  // p=30 a=3
-    9'd127: vm_table = {1'd0, 6'd0 , 6'd55};  // p=31 a=3
-    9'd128: vm_table = {1'd0, 6'd43, 6'd0 };  // p=0  a=4
-    9'd129: vm_table = {1'd0, 6'd42, 6'd2 };  // p=1  a=4
+    9'd98 : vm_table = {1'd0, 6'd47, 6'd4 };  // p=2  a=3
+    9'd99 : vm_table = {1'd0, 6'd47, 6'd6 };  // p=3  a=3
+    9'd100: vm_table = {1'd0, 6'd45, 6'd7 };  // p=4  a=3
+    9'd101: vm_table = {1'd0, 6'd44, 6'd9 };  // p=5  a=3
+    9'd102: vm_table = {1'd0, 6'd44, 6'd11};  // p=6  a=3
+    9'd103: vm_table = {1'd0, 6'd43, 6'd13};  // p=7  a=3
+    9'd104: vm_table = {1'd0, 6'd42, 6'd15};  // p=8  a=3
+    9'd105: vm_table = {1'd0, 6'd41, 6'd17};  // p=9  a=3
+    9'd106: vm_table = {1'd0, 6'd40, 6'd19};  // p=10 a=3
+    9'd107: vm_table = {1'd0, 6'd38, 6'd21};  // p=11 a=3
+    9'd108: vm_table = {1'd0, 6'd37, 6'd23};  // p=12 a=3
+    9'd109: vm_table = {1'd0, 6'd35, 6'd25};  // p=13 a=3
+    9'd110: vm_table = {1'd0, 6'd33, 6'd27};  // p=14 a=3
+    9'd111: vm_table = {1'd0, 6'd31, 6'd29};  // p=15 a=3
+    9'd112: vm_table = {1'd0, 6'd29, 6'd31};  // p=16 a=3
+    9'd113: vm_table = {1'd0, 6'd27, 6'd33};  // p=17 a=3
+    9'd114: vm_table = {1'd0, 6'd25, 6'd35};  // p=18 a=3
+    9'd115: vm_table = {1'd0, 6'd23, 6'd37};  // p=19 a=3
+    9'd116: vm_table = {1'd0, 6'd21, 6'd39};  // p=20 a=3
+    9'd117: vm_table = {1'd0, 6'd19, 6'd41};  // p=21 a=3
+    9'd118: vm_table = {1'd0, 6'd18, 6'd45};  // p=22 a=3
+    9'd119: vm_table = {1'd0, 6'd16, 6'd46};  // p=23 a=3
+    9'd120: vm_table = {1'd0, 6'd14, 6'd48};  // p=24 a=3
+    9'd121: vm_table = {1'd0, 6'd12, 6'd49};  // p=25 a=3
+    9'd122: vm_table = {1'd0, 6'd10, 6'd50};  // p=26 a=3
+    9'd123: vm_table = {1'd0, 6'd8 , 6'd50};  // p=27 a=3
+    9'd124: vm_table = {1'd0, 6'd7 , 6'd53};  // p=28 a=3
+    9'd125: vm_table = {1'd0, 6'd5 , 6'd53};  // p=29 a=3
+    9'd126: vm_table = {1'd0, 6'd3 , 6'd53};  // p=30 a=3
+    9'd127: vm_table = {1'd0, 6'd2 , 6'd55};  // p=31 a=3
+    9'd128: vm_table = {1'd1, 6'd49, 6'd0 };  // p=0  a=4
+    9'd129: vm_table = {1'd0, 6'd43, 6'd2 };  // p=1  a=4
     9'd130: vm_table = {1'd0, 6'd43, 6'd4 };  // p=2  a=4
     9'd131: vm_table = {1'd0, 6'd41, 6'd5 };  // p=3  a=4
     9'd132: vm_table = {1'd0, 6'd41, 6'd7 };  // p=4  a=4
-    9'd133: vm_table = {1'd0, 6'd41, 6'd9 };  // p=5  a=4
-    9'd134: vm_table = {1'd0, 6'd40, 6'd11};  // p=6  a=4
-    9'd135: vm_table = {1'd0, 6'd37, 6'd12};  // p=7  a=4
-    9'd136: vm_table = {1'd0, 6'd37, 6'd14};  // p=8  a=4
-    9'd137: vm_table = {1'd0, 6'd36, 6'd16};  // p=9  a=4
-    9'd138: vm_table = {1'd0, 6'd35, 6'd18};  // p=10 a=4
-    9'd139: vm_table = {1'd0, 6'd34, 6'd20};  // p=11 a=4
-    9'd140: vm_table = {1'd0, 6'd32, 6'd22};  // p=12 a=4
-    9'd141: vm_table = {1'd0, 6'd31, 6'd24};  // p=13 a=4
-    9'd142: vm_table = {1'd0, 6'd29, 6'd26};  // p=14 a=4
-    9'd143: vm_table = {1'd0, 6'd27, 6'd28};  // p=15 a=4
-    9'd144: vm_table = {1'd0, 6'd25, 6'd30};  // p=16 a=4
-    9'd145: vm_table = {1'd0, 6'd23, 6'd31};  // p=17 a=4
-    9'd146: vm_table = {1'd0, 6'd22, 6'd34};  // p=18 a=4
-    9'd147: vm_table = {1'd0, 6'd20, 6'd36};  // p=19 a=4
-    9'd148: vm_table = {1'd0, 6'd18, 6'd37};  // p=20 a=4
-    9'd149: vm_table = {1'd0, 6'd16, 6'd39};  // p=21 a=4
-    9'd150: vm_table = {1'd0, 6'd14, 6'd40};  // p=22 a=4
-    9'd151: vm_table = {1'd0, 6'd13, 6'd43};  // p=23 a=4
-    9'd152: vm_table = {1'd0, 6'd11, 6'd44};  // p=24 a=4
-    9'd153: vm_table = {1'd0, 6'd9 , 6'd45};  // p=25 a=4
-    9'd154: vm_table = {1'd0, 6'd8 , 6'd48};  // p=26 a=4
-    9'd155: vm_table = {1'd0, 6'd6 , 6'd48};  // p=27 a=4
-    9'd156: vm_table = {1'd0, 6'd4 , 6'd47};  // p=28 a=4
-    9'd157: vm_table = {1'd0, 6'd3 , 6'd50};  // p=29 a=4
-    9'd158: vm_table = {1'd0, 6'd1 , 6'd49};  // p=30 a=4
-    9'd159: vm_table = {1'd0, 6'd0 , 6'd50};  // p=31 a=4
-    9'd160: vm_table = {1'd0, 6'd39, 6'd0 };  // p=0  a=5
+    9'd133: vm_table = {1'd0, 6'd42, 6'd9 };  // p=5  a=4
+    9'd134: vm_table = {1'd0, 6'd39, 6'd10};  // p=6  a=4
+    9'd135: vm_table = {1'd0, 6'd39, 6'd12};  // p=7  a=4
+    9'd136: vm_table = {1'd0, 6'd38, 6'd14};  // p=8  a=4
+    9'd137: vm_table = {1'd0, 6'd38, 6'd16};  // p=9  a=4
+    9'd138: vm_table = {1'd0, 6'd37, 6'd18};  // p=10 a=4
+    9'd139: vm_table = {1'd0, 6'd34, 6'd19};  // p=11 a=4
+    9'd140: vm_table = {1'd0, 6'd33, 6'd21};  // p=12 a=4
+    9'd141: vm_table = {1'd0, 6'd31, 6'd23};  // p=13 a=4
+    9'd142: vm_table = {1'd0, 6'd30, 6'd25};  // p=14 a=4
+    9'd143: vm_table = {1'd0, 6'd28, 6'd27};  // p=15 a=4
+    9'd144: vm_table = {1'd0, 6'd27, 6'd29};  // p=16 a=4
+    9'd145: vm_table = {1'd0, 6'd25, 6'd31};  // p=17 a=4
+    9'd146: vm_table = {1'd0, 6'd23, 6'd33};  // p=18 a=4
+    9'd147: vm_table = {1'd0, 6'd22, 6'd35};  // p=19 a=4
+    9'd148: vm_table = {1'd0, 6'd20, 6'd37};  // p=20 a=4
+    9'd149: vm_table = {1'd0, 6'd18, 6'd38};  // p=21 a=4
+    9'd150: vm_table = {1'd0, 6'd16, 6'd40};  // p=22 a=4
+    9'd151: vm_table = {1'd0, 6'd15, 6'd43};  // p=23 a=4
+    9'd152: vm_table = {1'd0, 6'd13, 6'd44};  // p=24 a=4
+    9'd153: vm_table = {1'd0, 6'd11, 6'd44};  // p=25 a=4
+    9'd154: vm_table = {1'd0, 6'd10, 6'd48};  // p=26 a=4
+    9'd155: vm_table = {1'd0, 6'd8 , 6'd48};  // p=27 a=4
+    9'd156: vm_table = {1'd0, 6'd6 , 6'd47};  // p=28 a=4
+    9'd157: vm_table = {1'd0, 6'd5 , 6'd50};  // p=29 a=4
+    9'd158: vm_table = {1'd0, 6'd3 , 6'd49};  // p=30 a=4
+    9'd159: vm_table = {1'd0, 6'd1 , 6'd48};  // p=31 a=4
+    9'd160: vm_table = {1'd1, 6'd45, 6'd0 };  // p=0  a=5
     9'd161: vm_table = {1'd0, 6'd39, 6'd2 };  // p=1  a=5
-    9'd162: vm_table = {1'd0, 6'd37, 6'd3 };  // p=2  a=5
-    9'd163: vm_table = {1'd0, 6'd37, 6'd5 };  // p=3  a=5
-    9'd164: vm_table = {1'd0, 6'd38, 6'd7 };  // p=4  a=5
-    9'd165: vm_table = {1'd0, 6'd36, 6'd8 };  // p=5  a=5
-    9'd166: vm_table = {1'd0, 6'd36, 6'd10};  // p=6  a=5
-    9'd167: vm_table = {1'd0, 6'd36, 6'd12};  // p=7  a=5
-    9'd168: vm_table = {1'd0, 6'd33, 6'd13};  // p=8  a=5
-    9'd169: vm_table = {1'd0, 6'd33, 6'd15};  // p=9  a=5
-    9'd170: vm_table = {1'd0, 6'd32, 6'd17};  // p=10 a=5
-    9'd171: vm_table = {1'd0, 6'd31, 6'd19};  // p=11 a=5
-    9'd172: vm_table = {1'd0, 6'd29, 6'd20};  // p=12 a=5
-    9'd173: vm_table = {1'd0, 6'd27, 6'd22};  // p=13 a=5
-    9'd174: vm_table = {1'd0, 6'd26, 6'd24};  // p=14 a=5
-    9'd175: vm_table = {1'd0, 6'd25, 6'd26};  // p=15 a=5
-    9'd176: vm_table = {1'd0, 6'd23, 6'd27};  // p=16 a=5
-    9'd177: vm_table = {1'd0, 6'd21, 6'd29};  // p=17 a=5
-    9'd178: vm_table = {1'd0, 6'd20, 6'd31};  // p=18 a=5
-    9'd179: vm_table = {1'd0, 6'd18, 6'd32};  // p=19 a=5
-    9'd180: vm_table = {1'd0, 6'd17, 6'd35};  // p=20 a=5
-    9'd181: vm_table = {1'd0, 6'd15, 6'd36};  // p=21 a=5
-    9'd182: vm_table = {1'd0, 6'd13, 6'd37};  // p=22 a=5
-    9'd183: vm_table = {1'd0, 6'd12, 6'd40};  // p=23 a=5
-    9'd184: vm_table = {1'd0, 6'd10, 6'd40};  // p=24 a=5
-    9'd185: vm_table = {1'd0, 6'd9 , 6'd43};  // p=25 a=5
-    9'd186: vm_table = {1'd0, 6'd7 , 6'd43};  // p=26 a=5
-    9'd187: vm_table = {1'd0, 6'd5 , 6'd42};  // p=27 a=5
-    9'd188: vm_table = {1'd0, 6'd4 , 6'd45};  // p=28 a=5
-    9'd189: vm_table = {1'd0, 6'd2 , 6'd44};  // p=29 a=5
-    9'd190: vm_table = {1'd0, 6'd1 , 6'd45};  // p=30 a=5
-    9'd191: vm_table = {1'd0, 6'd0 , 6'd46};  // p=31 a=5
-    9'd192: vm_table = {1'd0, 6'd36, 6'd0 };  // p=0  a=6
-    9'd193: vm_table = {1'd0, 6'd35, 6'd2 };  // p=1  a=6
-    9'd194: vm_table = {1'd0, 6'd34, 6'd3 };  // p=2  a=6
+    9'd162: vm_table = {1'd0, 6'd39, 6'd4 };  // p=2  a=5
+    9'd163: vm_table = {1'd0, 6'd38, 6'd5 };  // p=3  a=5
+    9'd164: vm_table = {1'd0, 6'd39, 6'd7 };  // p=4  a=5
+    9'd165: vm_table = {1'd0, 6'd37, 6'd8 };  // p=5  a=5
+    9'd166: vm_table = {1'd0, 6'd37, 6'd10};  // p=6  a=5
+    9'd167: vm_table = {1'd0, 6'd37, 6'd12};  // p=7  a=5
+    9'd168: vm_table = {1'd0, 6'd35, 6'd13};  // p=8  a=5
+    9'd169: vm_table = {1'd0, 6'd34, 6'd15};  // p=9  a=5
+    9'd170: vm_table = {1'd0, 6'd34, 6'd17};  // p=10 a=5
+    9'd171: vm_table = {1'd0, 6'd31, 6'd18};  // p=11 a=5
+    9'd172: vm_table = {1'd0, 6'd30, 6'd20};  // p=12 a=5
+    9'd173: vm_table = {1'd0, 6'd29, 6'd22};  // p=13 a=5
+    9'd174: vm_table = {1'd0, 6'd28, 6'd24};  // p=14 a=5
+    9'd175: vm_table = {1'd0, 6'd26, 6'd25};  // p=15 a=5
+    9'd176: vm_table = {1'd0, 6'd25, 6'd27};  // p=16 a=5
+    9'd177: vm_table = {1'd0, 6'd23, 6'd29};  // p=17 a=5
+    9'd178: vm_table = {1'd0, 6'd22, 6'd31};  // p=18 a=5
+    9'd179: vm_table = {1'd0, 6'd20, 6'd32};  // p=19 a=5
+    9'd180: vm_table = {1'd0, 6'd19, 6'd35};  // p=20 a=5
+    9'd181: vm_table = {1'd0, 6'd17, 6'd36};  // p=21 a=5
+    9'd182: vm_table = {1'd0, 6'd15, 6'd37};  // p=22 a=5
+    9'd183: vm_table = {1'd0, 6'd14, 6'd39};  // p=23 a=5
+    9'd184: vm_table = {1'd0, 6'd12, 6'd40};  // p=24 a=5
+    9'd185: vm_table = {1'd0, 6'd10, 6'd40};  // p=25 a=5
+    9'd186: vm_table = {1'd0, 6'd9 , 6'd43};  // p=26 a=5
+    9'd187: vm_table = {1'd0, 6'd7 , 6'd42};  // p=27 a=5
+    9'd188: vm_table = {1'd0, 6'd6 , 6'd45};  // p=28 a=5
+    9'd189: vm_table = {1'd0, 6'd4 , 6'd44};  // p=29 a=5
+    9'd190: vm_table = {1'd0, 6'd3 , 6'd46};  // p=30 a=5
+    9'd191: vm_table = {1'd0, 6'd1 , 6'd45};  // p=31 a=5
+    9'd192: vm_table = {1'd0, 6'd36, 6'd1 };  // p=0  a=6
+    9'd193: vm_table = {1'd0, 6'd36, 6'd2 };  // p=1  a=6
+    9'd194: vm_table = {1'd0, 6'd36, 6'd4 };  // p=2  a=6
     9'd195: vm_table = {1'd0, 6'd35, 6'd5 };  // p=3  a=6
-    9'd196: vm_table = {1'd0, 6'd33, 6'd6 };  // p=4  a=6
+    9'd196: vm_table = {1'd0, 6'd34, 6'd6 };  // p=4  a=6
     9'd197: vm_table = {1'd0, 6'd34, 6'd8 };  // p=5  a=6
-    9'd198: vm_table = {1'd0, 6'd32, 6'd9 };  // p=6  a=6
-    9'd199: vm_table = {1'd0, 6'd32, 6'd11};  // p=7  a=6
-    9'd200: vm_table = {1'd0, 6'd32, 6'd13};  // p=8  a=6
-    9'd201: vm_table = {1'd0, 6'd30, 6'd14};  // p=9  a=6
-    9'd202: vm_table = {1'd0, 6'd29, 6'd16};  // p=10 a=6
-    9'd203: vm_table = {1'd0, 6'd27, 6'd17};  // p=11 a=6
-    9'd204: vm_table = {1'd0, 6'd27, 6'd19};  // p=12 a=6
-    9'd205: vm_table = {1'd0, 6'd26, 6'd21};  // p=13 a=6
-    9'd206: vm_table = {1'd0, 6'd24, 6'd22};  // p=14 a=6
-    9'd207: vm_table = {1'd0, 6'd23, 6'd24};  // p=15 a=6
-    9'd208: vm_table = {1'd0, 6'd21, 6'd25};  // p=16 a=6
-    9'd209: vm_table = {1'd0, 6'd20, 6'd27};  // p=17 a=6
-    9'd210: vm_table = {1'd0, 6'd18, 6'd28};  // p=18 a=6
-    9'd211: vm_table = {1'd0, 6'd17, 6'd31};  // p=19 a=6
-    9'd212: vm_table = {1'd0, 6'd15, 6'd31};  // p=20 a=6
-    9'd213: vm_table = {1'd0, 6'd14, 6'd34};  // p=21 a=6
-    9'd214: vm_table = {1'd0, 6'd12, 6'd34};  // p=22 a=6
-    9'd215: vm_table = {1'd0, 6'd11, 6'd36};  // p=23 a=6
-    9'd216: vm_table = {1'd0, 6'd9 , 6'd36};  // p=24 a=6
-    9'd217: vm_table = {1'd0, 6'd8 , 6'd38};  // p=25 a=6
-    9'd218: vm_table = {1'd0, 6'd6 , 6'd38};  // p=26 a=6
-    9'd219: vm_table = {1'd0, 6'd5 , 6'd40};  // p=27 a=6
-    9'd220: vm_table = {1'd0, 6'd3 , 6'd39};  // p=28 a=6
-    9'd221: vm_table = {1'd0, 6'd2 , 6'd41};  // p=29 a=6
-    9'd222: vm_table = {1'd0, 6'd0 , 6'd40};  // p=30 a=6
-    9'd223: vm_table = {1'd0, 6'd0 , 6'd42};  // p=31 a=6
-    9'd224: vm_table = {1'd0, 6'd33, 6'd0 };  // p=0  a=7
-    9'd225: vm_table = {1'd0, 6'd32, 6'd2 };  // p=1  a=7
+    9'd198: vm_table = {1'd0, 6'd33, 6'd9 };  // p=6  a=6
+    9'd199: vm_table = {1'd0, 6'd33, 6'd11};  // p=7  a=6
+    9'd200: vm_table = {1'd0, 6'd33, 6'd13};  // p=8  a=6
+    9'd201: vm_table = {1'd0, 6'd31, 6'd14};  // p=9  a=6
+    9'd202: vm_table = {1'd0, 6'd31, 6'd16};  // p=10 a=6
+    9'd203: vm_table = {1'd0, 6'd29, 6'd17};  // p=11 a=6
+    9'd204: vm_table = {1'd0, 6'd28, 6'd19};  // p=12 a=6
+    9'd205: vm_table = {1'd0, 6'd26, 6'd20};  // p=13 a=6
+    9'd206: vm_table = {1'd0, 6'd26, 6'd22};  // p=14 a=6
+    9'd207: vm_table = {1'd0, 6'd25, 6'd24};  // p=15 a=6
+    9'd208: vm_table = {1'd0, 6'd23, 6'd25};  // p=16 a=6
+    9'd209: vm_table = {1'd0, 6'd22, 6'd27};  // p=17 a=6
+    9'd210: vm_table = {1'd0, 6'd20, 6'd28};  // p=18 a=6
+    9'd211: vm_table = {1'd0, 6'd19, 6'd31};  // p=19 a=6
+    9'd212: vm_table = {1'd0, 6'd17, 6'd31};  // p=20 a=6
+    9'd213: vm_table = {1'd0, 6'd16, 6'd34};  // p=21 a=6
+    9'd214: vm_table = {1'd0, 6'd14, 6'd34};  // p=22 a=6
+    9'd215: vm_table = {1'd0, 6'd13, 6'd36};  // p=23 a=6
+    9'd216: vm_table = {1'd0, 6'd11, 6'd36};  // p=24 a=6
+    9'd217: vm_table = {1'd0, 6'd10, 6'd39};  // p=25 a=6
+    9'd218: vm_table = {1'd0, 6'd8 , 6'd38};  // p=26 a=6
+    9'd219: vm_table = {1'd0, 6'd7 , 6'd40};  // p=27 a=6
+    9'd220: vm_table = {1'd0, 6'd5 , 6'd39};  // p=28 a=6
+    9'd221: vm_table = {1'd0, 6'd4 , 6'd41};  // p=29 a=6
+    9'd222: vm_table = {1'd0, 6'd3 , 6'd42};  // p=30 a=6
+    9'd223: vm_table = {1'd0, 6'd1 , 6'd41};  // p=31 a=6
+    9'd224: vm_table = {1'd0, 6'd33, 6'd1 };  // p=0  a=7
+    9'd225: vm_table = {1'd0, 6'd33, 6'd2 };  // p=1  a=7
     9'd226: vm_table = {1'd0, 6'd32, 6'd3 };  // p=2  a=7
-    9'd227: vm_table = {1'd0, 6'd32, 6'd5 };  // p=3  a=7
-    9'd228: vm_table = {1'd0, 6'd31, 6'd6 };  // p=4  a=7
-    9'd229: vm_table = {1'd0, 6'd30, 6'd7 };  // p=5  a=7
-    9'd230: vm_table = {1'd0, 6'd30, 6'd9 };  // p=6  a=7
-    9'd231: vm_table = {1'd0, 6'd28, 6'd10};  // p=7  a=7
-    9'd232: vm_table = {1'd0, 6'd29, 6'd12};  // p=8  a=7
-    9'd233: vm_table = {1'd0, 6'd27, 6'd13};  // p=9  a=7
-    9'd234: vm_table = {1'd0, 6'd27, 6'd15};  // p=10 a=7
-    9'd235: vm_table = {1'd0, 6'd25, 6'd16};  // p=11 a=7
-    9'd236: vm_table = {1'd0, 6'd25, 6'd18};  // p=12 a=7
-    9'd237: vm_table = {1'd0, 6'd23, 6'd19};  // p=13 a=7
-    9'd238: vm_table = {1'd0, 6'd22, 6'd21};  // p=14 a=7
-    9'd239: vm_table = {1'd0, 6'd21, 6'd22};  // p=15 a=7
-    9'd240: vm_table = {1'd0, 6'd20, 6'd24};  // p=16 a=7
-    9'd241: vm_table = {1'd0, 6'd18, 6'd25};  // p=17 a=7
-    9'd242: vm_table = {1'd0, 6'd17, 6'd27};  // p=18 a=7
-    9'd243: vm_table = {1'd0, 6'd16, 6'd29};  // p=19 a=7
-    9'd244: vm_table = {1'd0, 6'd14, 6'd29};  // p=20 a=7
-    9'd245: vm_table = {1'd0, 6'd13, 6'd31};  // p=21 a=7
-    9'd246: vm_table = {1'd0, 6'd11, 6'd31};  // p=22 a=7
-    9'd247: vm_table = {1'd0, 6'd10, 6'd33};  // p=23 a=7
-    9'd248: vm_table = {1'd0, 6'd9 , 6'd35};  // p=24 a=7
-    9'd249: vm_table = {1'd0, 6'd7 , 6'd34};  // p=25 a=7
-    9'd250: vm_table = {1'd0, 6'd6 , 6'd36};  // p=26 a=7
-    9'd251: vm_table = {1'd0, 6'd5 , 6'd37};  // p=27 a=7
-    9'd252: vm_table = {1'd0, 6'd3 , 6'd37};  // p=28 a=7
-    9'd253: vm_table = {1'd0, 6'd2 , 6'd38};  // p=29 a=7
-    9'd254: vm_table = {1'd0, 6'd0 , 6'd37};  // p=30 a=7
-    9'd255: vm_table = {1'd0, 6'd0 , 6'd38};  // p=31 a=7
-    9'd256: vm_table = {1'd0, 6'd30, 6'd0 };  // p=0  a=8
+    9'd227: vm_table = {1'd0, 6'd33, 6'd5 };  // p=3  a=7
+    9'd228: vm_table = {1'd0, 6'd32, 6'd6 };  // p=4  a=7
+    9'd229: vm_table = {1'd0, 6'd32, 6'd8 };  // p=5  a=7
+    9'd230: vm_table = {1'd0, 6'd31, 6'd9 };  // p=6  a=7
+    9'd231: vm_table = {1'd0, 6'd30, 6'd10};  // p=7  a=7
+    9'd232: vm_table = {1'd0, 6'd30, 6'd12};  // p=8  a=7
+    9'd233: vm_table = {1'd0, 6'd28, 6'd13};  // p=9  a=7
+    9'd234: vm_table = {1'd0, 6'd28, 6'd15};  // p=10 a=7
+    9'd235: vm_table = {1'd0, 6'd26, 6'd16};  // p=11 a=7
+    9'd236: vm_table = {1'd0, 6'd26, 6'd18};  // p=12 a=7
+    9'd237: vm_table = {1'd0, 6'd24, 6'd19};  // p=13 a=7
+    9'd238: vm_table = {1'd0, 6'd24, 6'd21};  // p=14 a=7
+    9'd239: vm_table = {1'd0, 6'd22, 6'd22};  // p=15 a=7
+    9'd240: vm_table = {1'd0, 6'd21, 6'd24};  // p=16 a=7
+    9'd241: vm_table = {1'd0, 6'd20, 6'd25};  // p=17 a=7
+    9'd242: vm_table = {1'd0, 6'd19, 6'd27};  // p=18 a=7
+    9'd243: vm_table = {1'd0, 6'd17, 6'd28};  // p=19 a=7
+    9'd244: vm_table = {1'd0, 6'd16, 6'd29};  // p=20 a=7
+    9'd245: vm_table = {1'd0, 6'd15, 6'd31};  // p=21 a=7
+    9'd246: vm_table = {1'd0, 6'd13, 6'd32};  // p=22 a=7
+    9'd247: vm_table = {1'd0, 6'd12, 6'd33};  // p=23 a=7
+    9'd248: vm_table = {1'd0, 6'd10, 6'd33};  // p=24 a=7
+    9'd249: vm_table = {1'd0, 6'd9 , 6'd35};  // p=25 a=7
+    9'd250: vm_table = {1'd0, 6'd8 , 6'd37};  // p=26 a=7
+    9'd251: vm_table = {1'd0, 6'd6 , 6'd36};  // p=27 a=7
+    9'd252: vm_table = {1'd0, 6'd5 , 6'd37};  // p=28 a=7
+    9'd253: vm_table = {1'd0, 6'd4 , 6'd39};  // p=29 a=7
+    9'd254: vm_table = {1'd0, 6'd2 , 6'd37};  // p=30 a=7
+    9'd255: vm_table = {1'd0, 6'd1 , 6'd38};  // p=31 a=7
+    9'd256: vm_table = {1'd0, 6'd30, 6'd1 };  // p=0  a=8
     9'd257: vm_table = {1'd0, 6'd30, 6'd2 };  // p=1  a=8
-    9'd258: vm_table = {1'd0, 6'd29, 6'd3 };  // p=2  a=8
-    9'd259: vm_table = {1'd0, 6'd28, 6'd4 };  // p=3  a=8
-    9'd260: vm_table = {1'd0, 6'd29, 6'd6 };  // p=4  a=8
+    9'd258: vm_table = {1'd0, 6'd30, 6'd3 };  // p=2  a=8
+    9'd259: vm_table = {1'd0, 6'd30, 6'd5 };  // p=3  a=8
+    9'd260: vm_table = {1'd0, 6'd30, 6'd6 };  // p=4  a=8
     9'd261: vm_table = {1'd0, 6'd28, 6'd7 };  // p=5  a=8
-    9'd262: vm_table = {1'd0, 6'd27, 6'd8 };  // p=6  a=8
-    9'd263: vm_table = {1'd0, 6'd27, 6'd10};  // p=7  a=8
-    9'd264: vm_table = {1'd0, 6'd26, 6'd11};  // p=8  a=8
-    9'd265: vm_table = {1'd0, 6'd26, 6'd13};  // p=9  a=8
-    9'd266: vm_table = {1'd0, 6'd24, 6'd14};  // p=10 a=8
-    9'd267: vm_table = {1'd0, 6'd23, 6'd15};  // p=11 a=8
-    9'd268: vm_table = {1'd0, 6'd23, 6'd17};  // p=12 a=8
-    9'd269: vm_table = {1'd0, 6'd21, 6'd18};  // p=13 a=8
-    9'd270: vm_table = {1'd0, 6'd21, 6'd20};  // p=14 a=8
-    9'd271: vm_table = {1'd0, 6'd19, 6'd21};  // p=15 a=8
-    9'd272: vm_table = {1'd0, 6'd18, 6'd22};  // p=16 a=8
-    9'd273: vm_table = {1'd0, 6'd17, 6'd24};  // p=17 a=8
-    9'd274: vm_table = {1'd0, 6'd16, 6'd25};  // p=18 a=8
-    9'd275: vm_table = {1'd0, 6'd14, 6'd26};  // p=19 a=8
-    9'd276: vm_table = {1'd0, 6'd13, 6'd27};  // p=20 a=8
-    9'd277: vm_table = {1'd0, 6'd12, 6'd29};  // p=21 a=8
-    9'd278: vm_table = {1'd0, 6'd11, 6'd30};  // p=22 a=8
-    9'd279: vm_table = {1'd0, 6'd9 , 6'd30};  // p=23 a=8
-    9'd280: vm_table = {1'd0, 6'd8 , 6'd32};  // p=24 a=8
-    9'd281: vm_table = {1'd0, 6'd7 , 6'd33};  // p=25 a=8
-    9'd282: vm_table = {1'd0, 6'd5 , 6'd32};  // p=26 a=8
-    9'd283: vm_table = {1'd0, 6'd4 , 6'd33};  // p=27 a=8
-    9'd284: vm_table = {1'd0, 6'd3 , 6'd35};  // p=28 a=8
-    9'd285: vm_table = {1'd0, 6'd1 , 6'd33};  // p=29 a=8
-    9'd286: vm_table = {1'd0, 6'd0 , 6'd34};  // p=30 a=8
-    9'd287: vm_table = {1'd0, 6'd0 , 6'd35};  // p=31 a=8
-    9'd288: vm_table = {1'd0, 6'd28, 6'd0 };  // p=0  a=9
-    9'd289: vm_table = {1'd0, 6'd27, 6'd2 };  // p=1  a=9
-    9'd290: vm_table = {1'd0, 6'd27, 6'd3 };  // p=2  a=9
-    9'd291: vm_table = {1'd0, 6'd26, 6'd4 };  // p=3  a=9
-    9'd292: vm_table = {1'd0, 6'd26, 6'd5 };  // p=4  a=9
-    9'd293: vm_table = {1'd0, 6'd26, 6'd7 };  // p=5  a=9
-    9'd294: vm_table = {1'd0, 6'd25, 6'd8 };  // p=6  a=9
-    9'd295: vm_table = {1'd0, 6'd24, 6'd9 };  // p=7  a=9
-    9'd296: vm_table = {1'd0, 6'd23, 6'd10};  // p=8  a=9
-    9'd297: vm_table = {1'd0, 6'd23, 6'd12};  // p=9  a=9
-    9'd298: vm_table = {1'd0, 6'd22, 6'd13};  // p=10 a=9
-    9'd299: vm_table = {1'd0, 6'd21, 6'd14};  // p=11 a=9
-    9'd300: vm_table = {1'd0, 6'd21, 6'd16};  // p=12 a=9
-    9'd301: vm_table = {1'd0, 6'd20, 6'd17};  // p=13 a=9
-    9'd302: vm_table = {1'd0, 6'd18, 6'd18};  // p=14 a=9
-    9'd303: vm_table = {1'd0, 6'd18, 6'd20};  // p=15 a=9
-    9'd304: vm_table = {1'd0, 6'd17, 6'd21};  // p=16 a=9
-    9'd305: vm_table = {1'd0, 6'd16, 6'd22};  // p=17 a=9
-    9'd306: vm_table = {1'd0, 6'd14, 6'd23};  // p=18 a=9
-    9'd307: vm_table = {1'd0, 6'd13, 6'd24};  // p=19 a=9
-    9'd308: vm_table = {1'd0, 6'd12, 6'd25};  // p=20 a=9
-    9'd309: vm_table = {1'd0, 6'd11, 6'd27};  // p=21 a=9
-    9'd310: vm_table = {1'd0, 6'd10, 6'd28};  // p=22 a=9
-    9'd311: vm_table = {1'd0, 6'd9 , 6'd29};  // p=23 a=9
-    9'd312: vm_table = {1'd0, 6'd7 , 6'd29};  // p=24 a=9
-    9'd313: vm_table = {1'd0, 6'd6 , 6'd30};  // p=25 a=9
-    9'd314: vm_table = {1'd0, 6'd5 , 6'd31};  // p=26 a=9
-    9'd315: vm_table = {1'd0, 6'd4 , 6'd32};  // p=27 a=9
-    9'd316: vm_table = {1'd0, 6'd3 , 6'd32};  // p=28 a=9
-    9'd317: vm_table = {1'd0, 6'd1 , 6'd31};  // p=29 a=9
-    9'd318: vm_table = {1'd0, 6'd0 , 6'd32};  // p=30 a=9
-    9'd319: vm_table = {1'd0, 6'd0 , 6'd32};  // p=31 a=9
-    9'd320: vm_table = {1'd0, 6'd25, 6'd0 };  // p=0  a=10
-    9'd321: vm_table = {1'd0, 6'd25, 6'd2 };  // p=1  a=10
+    9'd262: vm_table = {1'd0, 6'd29, 6'd9 };  // p=6  a=8
+    9'd263: vm_table = {1'd0, 6'd28, 6'd10};  // p=7  a=8
+    9'd264: vm_table = {1'd0, 6'd27, 6'd11};  // p=8  a=8
+    9'd265: vm_table = {1'd0, 6'd27, 6'd13};  // p=9  a=8
+    9'd266: vm_table = {1'd0, 6'd26, 6'd14};  // p=10 a=8
+    9'd267: vm_table = {1'd0, 6'd24, 6'd15};  // p=11 a=8
+    9'd268: vm_table = {1'd0, 6'd24, 6'd17};  // p=12 a=8
+    9'd269: vm_table = {1'd0, 6'd23, 6'd18};  // p=13 a=8
+    9'd270: vm_table = {1'd0, 6'd21, 6'd19};  // p=14 a=8
+    9'd271: vm_table = {1'd0, 6'd21, 6'd21};  // p=15 a=8
+    9'd272: vm_table = {1'd0, 6'd19, 6'd22};  // p=16 a=8
+    9'd273: vm_table = {1'd0, 6'd19, 6'd24};  // p=17 a=8
+    9'd274: vm_table = {1'd0, 6'd17, 6'd25};  // p=18 a=8
+    9'd275: vm_table = {1'd0, 6'd16, 6'd26};  // p=19 a=8
+    9'd276: vm_table = {1'd0, 6'd15, 6'd28};  // p=20 a=8
+    9'd277: vm_table = {1'd0, 6'd14, 6'd29};  // p=21 a=8
+    9'd278: vm_table = {1'd0, 6'd12, 6'd29};  // p=22 a=8
+    9'd279: vm_table = {1'd0, 6'd11, 6'd31};  // p=23 a=8
+    9'd280: vm_table = {1'd0, 6'd10, 6'd32};  // p=24 a=8
+    9'd281: vm_table = {1'd0, 6'd8 , 6'd32};  // p=25 a=8
+    9'd282: vm_table = {1'd0, 6'd7 , 6'd33};  // p=26 a=8
+    9'd283: vm_table = {1'd0, 6'd6 , 6'd34};  // p=27 a=8
+    9'd284: vm_table = {1'd0, 6'd5 , 6'd35};  // p=28 a=8
+    9'd285: vm_table = {1'd0, 6'd3 , 6'd34};  // p=29 a=8
+    9'd286: vm_table = {1'd0, 6'd2 , 6'd35};  // p=30 a=8
+    9'd287: vm_table = {1'd0, 6'd1 , 6'd35};  // p=31 a=8
+    9'd288: vm_table = {1'd0, 6'd28, 6'd1 };  // p=0  a=9
+    9'd289: vm_table = {1'd0, 6'd28, 6'd2 };  // p=1  a=9
+    9'd290: vm_table = {1'd0, 6'd28, 6'd3 };  // p=2  a=9
+    9'd291: vm_table = {1'd0, 6'd27, 6'd4 };  // p=3  a=9
+    9'd292: vm_table = {1'd0, 6'd28, 6'd6 };  // p=4  a=9
+    9'd293: vm_table = {1'd0, 6'd27, 6'd7 };  // p=5  a=9
+    9'd294: vm_table = {1'd0, 6'd26, 6'd8 };  // p=6  a=9
+    9'd295: vm_table = {1'd0, 6'd25, 6'd9 };  // p=7  a=9
+    9'd296: vm_table = {1'd0, 6'd26, 6'd11};  // p=8  a=9
+    9'd297: vm_table = {1'd0, 6'd24, 6'd12};  // p=9  a=9
+    9'd298: vm_table = {1'd0, 6'd23, 6'd13};  // p=10 a=9
+    9'd299: vm_table = {1'd0, 6'd23, 6'd15};  // p=11 a=9
+    9'd300: vm_table = {1'd0, 6'd22, 6'd16};  // p=12 a=9
+    9'd301: vm_table = {1'd0, 6'd21, 6'd17};  // p=13 a=9
+    9'd302: vm_table = {1'd0, 6'd20, 6'd18};  // p=14 a=9
+    9'd303: vm_table = {1'd0, 6'd20, 6'd20};  // p=15 a=9
+    9'd304: vm_table = {1'd0, 6'd18, 6'd21};  // p=16 a=9
+    9'd305: vm_table = {1'd0, 6'd17, 6'd22};  // p=17 a=9
+    9'd306: vm_table = {1'd0, 6'd16, 6'd23};  // p=18 a=9
+    9'd307: vm_table = {1'd0, 6'd15, 6'd25};  // p=19 a=9
+    9'd308: vm_table = {1'd0, 6'd14, 6'd26};  // p=20 a=9
+    9'd309: vm_table = {1'd0, 6'd13, 6'd27};  // p=21 a=9
+    9'd310: vm_table = {1'd0, 6'd11, 6'd27};  // p=22 a=9
+    9'd311: vm_table = {1'd0, 6'd10, 6'd28};  // p=23 a=9
+    9'd312: vm_table = {1'd0, 6'd9 , 6'd29};  // p=24 a=9
+    9'd313: vm_table = {1'd0, 6'd8 , 6'd30};  // p=25 a=9
+    9'd314: vm_table = {1'd0, 6'd7 , 6'd32};  // p=26 a=9
+    9'd315: vm_table = {1'd0, 6'd6 , 6'd32};  // p=27 a=9
+    9'd316: vm_table = {1'd0, 6'd4 , 6'd31};  // p=28 a=9
+    9'd317: vm_table = {1'd0, 6'd3 , 6'd32};  // p=29 a=9
+    9'd318: vm_table = {1'd0, 6'd2 , 6'd33};  // p=30 a=9
+    9'd319: vm_table = {1'd0, 6'd1 , 6'd33};  // p=31 a=9
+    9'd320: vm_table = {1'd0, 6'd26, 6'd1 };  // p=0  a=10
+    9'd321: vm_table = {1'd0, 6'd26, 6'd2 };  // p=1  a=10
     9'd322: vm_table = {1'd0, 6'd25, 6'd3 };  // p=2  a=10
-    9'd323: vm_table = {1'd0, 6'd24, 6'd4 };  // p=3  a=10
-    9'd324: vm_table = {1'd0, 6'd24, 6'd5 };  // p=4  a=10
-    9'd325: vm_table = {1'd0, 6'd23, 6'd6 };  // p=5  a=10
-    9'd326: vm_table = {1'd0, 6'd23, 6'd8 };  // p=6  a=10
-    9'd327: vm_table = {1'd0, 6'd23, 6'd9 };  // p=7  a=10
-    9'd328: vm_table = {1'd0, 6'd22, 6'd10};  // p=8  a=10
-    9'd329: vm_table = {1'd0, 6'd21, 6'd11};  // p=9  a=10
-    9'd330: vm_table = {1'd0, 6'd20, 6'd12};  // p=10 a=10
-    9'd331: vm_table = {1'd0, 6'd20, 6'd14};  // p=11 a=10
-    9'd332: vm_table = {1'd0, 6'd19, 6'd15};  // p=12 a=10
-    9'd333: vm_table = {1'd0, 6'd18, 6'd16};  // p=13 a=10
-    9'd334: vm_table = {1'd0, 6'd17, 6'd17};  // p=14 a=10
-    9'd335: vm_table = {1'd0, 6'd16, 6'd18};  // p=15 a=10
-    9'd336: vm_table = {1'd0, 6'd15, 6'd19};  // p=16 a=10
-    9'd337: vm_table = {1'd0, 6'd14, 6'd20};  // p=17 a=10
-    9'd338: vm_table = {1'd0, 6'd13, 6'd21};  // p=18 a=10
-    9'd339: vm_table = {1'd0, 6'd12, 6'd22};  // p=19 a=10
-    9'd340: vm_table = {1'd0, 6'd11, 6'd23};  // p=20 a=10
-    9'd341: vm_table = {1'd0, 6'd10, 6'd25};  // p=21 a=10
-    9'd342: vm_table = {1'd0, 6'd9 , 6'd26};  // p=22 a=10
-    9'd343: vm_table = {1'd0, 6'd8 , 6'd27};  // p=23 a=10
-    9'd344: vm_table = {1'd0, 6'd7 , 6'd28};  // p=24 a=10
-    9'd345: vm_table = {1'd0, 6'd6 , 6'd28};  // p=25 a=10
-    9'd346: vm_table = {1'd0, 6'd5 , 6'd29};  // p=26 a=10
-    9'd347: vm_table = {1'd0, 6'd3 , 6'd28};  // p=27 a=10
-    9'd348: vm_table = {1'd0, 6'd2 , 6'd29};  // p=28 a=10
-    9'd349: vm_table = {1'd0, 6'd1 , 6'd29};  // p=29 a=10
-    9'd350: vm_table = {1'd0, 6'd0 , 6'd29};  // p=30 a=10
-    9'd351: vm_table = {1'd0, 6'd0 , 6'd30};  // p=31 a=10
-    9'd352: vm_table = {1'd0, 6'd24, 6'd0 };  // p=0  a=11
-    9'd353: vm_table = {1'd0, 6'd23, 6'd2 };  // p=1  a=11
-    9'd354: vm_table = {1'd0, 6'd23, 6'd3 };  // p=2  a=11
+    9'd323: vm_table = {1'd0, 6'd25, 6'd4 };  // p=3  a=10
+    9'd324: vm_table = {1'd0, 6'd25, 6'd5 };  // p=4  a=10
+    9'd325: vm_table = {1'd0, 6'd25, 6'd7 };  // p=5  a=10
+    9'd326: vm_table = {1'd0, 6'd25, 6'd8 };  // p=6  a=10
+    9'd327: vm_table = {1'd0, 6'd24, 6'd9 };  // p=7  a=10
+    9'd328: vm_table = {1'd0, 6'd23, 6'd10};  // p=8  a=10
+    9'd329: vm_table = {1'd0, 6'd22, 6'd11};  // p=9  a=10
+    9'd330: vm_table = {1'd0, 6'd22, 6'd13};  // p=10 a=10
+    9'd331: vm_table = {1'd0, 6'd22, 6'd14};  // p=11 a=10
+    9'd332: vm_table = {1'd0, 6'd21, 6'd15};  // p=12 a=10
+    9'd333: vm_table = {1'd0, 6'd19, 6'd16};  // p=13 a=10
+    9'd334: vm_table = {1'd0, 6'd18, 6'd17};  // p=14 a=10
+    9'd335: vm_table = {1'd0, 6'd18, 6'd19};  // p=15 a=10
+    9'd336: vm_table = {1'd0, 6'd17, 6'd20};  // p=16 a=10
+    9'd337: vm_table = {1'd0, 6'd16, 6'd21};  // p=17 a=10
+    9'd338: vm_table = {1'd0, 6'd15, 6'd22};  // p=18 a=10
+    9'd339: vm_table = {1'd0, 6'd14, 6'd23};  // p=19 a=10
+    9'd340: vm_table = {1'd0, 6'd13, 6'd24};  // p=20 a=10
+    9'd341: vm_table = {1'd0, 6'd12, 6'd25};  // p=21 a=10
+    9'd342: vm_table = {1'd0, 6'd11, 6'd26};  // p=22 a=10
+    9'd343: vm_table = {1'd0, 6'd10, 6'd27};  // p=23 a=10
+    9'd344: vm_table = {1'd0, 6'd8 , 6'd27};  // p=24 a=10
+    9'd345: vm_table = {1'd0, 6'd7 , 6'd28};  // p=25 a=10
+    9'd346: vm_table = {1'd0, 6'd6 , 6'd28};  // p=26 a=10
+    9'd347: vm_table = {1'd0, 6'd5 , 6'd29};  // p=27 a=10
+    9'd348: vm_table = {1'd0, 6'd4 , 6'd30};  // p=28 a=10
+    9'd349: vm_table = {1'd0, 6'd3 , 6'd30};  // p=29 a=10
+    9'd350: vm_table = {1'd0, 6'd2 , 6'd31};  // p=30 a=10
+    9'd351: vm_table = {1'd0, 6'd1 , 6'd31};  // p=31 a=10
+    9'd352: vm_table = {1'd0, 6'd24, 6'd1 };  // p=0  a=11
+    9'd353: vm_table = {1'd0, 6'd24, 6'd2 };  // p=1  a=11
+    9'd354: vm_table = {1'd0, 6'd24, 6'd3 };  // p=2  a=11
     9'd355: vm_table = {1'd0, 6'd23, 6'd4 };  // p=3  a=11
-    9'd356: vm_table = {1'd0, 6'd22, 6'd5 };  // p=4  a=11
+    9'd356: vm_table = {1'd0, 6'd23, 6'd5 };  // p=4  a=11
     9'd357: vm_table = {1'd0, 6'd22, 6'd6 };  // p=5  a=11
-    9'd358: vm_table = {1'd0, 6'd21, 6'd7 };  // p=6  a=11
-    9'd359: vm_table = {1'd0, 6'd20, 6'd8 };  // p=7  a=11
-    9'd360: vm_table = {1'd0, 6'd20, 6'd9 };  // p=8  a=11
-    9'd361: vm_table = {1'd0, 6'd20, 6'd11};  // p=9  a=11
-    9'd362: vm_table = {1'd0, 6'd19, 6'd12};  // p=10 a=11
-    9'd363: vm_table = {1'd0, 6'd19, 6'd13};  // p=11 a=11
-    9'd364: vm_table = {1'd0, 6'd18, 6'd14};  // p=12 a=11
-    9'd365: vm_table = {1'd0, 6'd17, 6'd15};  // p=13 a=11
-    9'd366: vm_table = {1'd0, 6'd16, 6'd16};  // p=14 a=11
-    9'd367: vm_table = {1'd0, 6'd15, 6'd17};  // p=15 a=11
-    9'd368: vm_table = {1'd0, 6'd14, 6'd18};  // p=16 a=11
-    9'd369: vm_table = {1'd0, 6'd13, 6'd19};  // p=17 a=11
-    9'd370: vm_table = {1'd0, 6'd12, 6'd20};  // p=18 a=11
-    9'd371: vm_table = {1'd0, 6'd11, 6'd21};  // p=19 a=11
-    9'd372: vm_table = {1'd0, 6'd10, 6'd22};  // p=20 a=11
-    9'd373: vm_table = {1'd0, 6'd9 , 6'd23};  // p=21 a=11
-    9'd374: vm_table = {1'd0, 6'd8 , 6'd24};  // p=22 a=11
-    9'd375: vm_table = {1'd0, 6'd7 , 6'd24};  // p=23 a=11
-    9'd376: vm_table = {1'd0, 6'd6 , 6'd25};  // p=24 a=11
-    9'd377: vm_table = {1'd0, 6'd5 , 6'd25};  // p=25 a=11
-    9'd378: vm_table = {1'd0, 6'd4 , 6'd26};  // p=26 a=11
-    9'd379: vm_table = {1'd0, 6'd3 , 6'd27};  // p=27 a=11
-    9'd380: vm_table = {1'd0, 6'd2 , 6'd27};  // p=28 a=11
-    9'd381: vm_table = {1'd0, 6'd1 , 6'd27};  // p=29 a=11
-    9'd382: vm_table = {1'd0, 6'd0 , 6'd28};  // p=30 a=11
-    9'd383: vm_table = {1'd0, 6'd0 , 6'd28};  // p=31 a=11
-    9'd384: vm_table = {1'd0, 6'd22, 6'd0 };  // p=0  a=12
-    9'd385: vm_table = {1'd0, 6'd21, 6'd2 };  // p=1  a=12
-    9'd386: vm_table = {1'd0, 6'd21, 6'd3 };  // p=2  a=12
-    9'd387: vm_table = {1'd0, 6'd21, 6'd4 };  // p=3  a=12
+    9'd358: vm_table = {1'd0, 6'd23, 6'd8 };  // p=6  a=11
+    9'd359: vm_table = {1'd0, 6'd22, 6'd9 };  // p=7  a=11
+    9'd360: vm_table = {1'd0, 6'd22, 6'd10};  // p=8  a=11
+    9'd361: vm_table = {1'd0, 6'd21, 6'd11};  // p=9  a=11
+    9'd362: vm_table = {1'd0, 6'd20, 6'd12};  // p=10 a=11
+    9'd363: vm_table = {1'd0, 6'd20, 6'd13};  // p=11 a=11
+    9'd364: vm_table = {1'd0, 6'd19, 6'd14};  // p=12 a=11
+    9'd365: vm_table = {1'd0, 6'd18, 6'd15};  // p=13 a=11
+    9'd366: vm_table = {1'd0, 6'd17, 6'd16};  // p=14 a=11
+    9'd367: vm_table = {1'd0, 6'd16, 6'd17};  // p=15 a=11
+    9'd368: vm_table = {1'd0, 6'd16, 6'd19};  // p=16 a=11
+    9'd369: vm_table = {1'd0, 6'd15, 6'd20};  // p=17 a=11
+    9'd370: vm_table = {1'd0, 6'd14, 6'd21};  // p=18 a=11
+    9'd371: vm_table = {1'd0, 6'd13, 6'd22};  // p=19 a=11
+    9'd372: vm_table = {1'd0, 6'd12, 6'd23};  // p=20 a=11
+    9'd373: vm_table = {1'd0, 6'd11, 6'd23};  // p=21 a=11
+    9'd374: vm_table = {1'd0, 6'd10, 6'd24};  // p=22 a=11
+    9'd375: vm_table = {1'd0, 6'd9 , 6'd25};  // p=23 a=11
+    9'd376: vm_table = {1'd0, 6'd8 , 6'd26};  // p=24 a=11
+    9'd377: vm_table = {1'd0, 6'd7 , 6'd27};  // p=25 a=11
+    9'd378: vm_table = {1'd0, 6'd6 , 6'd27};  // p=26 a=11
+    9'd379: vm_table = {1'd0, 6'd5 , 6'd28};  // p=27 a=11
+    9'd380: vm_table = {1'd0, 6'd4 , 6'd28};  // p=28 a=11
+    9'd381: vm_table = {1'd0, 6'd3 , 6'd28};  // p=29 a=11
+    9'd382: vm_table = {1'd0, 6'd2 , 6'd28};  // p=30 a=11
+    9'd383: vm_table = {1'd0, 6'd0 , 6'd27};  // p=31 a=11
+    9'd384: vm_table = {1'd0, 6'd22, 6'd1 };  // p=0  a=12
+    9'd385: vm_table = {1'd0, 6'd22, 6'd2 };  // p=1  a=12
+    9'd386: vm_table = {1'd0, 6'd22, 6'd3 };  // p=2  a=12
+    9'd387: vm_table = {1'd0, 6'd22, 6'd4 };  // p=3  a=12
     9'd388: vm_table = {1'd0, 6'd21, 6'd5 };  // p=4  a=12
-    9'd389: vm_table = {1'd0, 6'd20, 6'd6 };  // p=5  a=12
+    9'd389: vm_table = {1'd0, 6'd21, 6'd6 };  // p=5  a=12
     9'd390: vm_table = {1'd0, 6'd20, 6'd7 };  // p=6  a=12
-    9'd391: vm_table = {1'd0, 6'd19, 6'd8 };  // p=7  a=12
-    9'd392: vm_table = {1'd0, 6'd19, 6'd9 };  // p=8  a=12
-    9'd393: vm_table = {1'd0, 6'd18, 6'd10};  // p=9  a=12
-    9'd394: vm_table = {1'd0, 6'd17, 6'd11};  // p=10 a=12
-    9'd395: vm_table = {1'd0, 6'd17, 6'd12};  // p=11 a=12
-    9'd396: vm_table = {1'd0, 6'd16, 6'd13};  // p=12 a=12
-    9'd397: vm_table = {1'd0, 6'd15, 6'd14};  // p=13 a=12
-    9'd398: vm_table = {1'd0, 6'd15, 6'd15};  // p=14 a=12
-    9'd399: vm_table = {1'd0, 6'd14, 6'd16};  // p=15 a=12
-    9'd400: vm_table = {1'd0, 6'd13, 6'd17};  // p=16 a=12
-    9'd401: vm_table = {1'd0, 6'd12, 6'd18};  // p=17 a=12
-    9'd402: vm_table = {1'd0, 6'd11, 6'd19};  // p=18 a=12
-    9'd403: vm_table = {1'd0, 6'd11, 6'd20};  // p=19 a=12
-    9'd404: vm_table = {1'd0, 6'd10, 6'd21};  // p=20 a=12
-    9'd405: vm_table = {1'd0, 6'd9 , 6'd22};  // p=21 a=12
-    9'd406: vm_table = {1'd0, 6'd8 , 6'd23};  // p=22 a=12
-    9'd407: vm_table = {1'd0, 6'd7 , 6'd23};  // p=23 a=12
-    9'd408: vm_table = {1'd0, 6'd6 , 6'd24};  // p=24 a=12
-    9'd409: vm_table = {1'd0, 6'd5 , 6'd24};  // p=25 a=12
-    9'd410: vm_table = {1'd0, 6'd4 , 6'd25};  // p=26 a=12
-    9'd411: vm_table = {1'd0, 6'd3 , 6'd25};  // p=27 a=12
-    9'd412: vm_table = {1'd0, 6'd2 , 6'd25};  // p=28 a=12
-    9'd413: vm_table = {1'd0, 6'd1 , 6'd25};  // p=29 a=12
-    9'd414: vm_table = {1'd0, 6'd0 , 6'd26};  // p=30 a=12
+    9'd391: vm_table = {1'd0, 6'd20, 6'd8 };  // p=7  a=12
+    9'd392: vm_table = {1'd0, 6'd20, 6'd9 };  // p=8  a=12
+    9'd393: vm_table = {1'd0, 6'd19, 6'd10};  // p=9  a=12
+    9'd394: vm_table = {1'd0, 6'd19, 6'd11};  // p=10 a=12
+    9'd395: vm_table = {1'd0, 6'd18, 6'd12};  // p=11 a=12
+    9'd396: vm_table = {1'd0, 6'd17, 6'd13};  // p=12 a=12
+    9'd397: vm_table = {1'd0, 6'd17, 6'd15};  // p=13 a=12
+    9'd398: vm_table = {1'd0, 6'd16, 6'd15};  // p=14 a=12
+    9'd399: vm_table = {1'd0, 6'd15, 6'd16};  // p=15 a=12
+    9'd400: vm_table = {1'd0, 6'd15, 6'd18};  // p=16 a=12
+    9'd401: vm_table = {1'd0, 6'd14, 6'd19};  // p=17 a=12
+    9'd402: vm_table = {1'd0, 6'd13, 6'd19};  // p=18 a=12
+    9'd403: vm_table = {1'd0, 6'd12, 6'd20};  // p=19 a=12
+    9'd404: vm_table = {1'd0, 6'd11, 6'd21};  // p=20 a=12
+    9'd405: vm_table = {1'd0, 6'd10, 6'd22};  // p=21 a=12
+    9'd406: vm_table = {1'd0, 6'd9 , 6'd22};  // p=22 a=12
+    9'd407: vm_table = {1'd0, 6'd8 , 6'd23};  // p=23 a=12
+    9'd408: vm_table = {1'd0, 6'd7 , 6'd24};  // p=24 a=12
+    9'd409: vm_table = {1'd0, 6'd6 , 6'd24};  // p=25 a=12
+    9'd410: vm_table = {1'd0, 6'd5 , 6'd25};  // p=26 a=12
+    9'd411: vm_table = {1'd0, 6'd4 , 6'd25};  // p=27 a=12
+    9'd412: vm_table = {1'd0, 6'd3 , 6'd25};  // p=28 a=12
+    9'd413: vm_table = {1'd0, 6'd2 , 6'd26};  // p=29 a=12
+    9'd414: vm_table = {1'd0, 6'd1 , 6'd26};  // p=30 a=12
     9'd415: vm_table = {1'd0, 6'd0 , 6'd26};  // p=31 a=12
-    9'd416: vm_table = {1'd0, 6'd20, 6'd0 };  // p=0  a=13
-    9'd417: vm_table = {1'd0, 6'd20, 6'd1 };  // p=1  a=13
-    9'd418: vm_table = {1'd0, 6'd19, 6'd2 };  // p=2  a=13
-    9'd419: vm_table = {1'd0, 6'd19, 6'd3 };  // p=3  a=13
-    9'd420: vm_table = {1'd0, 6'd19, 6'd5 };  // p=4  a=13
-    9'd421: vm_table = {1'd0, 6'd18, 6'd5 };  // p=5  a=13
-    9'd422: vm_table = {1'd0, 6'd18, 6'd6 };  // p=6  a=13
-    9'd423: vm_table = {1'd0, 6'd18, 6'd8 };  // p=7  a=13
-    9'd424: vm_table = {1'd0, 6'd17, 6'd8 };  // p=8  a=13
-    9'd425: vm_table = {1'd0, 6'd17, 6'd10};  // p=9  a=13
-    9'd426: vm_table = {1'd0, 6'd16, 6'd10};  // p=10 a=13
-    9'd427: vm_table = {1'd0, 6'd16, 6'd12};  // p=11 a=13
-    9'd428: vm_table = {1'd0, 6'd15, 6'd12};  // p=12 a=13
-    9'd429: vm_table = {1'd0, 6'd14, 6'd13};  // p=13 a=13
-    9'd430: vm_table = {1'd0, 6'd13, 6'd14};  // p=14 a=13
-    9'd431: vm_table = {1'd0, 6'd13, 6'd15};  // p=15 a=13
-    9'd432: vm_table = {1'd0, 6'd12, 6'd16};  // p=16 a=13
-    9'd433: vm_table = {1'd0, 6'd11, 6'd17};  // p=17 a=13
-    9'd434: vm_table = {1'd0, 6'd11, 6'd18};  // p=18 a=13
-    9'd435: vm_table = {1'd0, 6'd10, 6'd19};  // p=19 a=13
-    9'd436: vm_table = {1'd0, 6'd9 , 6'd20};  // p=20 a=13
-    9'd437: vm_table = {1'd0, 6'd8 , 6'd20};  // p=21 a=13
-    9'd438: vm_table = {1'd0, 6'd7 , 6'd21};  // p=22 a=13
-    9'd439: vm_table = {1'd0, 6'd6 , 6'd21};  // p=23 a=13
-    9'd440: vm_table = {1'd0, 6'd5 , 6'd22};  // p=24 a=13
-    9'd441: vm_table = {1'd0, 6'd4 , 6'd22};  // p=25 a=13
-    9'd442: vm_table = {1'd0, 6'd3 , 6'd22};  // p=26 a=13
-    9'd443: vm_table = {1'd0, 6'd2 , 6'd23};  // p=27 a=13
-    9'd444: vm_table = {1'd0, 6'd1 , 6'd23};  // p=28 a=13
-    9'd445: vm_table = {1'd0, 6'd0 , 6'd23};  // p=29 a=13
-    9'd446: vm_table = {1'd0, 6'd0 , 6'd24};  // p=30 a=13
+    9'd416: vm_table = {1'd0, 6'd21, 6'd1 };  // p=0  a=13
+    9'd417: vm_table = {1'd0, 6'd20, 6'd2 };  // p=1  a=13
+    9'd418: vm_table = {1'd0, 6'd20, 6'd3 };  // p=2  a=13
+    9'd419: vm_table = {1'd0, 6'd20, 6'd4 };  // p=3  a=13
+    9'd420: vm_table = {1'd0, 6'd20, 6'd5 };  // p=4  a=13
+    9'd421: vm_table = {1'd0, 6'd20, 6'd6 };  // p=5  a=13
+    9'd422: vm_table = {1'd0, 6'd19, 6'd7 };  // p=6  a=13
+    9'd423: vm_table = {1'd0, 6'd19, 6'd8 };  // p=7  a=13
+    9'd424: vm_table = {1'd0, 6'd19, 6'd9 };  // p=8  a=13
+    9'd425: vm_table = {1'd0, 6'd18, 6'd10};  // p=9  a=13
+    9'd426: vm_table = {1'd0, 6'd18, 6'd11};  // p=10 a=13
+    9'd427: vm_table = {1'd0, 6'd17, 6'd12};  // p=11 a=13
+    9'd428: vm_table = {1'd0, 6'd16, 6'd13};  // p=12 a=13
+    9'd429: vm_table = {1'd0, 6'd16, 6'd14};  // p=13 a=13
+    9'd430: vm_table = {1'd0, 6'd15, 6'd15};  // p=14 a=13
+    9'd431: vm_table = {1'd0, 6'd14, 6'd15};  // p=15 a=13
+    9'd432: vm_table = {1'd0, 6'd14, 6'd17};  // p=16 a=13
+    9'd433: vm_table = {1'd0, 6'd13, 6'd18};  // p=17 a=13
+    9'd434: vm_table = {1'd0, 6'd12, 6'd18};  // p=18 a=13
+    9'd435: vm_table = {1'd0, 6'd11, 6'd19};  // p=19 a=13
+    9'd436: vm_table = {1'd0, 6'd10, 6'd20};  // p=20 a=13
+    9'd437: vm_table = {1'd0, 6'd9 , 6'd20};  // p=21 a=13
+    9'd438: vm_table = {1'd0, 6'd9 , 6'd21};  // p=22 a=13
+    9'd439: vm_table = {1'd0, 6'd8 , 6'd22};  // p=23 a=13
+    9'd440: vm_table = {1'd0, 6'd7 , 6'd23};  // p=24 a=13
+    9'd441: vm_table = {1'd0, 6'd6 , 6'd23};  // p=25 a=13
+    9'd442: vm_table = {1'd0, 6'd5 , 6'd23};  // p=26 a=13
+    9'd443: vm_table = {1'd0, 6'd4 , 6'd24};  // p=27 a=13
+    9'd444: vm_table = {1'd0, 6'd3 , 6'd24};  // p=28 a=13
+    9'd445: vm_table = {1'd0, 6'd2 , 6'd24};  // p=29 a=13
+    9'd446: vm_table = {1'd0, 6'd1 , 6'd24};  // p=30 a=13
     9'd447: vm_table = {1'd0, 6'd0 , 6'd24};  // p=31 a=13
-    9'd448: vm_table = {1'd0, 6'd18, 6'd1 };  // p=0  a=14
-    9'd449: vm_table = {1'd0, 6'd18, 6'd1 };  // p=1  a=14
-    9'd450: vm_table = {1'd0, 6'd18, 6'd2 };  // p=2  a=14
-    9'd451: vm_table = {1'd0, 6'd18, 6'd3 };  // p=3  a=14
-    9'd452: vm_table = {1'd0, 6'd17, 6'd4 };  // p=4  a=14
-    9'd453: vm_table = {1'd0, 6'd17, 6'd5 };  // p=5  a=14
-    9'd454: vm_table = {1'd0, 6'd17, 6'd6 };  // p=6  a=14
-    9'd455: vm_table = {1'd0, 6'd16, 6'd7 };  // p=7  a=14
-    9'd456: vm_table = {1'd0, 6'd16, 6'd8 };  // p=8  a=14
-    9'd457: vm_table = {1'd0, 6'd16, 6'd9 };  // p=9  a=14
-    9'd458: vm_table = {1'd0, 6'd15, 6'd10};  // p=10 a=14
-    9'd459: vm_table = {1'd0, 6'd15, 6'd11};  // p=11 a=14
-    9'd460: vm_table = {1'd0, 6'd14, 6'd12};  // p=12 a=14
-    9'd461: vm_table = {1'd0, 6'd13, 6'd12};  // p=13 a=14
-    9'd462: vm_table = {1'd0, 6'd13, 6'd13};  // p=14 a=14
-    9'd463: vm_table = {1'd0, 6'd12, 6'd14};  // p=15 a=14
-    9'd464: vm_table = {1'd0, 6'd11, 6'd15};  // p=16 a=14
-    9'd465: vm_table = {1'd0, 6'd10, 6'd16};  // p=17 a=14
-    9'd466: vm_table = {1'd0, 6'd10, 6'd17};  // p=18 a=14
-    9'd467: vm_table = {1'd0, 6'd9 , 6'd18};  // p=19 a=14
-    9'd468: vm_table = {1'd0, 6'd8 , 6'd18};  // p=20 a=14
-    9'd469: vm_table = {1'd0, 6'd7 , 6'd19};  // p=21 a=14
-    9'd470: vm_table = {1'd0, 6'd6 , 6'd19};  // p=22 a=14
-    9'd471: vm_table = {1'd0, 6'd6 , 6'd20};  // p=23 a=14
-    9'd472: vm_table = {1'd0, 6'd5 , 6'd21};  // p=24 a=14
-    9'd473: vm_table = {1'd0, 6'd4 , 6'd21};  // p=25 a=14
-    9'd474: vm_table = {1'd0, 6'd3 , 6'd21};  // p=26 a=14
-    9'd475: vm_table = {1'd0, 6'd2 , 6'd21};  // p=27 a=14
-    9'd476: vm_table = {1'd0, 6'd1 , 6'd21};  // p=28 a=14
-    9'd477: vm_table = {1'd0, 6'd0 , 6'd21};  // p=29 a=14
-    9'd478: vm_table = {1'd0, 6'd0 , 6'd22};  // p=30 a=14
+    9'd448: vm_table = {1'd0, 6'd19, 6'd1 };  // p=0  a=14
+    9'd449: vm_table = {1'd0, 6'd19, 6'd2 };  // p=1  a=14
+    9'd450: vm_table = {1'd0, 6'd19, 6'd3 };  // p=2  a=14
+    9'd451: vm_table = {1'd0, 6'd19, 6'd4 };  // p=3  a=14
+    9'd452: vm_table = {1'd0, 6'd19, 6'd5 };  // p=4  a=14
+    9'd453: vm_table = {1'd0, 6'd18, 6'd6 };  // p=5  a=14
+    9'd454: vm_table = {1'd0, 6'd18, 6'd7 };  // p=6  a=14
+    9'd455: vm_table = {1'd0, 6'd18, 6'd8 };  // p=7  a=14
+    9'd456: vm_table = {1'd0, 6'd17, 6'd8 };  // p=8  a=14
+    9'd457: vm_table = {1'd0, 6'd17, 6'd9 };  // p=9  a=14
+    9'd458: vm_table = {1'd0, 6'd16, 6'd10};  // p=10 a=14
+    9'd459: vm_table = {1'd0, 6'd16, 6'd11};  // p=11 a=14
+    9'd460: vm_table = {1'd0, 6'd15, 6'd12};  // p=12 a=14
+    9'd461: vm_table = {1'd0, 6'd15, 6'd13};  // p=13 a=14
+    9'd462: vm_table = {1'd0, 6'd14, 6'd14};  // p=14 a=14
+    9'd463: vm_table = {1'd0, 6'd13, 6'd15};  // p=15 a=14
+    9'd464: vm_table = {1'd0, 6'd13, 6'd16};  // p=16 a=14
+    9'd465: vm_table = {1'd0, 6'd12, 6'd16};  // p=17 a=14
+    9'd466: vm_table = {1'd0, 6'd11, 6'd17};  // p=18 a=14
+    9'd467: vm_table = {1'd0, 6'd10, 6'd18};  // p=19 a=14
+    9'd468: vm_table = {1'd0, 6'd10, 6'd19};  // p=20 a=14
+    9'd469: vm_table = {1'd0, 6'd9 , 6'd19};  // p=21 a=14
+    9'd470: vm_table = {1'd0, 6'd8 , 6'd20};  // p=22 a=14
+    9'd471: vm_table = {1'd0, 6'd7 , 6'd20};  // p=23 a=14
+    9'd472: vm_table = {1'd0, 6'd6 , 6'd21};  // p=24 a=14
+    9'd473: vm_table = {1'd0, 6'd5 , 6'd21};  // p=25 a=14
+    9'd474: vm_table = {1'd0, 6'd5 , 6'd22};  // p=26 a=14
+    9'd475: vm_table = {1'd0, 6'd4 , 6'd22};  // p=27 a=14
+    9'd476: vm_table = {1'd0, 6'd3 , 6'd23};  // p=28 a=14
+    9'd477: vm_table = {1'd0, 6'd2 , 6'd23};  // p=29 a=14
+    9'd478: vm_table = {1'd0, 6'd1 , 6'd23};  // p=30 a=14
     9'd479: vm_table = {1'd0, 6'd0 , 6'd22};  // p=31 a=14
-    9'd480: vm_table = {1'd0, 6'd17, 6'd1 };  // p=0  a=15
-    9'd481: vm_table = {1'd0, 6'd17, 6'd1 };  // p=1  a=15
-    9'd482: vm_table = {1'd0, 6'd16, 6'd2 };  // p=2  a=15
-    9'd483: vm_table = {1'd0, 6'd16, 6'd3 };  // p=3  a=15
-    9'd484: vm_table = {1'd0, 6'd16, 6'd4 };  // p=4  a=15
-    9'd485: vm_table = {1'd0, 6'd16, 6'd5 };  // p=5  a=15
-    9'd486: vm_table = {1'd0, 6'd16, 6'd6 };  // p=6  a=15
-    9'd487: vm_table = {1'd0, 6'd15, 6'd7 };  // p=7  a=15
-    9'd488: vm_table = {1'd0, 6'd15, 6'd8 };  // p=8  a=15
-    9'd489: vm_table = {1'd0, 6'd14, 6'd8 };  // p=9  a=15
-    9'd490: vm_table = {1'd0, 6'd14, 6'd9 };  // p=10 a=15
-    9'd491: vm_table = {1'd0, 6'd13, 6'd10};  // p=11 a=15
-    9'd492: vm_table = {1'd0, 6'd13, 6'd11};  // p=12 a=15
-    9'd493: vm_table = {1'd0, 6'd12, 6'd12};  // p=13 a=15
-    9'd494: vm_table = {1'd0, 6'd12, 6'd13};  // p=14 a=15
-    9'd495: vm_table = {1'd0, 6'd11, 6'd14};  // p=15 a=15
-    9'd496: vm_table = {1'd0, 6'd10, 6'd14};  // p=16 a=15
-    9'd497: vm_table = {1'd0, 6'd10, 6'd15};  // p=17 a=15
-    9'd498: vm_table = {1'd0, 6'd9 , 6'd16};  // p=18 a=15
-    9'd499: vm_table = {1'd0, 6'd8 , 6'd16};  // p=19 a=15
-    9'd500: vm_table = {1'd0, 6'd7 , 6'd17};  // p=20 a=15
-    9'd501: vm_table = {1'd0, 6'd7 , 6'd18};  // p=21 a=15
-    9'd502: vm_table = {1'd0, 6'd6 , 6'd18};  // p=22 a=15
-    9'd503: vm_table = {1'd0, 6'd5 , 6'd19};  // p=23 a=15
-    9'd504: vm_table = {1'd0, 6'd4 , 6'd19};  // p=24 a=15
-    9'd505: vm_table = {1'd0, 6'd3 , 6'd19};  // p=25 a=15
-    9'd506: vm_table = {1'd0, 6'd3 , 6'd20};  // p=26 a=15
-    9'd507: vm_table = {1'd0, 6'd2 , 6'd20};  // p=27 a=15
-    9'd508: vm_table = {1'd0, 6'd1 , 6'd20};  // p=28 a=15
-    9'd509: vm_table = {1'd0, 6'd0 , 6'd20};  // p=29 a=15
-    9'd510: vm_table = {1'd0, 6'd0 , 6'd20};  // p=30 a=15
-    9'd511: vm_table = {1'd0, 6'd0 , 6'd20};  // p=31 a=15
+    9'd480: vm_table = {1'd0, 6'd18, 6'd1 };  // p=0  a=15
+    9'd481: vm_table = {1'd0, 6'd18, 6'd2 };  // p=1  a=15
+    9'd482: vm_table = {1'd0, 6'd18, 6'd3 };  // p=2  a=15
+    9'd483: vm_table = {1'd0, 6'd17, 6'd4 };  // p=3  a=15
+    9'd484: vm_table = {1'd0, 6'd17, 6'd5 };  // p=4  a=15
+    9'd485: vm_table = {1'd0, 6'd17, 6'd6 };  // p=5  a=15
+    9'd486: vm_table = {1'd0, 6'd17, 6'd6 };  // p=6  a=15
+    9'd487: vm_table = {1'd0, 6'd16, 6'd7 };  // p=7  a=15
+    9'd488: vm_table = {1'd0, 6'd16, 6'd8 };  // p=8  a=15
+    9'd489: vm_table = {1'd0, 6'd16, 6'd9 };  // p=9  a=15
+    9'd490: vm_table = {1'd0, 6'd15, 6'd10};  // p=10 a=15
+    9'd491: vm_table = {1'd0, 6'd15, 6'd11};  // p=11 a=15
+    9'd492: vm_table = {1'd0, 6'd14, 6'd11};  // p=12 a=15
+    9'd493: vm_table = {1'd0, 6'd14, 6'd12};  // p=13 a=15
+    9'd494: vm_table = {1'd0, 6'd13, 6'd13};  // p=14 a=15
+    9'd495: vm_table = {1'd0, 6'd12, 6'd14};  // p=15 a=15
+    9'd496: vm_table = {1'd0, 6'd12, 6'd15};  // p=16 a=15
+    9'd497: vm_table = {1'd0, 6'd11, 6'd15};  // p=17 a=15
+    9'd498: vm_table = {1'd0, 6'd10, 6'd16};  // p=18 a=15
+    9'd499: vm_table = {1'd0, 6'd10, 6'd17};  // p=19 a=15
+    9'd500: vm_table = {1'd0, 6'd9 , 6'd18};  // p=20 a=15
+    9'd501: vm_table = {1'd0, 6'd8 , 6'd18};  // p=21 a=15
+    9'd502: vm_table = {1'd0, 6'd8 , 6'd19};  // p=22 a=15
+    9'd503: vm_table = {1'd0, 6'd7 , 6'd19};  // p=23 a=15
+    9'd504: vm_table = {1'd0, 6'd6 , 6'd20};  // p=24 a=15
+    9'd505: vm_table = {1'd0, 6'd5 , 6'd20};  // p=25 a=15
+    9'd506: vm_table = {1'd0, 6'd4 , 6'd20};  // p=26 a=15
+    9'd507: vm_table = {1'd0, 6'd3 , 6'd21};  // p=27 a=15
+    9'd508: vm_table = {1'd0, 6'd3 , 6'd21};  // p=28 a=15
+    9'd509: vm_table = {1'd0, 6'd2 , 6'd21};  // p=29 a=15
+    9'd510: vm_table = {1'd0, 6'd1 , 6'd21};  // p=30 a=15
+    9'd511: vm_table = {1'd0, 6'd0 , 6'd21};  // p=31 a=15
     default: vm_table = 'x;
   endcase
 endfunction

@@ -2,8 +2,10 @@
 
     python3 tools/gen_table.py CSV OUT.svh
 
-CSV is the slice's AC code sweep at 26 GHz, tt: lines starting with '#' are comments, then a header
-`code,re,im` and 64 rows, G(code) for code 0..63 (keep-alive included, so G(0) is small, not zero).
+CSV is the macro's AC code sweep of the I slice at 26 GHz, tt, with the Q slice at code 0: lines
+starting with '#' are comments, then a header `code,re,im` and 64 rows, code 0..63. one_slice()
+takes the Q slice's code-0 vector out of it, which leaves G(code), one slice's gain (keep-alive and
+feedthrough included, so G(0) is small, not zero).
 
 With the I sign positive the output vector is V(nq, ci, cq) = G(ci) + j*(-1)^nq*G(cq). The reference
 state (p = 0, a = 0) is V(0, 63, 0): magnitude A0, angle phi0. For p in 0..31 and a in 0..15 the
@@ -79,6 +81,18 @@ def sweep_comment(path):
             if line.strip():
                 return ""
     return ""
+
+
+def one_slice(sweep):
+    """One slice's gain s(c) from the macro's sweep V(c, 0) = s(c) + j*s(0).
+
+    The Q slice sits at code 0 during the sweep, and its keep-alive and input feedthrough still
+    reach the output, so every point holds j*s(0) too. With the Q path taken as j times the I path
+    (what the trim makes of a sample), s(0) = V(0, 0) / (1 + j). Left in, it was counted twice
+    in every state: the axis states came out 0.5 dB strong and the steps into them negative.
+    """
+    s0 = sweep[0] / (1 + 1j)
+    return [v - 1j * s0 for v in sweep]
 
 
 def vector(g, entry):
@@ -196,7 +210,7 @@ def main(argv):
         return 2
     src, out = argv[1], argv[2]
     try:
-        g = read_sweep(src)
+        g = one_slice(read_sweep(src))
     except (OSError, ValueError) as exc:
         print(f"gen_table: {exc}", file=sys.stderr)
         return 1
