@@ -46,7 +46,7 @@ mc: codes
 	signoff sim $(CONFIG) trim --corner ss_cold --samples 10 --at vdd=$(VDD)
 
 # The production trim on one mismatch sample: make trim SAMPLE=7
-trim: codes
+trim: codes extracted
 	$(PYTHON) -m trim --corner ss_cold --sample $(SAMPLE)
 
 # Every phase state and the amplitude states of p = 0 and 48 on transistors, before and after
@@ -55,7 +55,7 @@ CORNER ?= ss_cold
 SAMPLES ?= 10
 JOBS ?= 4
 .PHONY: sweep
-sweep:
+sweep: codes extracted
 	$(PYTHON) -m sweep --corner $(CORNER) --samples $(SAMPLES) --jobs $(JOBS)
 
 # The encoder's table from one AC code sweep of the I slice in the whole macro. tt is the corner
@@ -77,6 +77,12 @@ test: codes
 # The sign-off check, whole
 signoff: codes
 	signoff run $(CONFIG)
+
+# The drawn core's netlist for the standalone trim and sweep, as the sign-off run extracts it
+.PHONY: extracted
+extracted:
+	$${PYTHON_EXE:-python3} layout/vm_slice.py
+	signoff extract signoff/vm_slice.toml vm_slice
 
 # The drawn core: its GDS and picture, then DRC, LVS, extraction and its headroom row
 layout:

@@ -26,8 +26,13 @@ from trim.bench import (SetupError, bits, check_codes, kit_header, netlist_files
                         nextstage_ports, read_corner, spice_options)
 from trim.ngspice import Session, SimError  # noqa: E402
 
-HAVE_NGSPICE = shutil.which("ngspice") is not None
-needs_ngspice = pytest.mark.skipif(not HAVE_NGSPICE, reason="ngspice not installed")
+@pytest.fixture
+def ngspice_on_path():
+    assert shutil.which("ngspice"), "ngspice is not on PATH: these tests run it"
+
+
+# a missing ngspice fails these tests rather than skipping them
+needs_ngspice = pytest.mark.usefixtures("ngspice_on_path")
 
 
 # ---- the search alone, on figures from formulas -------------------------------------------------
@@ -118,7 +123,6 @@ def test_bits_and_codes():
 
 
 # ---- the standalone header --------------------------------------------------------------------
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT not set")
 def test_kit_header_of_a_sample():
     c = read_corner(ROOT / "signoff" / "noon_vector.limits.toml", "ss_cold")
     h = kit_header(c, 7).splitlines()

@@ -4,7 +4,8 @@ Under the sign-off tool (a command bench): no arguments; it reads SIGNOFF_HEADER
 SIGNOFF_DIR, SIGNOFF_VDD12 (and SIGNOFF_CORNER, SIGNOFF_SEED for its words).
 Standalone (`make trim SAMPLE=7`): python3 -m trim --corner ss_cold --sample 7 [--dir D]
 builds the corner's mismatch header from the kit and the corner's values in
-signoff/noon_vector.limits.toml, and takes its netlist from circuits/*.spice.
+signoff/noon_vector.limits.toml, and takes its netlist from circuits/*.spice, with the extracted
+core from build/extracted/ where `make extracted` wrote it (--schematic: the schematics only).
 Both run from the project's root. Figures go to stdout as "name = number"; words to stderr.
 Exit 0 when the trim ran (a failed sample prints trim_failed = 1), 1 when it could not
 (a failed simulation, a missing file, an unread result), 2 for bad arguments.
@@ -21,7 +22,7 @@ import time
 from pathlib import Path
 
 from .bench import (Bench, SetupError, encoder_codes, kit_header, netlist_files, read_corner,
-                    spice_options, spiceinit, write_deck, check_codes)
+                    spice_options, spiceinit, standalone_cells, write_deck, check_codes)
 from .ngspice import Session, SimError
 from .search import GT_MID, QT_MID, TrimError, trim, wrap_deg
 
@@ -45,6 +46,8 @@ def _args(argv):
     ap.add_argument("--sample", type=_sample, help="mismatch sample (seed), a positive integer")
     ap.add_argument("--dir", help="run folder (standalone; default build/trim/CORNER_sample_N)")
     ap.add_argument("--root", default=".", help="project root (default: the current folder)")
+    ap.add_argument("--schematic", action="store_true",
+                    help="standalone: simulate every block's schematic, not the extracted core")
     a = ap.parse_args(argv)
     if (a.corner is None) != (a.sample is None):
         ap.error("standalone mode needs both --corner and --sample")
@@ -76,9 +79,7 @@ def prepare(a, env):
         (run / "spice").mkdir(exist_ok=True)
         (run / "spice" / ".spiceinit").write_text(spiceinit(env.get("PDK_ROOT")))
         nenv = dict(env, SPICE_USERINIT_DIR=str((run / "spice").resolve()))
-        cells = sorted((root / "circuits").glob("*.spice"))
-        if not cells:
-            raise SetupError(f"no netlists in {root / 'circuits'}")
+        cells = standalone_cells(root, a.schematic, err=sys.stderr)
         return (run, header, netlist_files(root, cells), fixture, corner.vdd12,
                 f"{a.corner} sample {a.sample}", nenv)
     if not env.get("SIGNOFF_HEADER"):

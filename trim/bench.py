@@ -121,20 +121,24 @@ def spice_options(config: Path) -> str:
     return " ".join(opts) if isinstance(opts, list) else str(opts)
 
 
-def kit_header(corner: Corner, seed: int, pdk_root: str | None = None, options: str = "") -> str:
+def kit_header(corner: Corner, seed: int, pdk_root: str | None = None, options: str = "",
+               mismatch: bool = True) -> str:
     """The model lines of a mismatch sample, as the sign-off tool writes them: each corner library's
-    *_mismatch section (the diodes have none), the seed, the temperature and the corner's params."""
+    *_mismatch section (the diodes have none), the seed, the temperature and the corner's params.
+    With mismatch=False, the corner's plain sections (its nominal models)."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SetupError("PDK_ROOT is not set")
     models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    libs = [("cornerMOSlv.lib", f"mos_{corner.process}_mismatch"),
-            ("cornerMOShv.lib", f"mos_{corner.process}_mismatch"),
-            ("cornerRES.lib", f"res_{corner.res}_mismatch"),
-            ("cornerCAP.lib", f"cap_{corner.cap}_mismatch"),
-            ("cornerHBT.lib", f"hbt_{corner.hbt}_mismatch"),
+    tail = "_mismatch" if mismatch else ""
+    libs = [("cornerMOSlv.lib", f"mos_{corner.process}{tail}"),
+            ("cornerMOShv.lib", f"mos_{corner.process}{tail}"),
+            ("cornerRES.lib", f"res_{corner.res}{tail}"),
+            ("cornerCAP.lib", f"cap_{corner.cap}{tail}"),
+            ("cornerHBT.lib", f"hbt_{corner.hbt}{tail}"),
             ("cornerDIO.lib", f"dio_{corner.process}")]
-    lines = [f"* {corner.name} sample {seed} (trim procedure, standalone)"]
+    what = f"sample {seed}" if mismatch else "nominal"
+    lines = [f"* {corner.name} {what} (standalone)"]
     for fname, section in libs:
         path = models / fname
         if not path.is_file():
@@ -159,6 +163,33 @@ def spiceinit(pdk_root: str | None = None) -> str:
         raise SetupError(f"no OSDI models under {pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi")
     return "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
                      + [f"osdi {p}" for p in osdi]) + "\n"
+
+
+# ---- the netlists of a standalone run -----------------------------------------------------------
+EXTRACTED = Path("build") / "extracted"
+
+
+def standalone_cells(root: Path, schematic: bool = False, err=None) -> list[Path]:
+    """circuits/*.spice, with each cell that `signoff extract` has written to build/extracted/ in
+    place of its schematic (the drawn slice), as the sign-off run simulates it; every schematic
+    with schematic=True."""
+    cells = sorted((Path(root) / "circuits").glob("*.spice"))
+    if not cells:
+        raise SetupError(f"no netlists in {Path(root) / 'circuits'}")
+    if schematic:
+        return cells
+    out = []
+    for p in cells:
+        drawn = Path(root) / EXTRACTED / p.name
+        if drawn.is_file():
+            if drawn.stat().st_mtime < p.stat().st_mtime:
+                raise SetupError(f"{drawn} is older than {p}: run 'make extracted', or give "
+                                 "--schematic")
+            if err is not None:
+                print(f"standalone: {p.stem} from {drawn} (the extracted core)", file=err, flush=True)
+            p = drawn
+        out.append(p)
+    return out
 
 
 # ---- the deck ---------------------------------------------------------------------------------

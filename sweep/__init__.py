@@ -1,0 +1,1 @@
+"""Transistor-level state sweep."""
