@@ -189,6 +189,9 @@ def standalone_cells(root: Path, schematic: bool = False, err=None) -> list[Path
                 print(f"standalone: {p.stem} from {drawn} (the extracted core)", file=err, flush=True)
             p = drawn
         out.append(p)
+    if out == cells and err is not None:
+        print(f"standalone: schematics only (nothing in {EXTRACTED}; 'make extracted' draws and "
+              "extracts the core)", file=err, flush=True)
     return out
 
 
