@@ -1,18 +1,10 @@
-* codebits.sp -- static logic levels on the macro's code and trim pins, for decks without the logic.
-* Decks that are not transients with the encoder take their codes from an Icarus run of it
-* (python3 -m tools.encoder_codes ... --out build/codes/NAME.inc, .param st<p>_<a>_si ...), never from a
-* copied table, and never from a DC sweep through d_cosim (design review R10). They write
-*   .include build/codes/NAME.inc
-*   xcodes si sq ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0 codebits
-*   + si={st0_0_si} sq={st0_0_sq} ci={st0_0_ci} cq={st0_0_cq}
-*   xtrim qt3 qt2 qt1 qt0 gt4 gt3 gt2 gt1 gt0 trimbits qt=8 gt=16
-* Each pin is an ideal source at 0 or {vdd12} (the corner's logic supply). Bit k of n is
-* floor(n/2^k) - 2*floor(n/2^(k+1)): ngspice's .param arithmetic has floor() but no modulo.
-* si, sq: 0 or 1 (1 = negative sign); ci, cq: 0..63; qt: 0..15; gt: 0..31. Nothing checks the range:
-* a code above it loses its high bits.
-* Within one session, alterparam on a top-level .param that an instance passes (ci={cinow}), then
-* reset, moves the levels (checked in ngspice 45 through signoff at tt and ss_cold), so a search can
-* step codes without a new deck; a number written in the instance line stays as parsed.
+* codebits: static logic levels on the code and trim pins
+* Each pin is an ideal source at 0 or {vdd12}. Decks take the codes from an Icarus run of the
+* encoder (build/codes/*.inc), never from a copied table, and never from a DC sweep through
+* d_cosim, which sees no clock edge. Bit k of n is floor(n/2^k) - 2*floor(n/2^(k+1)), since
+* ngspice's .param arithmetic has floor() but no modulo. Nothing checks the range: a code above it
+* loses its high bits. Within one session, alterparam on a top-level .param that an instance
+* passes (ci={cinow}), then reset, moves the levels; a number written in the instance stays.
 
 .subckt codebits si sq ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0 si=0 sq=0 ci=0 cq=0
 vsi  si  0 {vdd12*si}
@@ -43,9 +35,9 @@ vgt1 gt1 0 {vdd12*(floor(gt/2)  - 2*floor(gt/4))}
 vgt0 gt0 0 {vdd12*(floor(gt)    - 2*floor(gt/2))}
 .ends trimbits
 
-* codeprobe: the number a deck finds on the macro's pins, read back for printing (design review R10:
-* each bench prints the codes it applied). V(code) = sum of 2^k over the bits above 0.5 V (below
-* the lowest logic high, 1.08 V). It senses only; tie b5 to 0 for a shorter code.
+* codeprobe: the number found on the pins, for printing
+* V(code) is the sum of 2^k over the bits above 0.5 V (below the lowest logic high, 1.08 V). Tie b5
+* to 0 for a shorter code.
 .subckt codeprobe code b5 b4 b3 b2 b1 b0
 bcode code 0 v = 32*u(v(b5)-0.5) + 16*u(v(b4)-0.5) + 8*u(v(b3)-0.5) + 4*u(v(b2)-0.5) + 2*u(v(b1)-0.5) + u(v(b0)-0.5)
 .ends codeprobe

@@ -1,13 +1,7 @@
-* dut.sp -- the macro as the benches see it: vm_top between the 100 ohm source and the next stage,
-* with IREF, its static codes and trim pins (codebits.sp: levels at 0 or {vdd12}). A deck
-* includes fixture.sp, codebits.sp, this file and ../circuits/vm_top.spice, then places one vm_dut
-* a state:  xNAME vcc vdd12 sp sn outp outn vm_dut si= sq= ci= cq= [qt= gt=]
-* with its codes from an Icarus run of the encoder (design review R10). The nodes inside
-* (xNAME.ci5, xNAME.xtop.tail_i ...) are what the decks read back; xNAME.ci_code, cq_code, si_code,
-* sq_code, qt_code and gt_code hold the numbers found on the pins (codeprobe, codebits.sp).
-* The trim procedure builds its own deck around vm_top (trim/bench.py): its pins are top-level
-* sources that `alter` moves between AC runs of one session; this wrapper's pins move only through
-* alterparam and a reset of the circuit.
+* dut: the macro between its fixtures
+* A deck includes fixture.sp, codebits.sp, this file and ../circuits/vm_top.spice, then places one
+* vm_dut a state with the encoder's codes for it. xNAME.ci_code, cq_code, si_code, sq_code, qt_code
+* and gt_code hold the numbers found on the pins. Its pins move only through alterparam and a reset.
 .subckt vm_dut vcc vdd12 sp sn outp outn si=0 sq=0 ci=0 cq=0 qt=8 gt=16
 xsrc sp sn rfin_p rfin_n rfsrc
 xtop rfin_p rfin_n outp outn si sq ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0

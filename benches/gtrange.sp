@@ -1,8 +1,7 @@
-* gtrange -- design review R1: the I/Q full-scale trim must span at least +/-1.6 dB of I/Q GAIN (not
-* of current) around mid-scale. States p = 0 (I alone) and p = 32 (Q alone) at 26 GHz, codes from an
-* Icarus run of the encoder (R10; printed as found on the pins), at GT = 0, 16 and 31, QT at
-* mid-scale. Imbalance = gain(p = 0) - gain(p = 32). Prints the imbalance at each GT, the span each
-* way from GT = 16, the mean step, and the pull of the I/Q phase (quadrature) across GT's range.
+* gtrange: I/Q full-scale trim span
+* States p = 0 (I alone) and 32 (Q alone) at 26 GHz, GT at 0, 16 and 31, QT at mid-scale. The span
+* that counts is of I/Q gain, not of current: through the degenerated pairs a dB of current moves
+* the gain by less.
 .include fixture.sp
 .include codebits.sp
 .include dut.sp

@@ -1,12 +1,7 @@
-* job -- the whole circuit with its logic acting (specification, the sign-off check): the encoder
-* runs in Icarus through d_cosim (job_logic.sp: clock, reset, LOAD and nine words) and drives the
-* macro's SI, SQ, CI, CQ pins; a 26 GHz tone of -33 dBm available (Vs = 20 mV, well inside the
-* linear range) passes through while the states change every 1.2 ns. Trim pins at mid-scale.
-* Each state is measured over the last 0.5 ns of its window (13 whole periods): the fundamental of
-* V(RFOUT_P) - V(RFOUT_N) against the source's phase.
-*   job_phase: the worst |phase(p) - phase(0) - p x 2.8125 deg| of the eight principal states
-*   job_attenuation: gain of p = 0, a = 0 minus gain of p = 0, a = 15
-* Also prints each window's phase, gain, and the codes read on the pins in the window (R10).
+* job: the whole circuit with its logic acting
+* The encoder runs in Icarus through d_cosim (job_logic.sp) and drives SI, SQ, CI and CQ, while a
+* 26 GHz tone of -33 dBm available (Vs = 20 mV) passes; states change every 1.2 ns, trim at
+* mid-scale. Each state is measured over the last 0.5 ns of its window (13 whole periods).
 .include fixture.sp
 .include codebits.sp
 .include ../circuits/vm_top.spice

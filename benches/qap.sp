@@ -1,11 +1,8 @@
-* qap -- vm_qap, the quadrature all-pass network, into the slices' input pairs.
-* Source: the 100 ohm differential port (rfsrc), Vs = 1 V (sp/sn at +/-0.5 V), so each output pair's
-* gain against Vs/2 is |V(x_P) - V(x_N)| / 0.5. Loads: each output pair drives one slice's main
-* input pair and its replica dummy pair (architecture, vm_slice; design review R5), modelled below.
-* Prints at QT = 8: I/Q phase (Q minus I, degrees) and amplitude ratio (Q over I, dB) at 24, 26 and
-* 28 GHz; each pair's gain and the input return loss at 26 GHz; the phase at QT = 0 and 15, the
-* smallest and largest trim step; the I/Q phase and amplitude at main/dummy splits 4/0, 2/2, 0/4.
-.include benches/fixture.sp
+* qap: the quadrature network into its loads
+* Source: the 100 ohm port, Vs = 1 V. Loads: each output pair drives one slice's main and replica
+* input pairs, modelled below. Prints the I/Q phase and amplitude over the band at QT = 8, the level
+* at each pair, the input return loss, the main/replica splits and the whole QT sweep.
+.include fixture.sp
 
 * One slice's input: main pair and dummy pair, bases on bp/bn. Each side of a pair is four npn13G2
 * (Nx = 1) in parallel, emitters through Le = 40 pH (ind_q12) to the pair's tail. Collectors sit at

@@ -1,9 +1,7 @@
-* stab -- buffer_stability row: the emitter followers on their load (the next stage's pair), the
-* whole macro at the reference state p = 0, a = 0 (codes from an Icarus run of the encoder, printed
-* as read back from the pins, R10),
-* kicked by a 1 mA, 10 ps current pulse into RFOUT_P and out of RFOUT_N at 0.1 ns. Figure: the
-* peak-to-peak ringing of V(RFOUT_P) - V(RFOUT_N) from 1.0 to 1.5 ns after the kick over that of
-* the first 0.5 ns after it.
+* stab: kick into the followers
+* The macro at the reference state on its load, kicked by a 1 mA, 10 ps current pulse into RFOUT_P
+* and out of RFOUT_N at 0.1 ns. Figure: peak-to-peak ringing 1.0 to 1.5 ns after the kick over
+* that of the first 0.5 ns.
 .include fixture.sp
 .include codebits.sp
 .include dut.sp

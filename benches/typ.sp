@@ -1,8 +1,6 @@
-* typ -- 'make typ STATE=p AMP=a': the whole modulator as transistors at 26 GHz, one state, trim pins
-* at mid-scale; codes from an Icarus run of the encoder for that state (build/codes/typ.inc, made by
-* 'make codes STATE=p AMP=a'; R10). Prints the state, its codes read back from the pins, its gain and
-* phase at 26 GHz, and its least gain over 24 to 28 GHz. The phase is the output's against the source
-* (the reference state's own phase is this deck's figure at STATE=0 AMP=0).
+* typ: one state at 26 GHz
+* make typ STATE=p AMP=a. Trim at mid-scale, codes from build/codes/typ.inc. The phase is the
+* output's against the source; the reference state's own is this deck's figure at STATE=0 AMP=0.
 .include fixture.sp
 .include codebits.sp
 .include dut.sp

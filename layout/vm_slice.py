@@ -11,7 +11,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build/layout/vm_slice.gds")
-PNG = os.path.join(ROOT, "docs/img/vm_slice_layout.png")
+PNG = os.path.join(ROOT, "doc/img/vm_slice_layout.png")
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "Metal1": (8, 0), "Via1": (19, 0),
           "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
