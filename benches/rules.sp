@@ -1,13 +1,4 @@
-* rules -- the design review's operating-point findings and the voltage rules, at every corner.
-*  R3: TAIL and TAILD at codes 0, 32 and 63 (an idle output must not float), and the highest node
-*      that an lv MOS terminal touches (the 1.32 V rule; every lv nMOS bulk is VSS).
-*  R6: TAIL at the operating codes 32 and 63 within 0.75-0.95 V.
-*  R5: the all-pass network's I/Q phase and amplitude at its outputs, 26 GHz, with both slices at
-*      codes 0, 32 and 63: the replica dummy pair keeps the network's load, so they must not move.
-*  Architecture, decision (e): no npn13G2 above Vce 1.6 V (each kind of npn, P side; the N side is
-*      its mirror at the operating point).
-* The DAC code is the variable here, not a state: both slices at code c, signs positive, trim at
-* mid-scale; the codes found on the pins are printed (R10).
+* rules: voltage rules, bias windows and the network's load at every corner
 .include fixture.sp
 .include codebits.sp
 .include dut.sp
@@ -16,17 +7,27 @@ vcc vcc 0 {vdd}
 vdd12 vdd12 0 {vdd12}
 vsp sp 0 dc 0 ac 0.5
 vsn sn 0 dc 0 ac 0.5 180
+
+* both slices at one DAC code, trim at mid-scale
+* Signs are positive except in x63n, which flips both drivers so that each side of every sign
+* driver and quad is seen steered.
 x0 vcc vdd12 sp sn outp0 outn0 vm_dut si=0 sq=0 ci=0 cq=0
 x32 vcc vdd12 sp sn outp32 outn32 vm_dut si=0 sq=0 ci=32 cq=32
 x63 vcc vdd12 sp sn outp63 outn63 vm_dut si=0 sq=0 ci=63 cq=63
+x63n vcc vdd12 sp sn outp63n outn63n vm_dut si=1 sq=1 ci=63 cq=63
+
 .control
 set num_threads=1
 op
-let vce = unitvec(15)
-let lv = unitvec(17)
+let vce = unitvec(16)
+let lv = unitvec(19)
+let vbc = unitvec(25)
 let vcemax = 0
 let lvmax = 0
-foreach c 0 32 63
+let vbcmax = -10
+foreach c 0 32 63 63n
+
+  * Vce of each kind of npn, P side
   let vce[0] = v(x{$c}.xtop.xsi.cp) - v(x{$c}.xtop.ei_p)
   let vce[1] = v(x{$c}.xtop.out_p) - v(x{$c}.xtop.xsi.cp)
   let vce[2] = v(x{$c}.xtop.out_n) - v(x{$c}.xtop.xsi.cp)
@@ -42,6 +43,9 @@ foreach c 0 32 63
   let vce[12] = v(x{$c}.xtop.xbias.xsdi.up) - v(x{$c}.xtop.xbias.xsdi.lp)
   let vce[13] = v(x{$c}.xtop.xbias.xsdi.un) - v(x{$c}.xtop.xbias.xsdi.ln)
   let vce[14] = v(x{$c}.xtop.xsi.cn) - v(x{$c}.xtop.ei_n)
+  let vce[15] = v(x{$c}.xtop.xbias.vb_low)
+
+  * nodes that an lv MOS terminal touches (every lv nMOS bulk is VSS)
   let lv[0] = v(x{$c}.xtop.tail_i)
   let lv[1] = v(x{$c}.xtop.taild_i)
   let lv[2] = v(x{$c}.xtop.tail_q)
@@ -59,16 +63,80 @@ foreach c 0 32 63
   let lv[14] = v(x{$c}.xtop.xbias.vbb)
   let lv[15] = v(x{$c}.xtop.xbias.xsdi.st)
   let lv[16] = v(vdd12)
+  let lv[17] = v(x{$c}.xtop.xbias.vblb)
+  let lv[18] = v(x{$c}.xtop.xbias.xsdq.st)
+
+  * base-collector bias of every npn meant to be forward-active
+  * The quad devices whose base is the sign driver's off level are left out: they are cut off, and
+  * their base sits at least 300 mV under the on devices' on the same two collectors. Diodes sit
+  * at 0 V and are left out too. The input pairs' bases may sit up to 0.2 V over their collectors
+  * when cold, by design.
+  let sgi = v(x{$c}.xtop.sgn_ip)
+  let sgin = v(x{$c}.xtop.sgn_in)
+  if sgin > sgi
+    let sgi = sgin
+  end
+  let sgq = v(x{$c}.xtop.sgn_qp)
+  let sgqn = v(x{$c}.xtop.sgn_qn)
+  if sgqn > sgq
+    let sgq = sgqn
+  end
+  let vbc[0] = v(x{$c}.xtop.i_p) - v(x{$c}.xtop.xsi.cp)
+  let vbc[1] = v(x{$c}.xtop.i_n) - v(x{$c}.xtop.xsi.cn)
+  let vbc[2] = v(x{$c}.xtop.q_p) - v(x{$c}.xtop.xsq.cp)
+  let vbc[3] = v(x{$c}.xtop.q_n) - v(x{$c}.xtop.xsq.cn)
+  let vbc[4] = sgi - v(x{$c}.xtop.out_p)
+  let vbc[5] = sgi - v(x{$c}.xtop.out_n)
+  let vbc[6] = sgq - v(x{$c}.xtop.out_p)
+  let vbc[7] = sgq - v(x{$c}.xtop.out_n)
+  let vbc[8] = v(x{$c}.xtop.i_p) - v(x{$c}.xtop.xsi.dcp)
+  let vbc[9] = v(x{$c}.xtop.i_n) - v(x{$c}.xtop.xsi.dcn)
+  let vbc[10] = v(x{$c}.xtop.q_p) - v(x{$c}.xtop.xsq.dcp)
+  let vbc[11] = v(x{$c}.xtop.q_n) - v(x{$c}.xtop.xsq.dcn)
+  let vbc[12] = v(x{$c}.xtop.vqon) - v(vcc)
+  let vbc[13] = v(x{$c}.xtop.out_p) - v(vcc)
+  let vbc[14] = v(x{$c}.xtop.out_n) - v(vcc)
+  let vbc[15] = v(x{$c}.xtop.xbias.vbb) - v(x{$c}.xtop.xbias.vbc2)
+  let vbc[16] = v(x{$c}.xtop.xbias.vblb) - v(x{$c}.xtop.xbias.vb_low)
+  let vbc[17] = v(x{$c}.xtop.vcas) - v(x{$c}.xtop.sgn_ip)
+  let vbc[18] = v(x{$c}.xtop.vcas) - v(x{$c}.xtop.sgn_in)
+  let vbc[19] = v(x{$c}.xtop.vcas) - v(x{$c}.xtop.sgn_qp)
+  let vbc[20] = v(x{$c}.xtop.vcas) - v(x{$c}.xtop.sgn_qn)
+  let vbc[21] = v(x{$c}.xtop.xbias.vb_low) - v(x{$c}.xtop.xbias.xsdi.up)
+  let vbc[22] = v(x{$c}.xtop.xbias.vb_low) - v(x{$c}.xtop.xbias.xsdi.un)
+  let vbc[23] = v(x{$c}.xtop.xbias.vb_low) - v(x{$c}.xtop.xbias.xsdq.up)
+  let vbc[24] = v(x{$c}.xtop.xbias.vb_low) - v(x{$c}.xtop.xbias.xsdq.un)
+
+  * print this code's figures
   let cci = v(x{$c}.ci_code)
   let ccq = v(x{$c}.cq_code)
+  let csi = v(x{$c}.si_code)
   echo "code_c{$c}_ci = $&cci"
   echo "code_c{$c}_cq = $&ccq"
+  echo "code_c{$c}_si = $&csi"
   let m = vecmax(vce)
   let l = vecmax(lv)
+  let b = vecmax(vbc)
+  let bpair = vecmax(vbc[0,3])
+  let bquad = vecmax(vbc[4,7])
+  let bdummy = vecmax(vbc[8,12])
+  let bfollow = vecmax(vbc[13,14])
+  let bbias = vecmax(vbc[15,16])
+  let bsign = vecmax(vbc[17,24])
+  let sdmin = vecmin(lv[9,12])
+  let sdmax = vecmax(lv[9,12])
   let ti = v(x{$c}.xtop.tail_i)
   let td = v(x{$c}.xtop.taild_i)
   echo "vce_max_c{$c}_v = $&m"
   echo "lv_max_c{$c}_v = $&l"
+  echo "vbc_pair_c{$c}_v = $&bpair"
+  echo "vbc_quad_c{$c}_v = $&bquad"
+  echo "vbc_dummy_c{$c}_v = $&bdummy"
+  echo "vbc_follower_c{$c}_v = $&bfollow"
+  echo "vbc_bias_c{$c}_v = $&bbias"
+  echo "vbc_sign_driver_c{$c}_v = $&bsign"
+  echo "sign_drain_min_c{$c}_v = $&sdmin"
+  echo "sign_drain_max_c{$c}_v = $&sdmax"
   echo "tail_c{$c}_v = $&ti"
   echo "taild_c{$c}_v = $&td"
   if m > vcemax
@@ -77,7 +145,12 @@ foreach c 0 32 63
   if l > lvmax
     let lvmax = l
   end
+  if b > vbcmax
+    let vbcmax = b
+  end
 end
+
+* bias windows and rule maxima
 let t32 = v(x32.xtop.tail_i)
 let t63 = v(x63.xtop.tail_i)
 let tmin = t32
@@ -90,6 +163,9 @@ echo "tail_op_min_v = $&tmin"
 echo "tail_op_max_v = $&tmax"
 echo "lv_max_v = $&lvmax"
 echo "vce_max_v = $&vcemax"
+echo "vbc_fwd_max_v = $&vbcmax"
+
+* network I/Q ratio over the code
 ac lin 1 26e9 26e9
 let phmin = 1000
 let phmax = -1000

@@ -20,7 +20,7 @@ with (sI, sQ, cI, cQ) the encoder's outputs for (p, a), H_I and H_Q the all-pass
 paths into the loaded slices (QT at the trimmed code), and G_I, G_Q each slice's complex gain
 against its own DAC code (GT at the trimmed code), keep-alive included.
 
-## One sample, one session (issue 4, case 1)
+## One sample, one session
 
 A mismatch sample is a set of device values that ngspice draws in one session, in the order it
 meets the devices. A separate vm_slice deck run with the same seed draws other values than the
