@@ -36,10 +36,11 @@ oppoint: codes
 	signoff sim $(CONFIG) oppoint --corner tt,ss_cold,ss_hot,ff_cold --out build/oppoint/corners
 	signoff sim $(CONFIG) oppoint --corner tt --at vdd=2.7,3.3 --out build/oppoint/vcc
 
-# Each block's shortest bench at the crossed corners (corners/crossed.toml), outside CI
+# Each block's shortest bench at the crossed corners (corners/crossed.toml), outside CI:
+# qtrange for vm_qap, headroom for vm_slice, rules for vm_bias, stab for vm_out
 CROSSED := ss_cold_hv,ff_hot_lv,ssdev_bcspass,ffdev_wcspass
 crossed: codes
-	for b in qap qtrange headroom rules stab ac; do signoff sim corners/crossed.toml $$b --corner $(CROSSED) --out build/crossed/$$b || exit 1; done
+	for b in qtrange headroom rules stab; do signoff sim corners/crossed.toml $$b --corner $(CROSSED) --out build/crossed/$$b || exit 1; done
 
 # The fixed-seed mismatch run at the lowest supply, slow, -40 C: the trim on the ten samples
 mc: codes
