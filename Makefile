@@ -40,7 +40,7 @@ oppoint: codes
 # qtrange for vm_qap, headroom for vm_slice, rules for vm_bias, stab for vm_out
 CROSSED := ss_cold_hv,ff_hot_lv,ssdev_bcspass,ffdev_wcspass
 crossed: codes
-	for b in qtrange headroom rules stab; do signoff sim corners/crossed.toml $$b --corner $(CROSSED) --out build/crossed/$$b || exit 1; done
+	rc=0; for b in qtrange headroom rules stab; do signoff sim corners/crossed.toml $$b --corner $(CROSSED) --out build/crossed/$$b || rc=1; done; exit $$rc
 
 # The fixed-seed mismatch run at the lowest supply, slow, -40 C: the trim on the ten samples
 mc: codes

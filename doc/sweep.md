@@ -39,19 +39,13 @@ so that you can tell two runs of the same circuit from two runs of different one
 
 ### The extracted slice
 
-By default the sweep simulates the schematics in `circuits/`, as the trim procedure's standalone
-mode does. To sweep the drawn core, give the cell netlists that the sign-off tool writes, which hold
-the extracted vm_slice, with `--netlist`:
-
-```
-signoff sim signoff/noon_vector.toml trim --corner tt --samples 0 --out build/ext
-python3 -m sweep --corner ss_cold --samples 10 --jobs 2 \
-    --netlist build/ext/spec/trim/tt/cells.spice --out build/sweep/extracted
-```
-
-The extracted netlist holds capacitance only, so it serves every corner. vm_top and the inductor
-model still come from `circuits/`. An AC run with the extracted core takes two to three times as
-long as one with the schematic.
+The sweep simulates the drawn core, as the sign-off run does: `make sweep` first runs `make
+extracted`, which draws the core and writes its extracted netlist to `build/extracted/`, and the
+sweep takes that netlist in place of `circuits/vm_slice.spice` (it says so as it starts, and
+refuses a netlist older than the schematic). `--schematic` simulates every block's schematic
+instead, and `--netlist` names other cell netlists, such as the `cells.spice` of a sign-off run
+folder. The extracted netlist holds capacitance only, so it serves every corner. An AC run with the
+extracted core takes two to three times as long as one with the schematic.
 
 ## What it prints
 
@@ -99,7 +93,37 @@ stopped, and the table marks it `failed`.
 
 ## Results
 
-The circuit was being changed while these runs were made (the slice's bleed resistors, the
+These runs simulate the circuit of commit e0f79d6 (the blocks' netlists are equal to its
+files), with the drawn core from `make extracted` in both stages, and the encoder table generated
+at tt from the slice sweep on the drawn core. Each was started at 03:17 to 03:52 UTC on 2026-12-20
+on a machine that was also running other simulations, so the minutes are long.
+
+| run | command |
+|---|---|
+| I | `python3 -m sweep --corner CORNER --samples 0 --jobs 1 --out build/sweep_nominal`, for each corner |
+| J | `make sweep CORNER=ss_cold SAMPLES=10 JOBS=5` |
+
+Nominal models at each corner (run I), after trim unless marked:
+
+| corner | GT | QT | trim | RMS phase before (deg) | RMS phase after (deg) | RMS amplitude after (dB) | least step (deg) | largest step (deg) | AM-PM p=0 (deg) | AM-PM p=48 (deg) | minutes |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 15 | 9 | codes still moving after 3 rounds | 1.45 | 0.74 | 0.226 | 2.17 (p 25) | 3.65 (p 122) | -0.81 | -0.52 | 29.9 |
+| ss_cold | 11 | 9 | converged | 2.25 | 1.50 | 0.344 | 2.23 (p 25) | 3.81 (p 122) | -3.38 | -3.07 | 31.0 |
+| ss_hot | 12 | 9 | converged | 2.77 | 2.13 | 0.399 | 1.27 (p 31) | 3.81 (p 122) | -6.65 | -5.40 | 64.6 |
+| ff_cold | 18 | 9 | converged | 1.81 | 1.41 | 0.268 | 2.08 (p 89) | 3.93 (p 95) | +5.20 | +5.14 | 28.1 |
+
+Every figure meets the specification's limits (RMS phase 3 deg, RMS amplitude 1 dB, steps 1.0 to
+4.6 deg) at every corner. Against the tighter targets of the design review (steps 1.1 to 4.5 deg,
+RMS phase at most 2 deg after trim, AM-PM at most 4 deg), the steps are met, RMS phase is met but
+at ss_hot (2.13 deg, at 28 GHz), and AM-PM is met at tt and ss_cold only: -6.65 deg at ss_hot and
++5.20 deg at ff_cold, both at a = 15. The slice's phase at low codes still moves with corner
+(doc/notes/vm_slice-quad-starved-at-low-code.md). All RMS figures are worst at a band edge.
+
+@MC@
+
+## Earlier runs
+
+These runs were made while the circuit was still being changed (the slice's bleed resistors, the
 encoder's table, the quadrature trim bank, wire loads in vm_top). Each run names the tree it used.
 
 | run | command | finished (UTC) | circuit |
@@ -145,7 +169,7 @@ row. The least step is 1.09 deg (sample 4, p 127 to 0), inside 1.0 deg. Every RM
 worst at 28 GHz. Note that the trim, which sets the imbalance and quadrature of p = 0 and p = 32 at
 26 GHz, raises the RMS phase error of samples 4 and 6 by about 0.1 deg.
 
-### With the extracted slice
+### Earlier runs with the extracted slice
 
 | run | command | finished (UTC) | circuit |
 |---|---|---|---|
