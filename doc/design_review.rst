@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed twice by reviewers who had no part in it: once before any circuit existed
+(R1 to R10) and once after the first cut had run (R11 to R19, and a case on the mismatch rows).
+Each row below gives the failing case they showed, its severity, the fix or the reason for none,
+and the test or run that covers it with its latest result. Severity is *high* where a row of the
+specification would fail, *medium* where a project row, a budget or a measurement was at risk, and
+*low* where only a margin or a document was.
+
+Unless a row names another run, every result is from the CI run `bash .ci/run` of commit b42e67a on
+a clean clone beside ../shared (2026-12-20, this session's 8-core machine); the drawn core's
+extracted netlist is in both stages of every bench, every other block is its schematic. "Met" means
+at every corner the row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 25 18 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Latest result
+   * - R1
+     - The gain trim was budgeted in current, not in gain: about +/-0.8 dB of I/Q gain against a raw spread of +/-1.2 dB at ss_cold, and a phase pull of about 5 deg.
+     - high
+     - GT spans at least +/-1.6 dB of I/Q gain, 5 bits; Le 40 pH; four HBT instances a device; the trim iterates GT, QT, GT and fails a code at the end of its range. The mean step of at most 0.11 dB is not met with 5 bits.
+     - gtrange bench (rows gt_span_up, gt_span_down, gt_step); trim bench on ten samples at ss_cold (rows iq_imbalance, trim_codes_inside)
+     - GT span +1.64/-1.86 dB at ss_cold (the least), up to +1.82/-2.00 dB: met. Mean step 0.113 (ss_cold) to 0.123 dB (ss_hot) against 0.11: **unmet**, pending (gt_step). Trim: imbalance after trim -0.036 to +0.108 dB on the ten samples, no code at the end of its range: met
+   * - R2
+     - Compression at ss_cold and ff_cold in the 45-degree state: the pair alone compressed 0.6 to 1.0 dB at 35 mV.
+     - high
+     - At most 26 mV peak at each pair at -12 dBm (the network's split); compression budgeted at p = 16; the follower's peak load current at most half its bias.
+     - lin bench at every corner (row compression)
+     - worst -0.111 dB at ff_cold (limit 1): met
+   * - R3
+     - An idle DAC output floats to 1.3 to 1.45 V, over the lv limit, and rests on a pA-level exponential.
+     - high
+     - A keep-alive of about 1/4 LSB on every main and replica output, through its cascode.
+     - rules bench (row lv_rule)
+     - highest lv node 1.32 V at ff_cold (VDD12 itself): met
+   * - R4
+     - At ss_cold with VDD12 at 1.08 V the cascode under the switches enters triode at full scale, and a VCC sweep could not see it.
+     - high
+     - Unit source, then switch pair, then one cascode a side; headroom counted from the switch gate; the row lowers TAIL 100 mV.
+     - headroom bench at ss_cold (row dac_headroom), on the macro and on the drawn slice alone
+     - 0.136 % at ss_cold on the macro and on the drawn slice alone (vm_slice configuration, SIGNOFF PASS): met
+   * - R5
+     - The replica pair was no replica: the network's load swung about 4.8 mS with the code, several degrees.
+     - high
+     - The replica gets its own Le and its cascode base on VQON.
+     - rules bench (row network_load_phase)
+     - the network's I/Q phase moves at most 0.64 deg (ss_hot) with the extracted slices: met
+   * - R6
+     - A PTAT VB_IN puts TAIL at 0.65 V when cold and 1.02 V when hot.
+     - medium
+     - VB_IN's offset nearly temperature-flat.
+     - rules bench (rows tail_window_low, tail_window_high)
+     - TAIL 0.861 V (ff_cold) to 0.919 V (ss_hot): met
+   * - R7
+     - A ratio table attenuates code 15 by only 4 to 5 dB and gives about 7 deg RMS phase error.
+     - high
+     - The encoder's table inverts the slice's complex gain from a code sweep (tools/gen_table.py).
+     - job bench at every corner (rows job_phase, job_attenuation)
+     - job_phase at most 2.76 deg (ss_hot); job_attenuation 7.19 (ff_cold) to 7.94 dB (ss_hot): met
+   * - R8
+     - The plan's CI time was under-counted: 28 to 32 minutes against a 30-minute aim.
+     - medium
+     - AC for the small-signal reference, short job windows, a model-guided trim, short fault benches.
+     - the README's minutes of each CI run
+     - the CI run of commit b42e67a took 32 minutes on 8 cores, over the 30-minute aim, while the same machine ran make sweep for its first 25 minutes; the job bench at ss_hot (an 11.2 ns transient with two extracted slices) is the longest run
+   * - R9
+     - The Gilbert gain line counted Le alone: +10 to +12 dB, not +14.
+     - medium
+     - Budget with the magnitude of Gm of about 45 mS and R_L of about 105 ohm; worst principal state about -3 dB.
+     - ac bench at every corner (row gain)
+     - least gain -3.59 dB at ss_hot (limit -8): met
+   * - R10
+     - A .dc or .op with the encoder in d_cosim sees no clock edge, so the codes a deck believes it set are never loaded.
+     - high
+     - Decks other than the logic-in-the-loop transient take static codes from an Icarus run of the encoder, and print the codes found on the pins.
+     - every bench prints its codes (codeprobe)
+     - every bench's run log lists the codes found on the pins; e.g. ac at tt reads p = 16 as SI 0, SQ 0, CI 38, CQ 40, as the encoder gives
+   * - R11
+     - The slice's gain turns with its code: the least step was 0.89 deg at ss_hot and 0.88 deg on sample 1 at ss_cold after trim, at p = 0 to 1, where each on quad device carries about 26 uA.
+     - high
+     - A 4 kohm bleed from each pair collector (0.41 mA at 2.7 V); the table made at tt, the corner whose curve lies nearest the mean of ss_hot's and ff_cold's; a Q sign bit in the table.
+     - make sweep at the four corners and on ten samples at ss_cold (doc/sweep.md); then the model's step rows
+     - make sweep on the drawn core, nominal models, after trim: least step 1.27 deg (ss_hot) to 2.23 deg (target 1.1); RMS phase 0.74 (tt) to 2.13 deg (ss_hot, at 28 GHz; target 2); AM-PM -0.8 (tt), -3.4 (ss_cold), **-6.65 (ss_hot) and +5.2 deg (ff_cold)** against a target of 4: pending (amp-pm, rms-phase-target). On the ten samples at ss_cold: RMS phase 1.38 to 1.90 deg, least step 1.97 deg, AM-PM at most -4.16 deg (sample 6, p = 48).
+   * - R12
+     - The quadrature trim's usable range (codes 1 to 14) reached only -6.2 deg above mid-scale at ss_hot.
+     - medium
+     - A complementary bank on the I branch, so every step turns quadrature the same way on both branches; LQ recentred.
+     - qtrange bench (rows qt_span_code1, qt_span_code14)
+     - +11.2/-8.19 deg at ss_hot, the tightest locked corner: met. At two crossed corners -7.97 and -7.99 deg: pending (crossed-qt-span)
+   * - R13
+     - Schematics carried no wire loads between blocks.
+     - medium
+     - Estimated loads in vm_top on every net between blocks; the drawn slice brings its own from extraction, and the load coil is retuned to them (576 to 380 pH).
+     - ac, lin and job at every corner with the loads and the extracted slice
+     - rows met at every corner with the loads and the extracted slices; least gain -3.59 dB at ss_hot
+   * - R14
+     - Stability rested on one kick, and the ports were unmeasured.
+     - medium
+     - Output resistance and the two-port's mu as rows; return losses, noise figure, P1dB, IIP3 and settling measured.
+     - zout bench (rows stab_zout_re_min, stab_mu_min at tt and ff_cold); ports, noise, p1db, iip3 and settle benches
+     - least Re(Zout) 36.2 ohm (ff_cold), least mu 2.13 (ff_cold): met. Recorded: input return loss 1.56 to 1.66 dB, output 6.8 to 14.7 dB, noise figure 19.4 to 21.2 dB (an estimate from .noise), output P1dB -1.2 dBm and IIP3 +4.2 dBm at tt; at tt the gain had not settled within 0.1 dB 2.3 ns after a code change (a self-heating tail)
+   * - R15
+     - A logic bench that judges the analog error fails a correct encoder.
+     - high
+     - The encoder drives one copy of the model, the committed table's codes a second; a failure is a difference over 0.2 deg or 0.05 dB, or a move while LOAD is low.
+     - logic bench and its fault
+     - not built yet (the model is not built); listed as pending
+   * - R16
+     - A model built from the vm_top session it is compared with agrees by construction.
+     - high
+     - Nominal parameters from block simulations at each corner; per-sample curves from one session by sign difference; a row comparing model and transistors at p = 16 and 48.
+     - model_gain row and that project row at every corner
+     - not built yet; listed as pending
+   * - R17
+     - The error budget was over the stretch row and had no line for the offset against the reference state.
+     - low
+     - The budget counts the offset with AM-PM and comes to 1.8 deg RSS.
+     - make sweep; the model's rms_phase rows
+     - make sweep, after trim: RMS phase 0.74 to 2.13 deg over the corners (ss_hot worst, at 28 GHz) ; 1.38 to 1.90 deg on the ten samples at ss_cold. The offset against the reference state is in each state's error, as the specification defines it
+   * - R18
+     - The sign drivers' lower cascodes saturate at 2.7 V (Vce 0.21 V, Vbc +0.66 V at ss_hot), and no row held it.
+     - medium
+     - The lower cascodes get their own base rail (vb_low, the VB_IN multiplier scaled by 0.58).
+     - rules bench (row hbt_vbc_forward)
+     - highest base-collector forward bias 0.18 V (ss_hot) against 0.4 V: met
+   * - R19
+     - The level plan buys about 10 dB more linearity than asked, at the cost of noise (20 to 23 dB) and input match (1.7 dB).
+     - low
+     - No fix now: every row is met with it, and the network lies outside the drawn core, so it can be revised once the specification stands. The datasheet states the figures.
+     - ports and noise benches
+     - input return loss 1.56 to 1.66 dB, noise figure 19.4 to 21.2 dB over the corners
+   * - Second review
+     - A mismatch row on the model built from block decks judges a sample with no I/Q mismatch, or trims it with another sample's codes.
+     - high
+     - Every sample's network, both slices' code curves and trim codes come from one vm_top session (doc/model.md, "One sample, one session").
+     - the model's mismatch rows
+     - not built yet; listed as pending

@@ -119,7 +119,25 @@ at ss_hot (2.13 deg, at 28 GHz), and AM-PM is met at tt and ss_cold only: -6.65 
 +5.20 deg at ff_cold, both at a = 15. The slice's phase at low codes still moves with corner
 (doc/notes/vm_slice-quad-starved-at-low-code.md). All RMS figures are worst at a band edge.
 
-@MC@
+Ten mismatch samples at ss_cold (run J, commit 4c9d1c1, 55.6 minutes of wall time), after trim:
+
+| sample | GT | QT | RMS phase before (deg) | RMS phase after (deg) | RMS amplitude after (dB) | least step (deg) | largest step (deg) | AM-PM p=0 (deg) | AM-PM p=48 (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 10 | 8 | 2.70 | 1.69 | 0.375 | 2.18 (p 104) | 3.72 (p 58) | -2.90 | -2.60 |
+| 2 | 11 | 9 | 2.35 | 1.44 | 0.359 | 2.05 (p 31) | 3.84 (p 122) | -3.46 | -3.43 |
+| 3 | 13 | 8 | 2.13 | 1.57 | 0.366 | 2.20 (p 42) | 3.65 (p 122) | -3.30 | -2.28 |
+| 4 | 14 | 8 | 1.97 | 1.59 | 0.370 | 2.15 (p 106) | 3.75 (p 90) | -3.33 | -1.95 |
+| 5 | 14 | 8 | 2.04 | 1.59 | 0.356 | 2.18 (p 25) | 3.90 (p 90) | -3.40 | -1.92 |
+| 6 | 8 | 9 | 3.25 | 1.90 | 0.410 | 1.99 (p 106) | 3.76 (p 122) | -3.63 | -4.16 |
+| 7 | 11 | 9 | 2.41 | 1.55 | 0.366 | 2.07 (p 31) | 3.75 (p 122) | -3.54 | -3.01 |
+| 8 | 10 | 8 | 2.74 | 1.70 | 0.383 | 1.97 (p 31) | 3.94 (p 122) | -3.41 | -3.37 |
+| 9 | 16 | 8 | 1.44 | 1.44 | 0.352 | 2.21 (p 31) | 3.75 (p 90) | -3.48 | -2.13 |
+| 10 | 12 | 9 | 2.23 | 1.38 | 0.354 | 2.12 (p 31) | 3.71 (p 122) | -3.41 | -3.16 |
+| worst | | | 3.25 (6) | 1.90 (6) | 0.410 (6) | 1.97 (8) | 3.94 (8) | -3.63 (6) | -4.16 (6) |
+
+Every trim converged with its codes inside their ranges. On every sample the RMS phase after trim
+is under 2 deg and every step lies in 1.97 to 3.94 deg. The AM-PM of sample 6 at p = 48,
+-4.16 deg, is just over the 4 deg target.
 
 ## Earlier runs
 
