@@ -1,4 +1,4 @@
-# noon-vector: what a user of the IP types (specification, section 1) and what CI runs.
+# noon-vector make targets
 # Every simulation goes through `signoff sim` (models, corner, seed); only SIGNOFF PASS is signed off.
 PYTHON ?= python3
 CONFIG := signoff/noon_vector.toml
@@ -12,7 +12,7 @@ RTL := rtl/vm_encoder.sv rtl/vm_encoder_table.svh rtl/tb_codes.sv
 .PHONY: all codes typ corners oppoint crossed mc trim table test signoff layout states clean
 all: codes
 
-# Static codes for the decks, from an Icarus run of the encoder (design review R10), and the
+# Static codes for the decks, from an Icarus run of the encoder, and the
 # encoder compiled alone for d_cosim (job bench). Remade whenever the RTL or its table moves.
 codes: build/codes/principal.inc build/codes/typ.inc build/logic/vm_encoder.vvp
 build/codes/principal.inc: $(RTL) tools/encoder_codes.py

@@ -110,7 +110,7 @@ echo "level_q_mv = $&lvl_q_mv"
 echo "rl_in_db = $&rl_in_db"
 set ph26 = "$&iq_phase_26"
 set am26 = "$&iq_amp_26"
-* ---- splits 2/2 and 0/4 at QT = 8, 26 GHz (R5: the load must not move with the code) ----
+* ---- splits 2/2 and 0/4 at QT = 8, 26 GHz: the load must not move with the code ----
 alter iti dc = 2m
 alter itid dc = 2m
 alter itq dc = 2m

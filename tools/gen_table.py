@@ -33,7 +33,7 @@ back, which the Q sign bit nq gives; without it they kept the lead as AM-PM (6.4
 a = 15 with the schematic slice at tt). The extracted slice lags at every code at tt, so a table
 made from it there may leave nq at 0 everywhere. The code sweep, not a ratio such as
 round(63*10^(-a/40)*cos), sets the codes: the degenerated pair's gain is not proportional to its
-current (design review R7).
+current.
 """
 import cmath
 import csv

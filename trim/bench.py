@@ -1,14 +1,13 @@
 """The trim bench: the deck, the corner's header, the state codes, and one measurement.
 
-The deck holds vm_top between the bench fixtures (architecture, "Pins of the macro": the 100 ohm
-differential port and the next stage's pair on RFOUT), with every logic and trim pin on its own
+The deck holds vm_top between the bench fixtures (the 100 ohm differential port and the next
+stage's pair on RFOUT), with every logic and trim pin on its own
 DC source at 0 or vdd12. A measurement sets the trim pins, then for each of states p = 0 and
 p = 32 sets SI, SQ, CI, CQ, runs `ac` at 26 GHz and reads V(rfout_p) - V(rfout_n).
 It does not place benches/dut.sp's vm_dut, whose pins move only through alterparam and a reset: here
 each pin is a top-level source that `alter` moves between AC runs of the one session.
-Gain = 20 log10(|Vout| / (Vs/2)) with Vs = 1 V open-circuit across the port (specification,
-definitions). Imbalance = gain(p=0) - gain(p=32); quadrature error = phase(p=32) - phase(p=0) - 90
-deg, wrapped.
+Gain = 20 log10(|Vout| / (Vs/2)) with Vs = 1 V open-circuit across the port.
+Imbalance = gain(p=0) - gain(p=32); quadrature error = phase(p=32) - phase(p=0) - 90 deg, wrapped.
 """
 
 from __future__ import annotations
@@ -41,7 +40,7 @@ class SetupError(RuntimeError):
     """A missing file, a bad corner or sample, bad codes: nothing was simulated."""
 
 
-# ---- codes of the states, from the encoder (design review, R10) ---------------------------------
+# ---- codes of the states, from the encoder --------------------------------------------------------
 def encoder_codes(root: Path, states=STATES) -> list[dict]:
     """The codes of `states` from an Icarus run of the encoder, through tools/encoder_codes.py.
     Never a copied table: if the tool is missing, the trim stops."""

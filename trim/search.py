@@ -2,11 +2,11 @@
 
 It knows nothing of ngspice. `measure(gt, qt)` returns (imbalance_db, quad_err_deg) of one sample
 with the trim pins at those codes; here the bench's measurement of states p = 0 and p = 32 at
-26 GHz (architecture, "Trim procedure"). Each figure is nearly linear in its own code, and the other
+26 GHz. Each figure is nearly linear in its own code, and the other
 code pulls it a little (GT pulls the I path's phase by up to about 3 deg; QT moves the Q path's
 gain slightly), hence the rounds.
 
-One axis is searched as follows (design review, R8: few runs, the sensitivity measured once):
+One axis is searched as follows (few runs, the sensitivity measured once):
   1. sensitivity: the figure at the present code and at a step either side (first round only);
   2. solve: the code that the straight line puts at zero, clamped to the range;
   3. verify it; while the line still asks for a move of two codes or more, solve again through the
@@ -15,7 +15,7 @@ One axis is searched as follows (design review, R8: few runs, the sensitivity me
 A round is GT then QT; rounds repeat until a round moves neither code, three rounds at most. If
 the codes still move after three rounds, a last GT search ends it, so that the imbalance, the
 specification's row, is the best at the QT code that stays.
-A code that ends at either end of its range fails the sample (design review, R1).
+A code that ends at either end of its range fails the sample.
 """
 
 from __future__ import annotations
