@@ -1,8 +1,7 @@
-* oppoint -- the operating points that the circuits' comments quote ('make oppoint': the four corners,
-* and tt at VCC = 2.7 and 3.3 V). The macro at p = 0 (CI = 63, signs positive, QT mid-scale) at
-* GT = 0, 16 and 31. The I DAC's current is read through the Le's series resistance
-* (ind_q12: 2 pi 26 GHz x 40 pH / 12 = 0.5445 ohm), which carries it all at DC.
-* No row reads these figures; the voltage rules and TAIL's window are the rules bench's rows.
+* oppoint: operating points the circuits' comments quote
+* The macro at p = 0 (CI = 63, signs positive, QT at mid-scale) at GT = 0, 16 and 31. The I DAC's
+* current is read through the Le's series resistance (2 pi 26 GHz x 40 pH / 12 = 0.5445 ohm),
+* which carries it all at DC.
 .include fixture.sp
 .include codebits.sp
 .include dut.sp
