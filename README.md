@@ -35,8 +35,8 @@ Generated from the `spec/table.md` that `signoff run` left in each configuration
 the CI run `bash .ci/run` of commit b42e67a on a clean clone beside ../shared (2026-12-20, this
 session's 8-core machine, with an empty HOME). The drawn core's extracted netlist is in both stages
 of every bench; every other block is its schematic, which is why signoff's status column says
-"schematic". Later commits changed documents and the project's own rows of `signoff/pending` only,
-besides the `make crossed` loop, which CI does not run.
+"schematic". Later commits changed only documents, comments, bench headers, the project's own rows
+of `signoff/pending` and the loop of `make crossed`, which CI does not run.
 
 The sign-off configuration `signoff/noon_vector.toml`:
 
