@@ -20,5 +20,6 @@ VDD12). Capacitance on the I shunt adds I lag, so each code step turns quadratur
 both branches, and the I bank's steps grow with code where the Q bank's shrink. The units are
 16.6 fF (Q) and 8.4 fF (I) a side, and LQ went from 108.7 to 124 pH to recentre quadrature at code
 8. benches/qap.sp then gave steps of 1.3 to 2.3 degrees and at least +12.5 and -9.0 degrees from
-code 8 to codes 1 and 14 at the four corners. On the whole macro (benches/qtrange.sp, rows
-qt_span_code1 and qt_span_code14) the spans are +11.3 and -8.2 degrees at ss_hot, the tightest corner.
+code 8 to codes 1 and 14 at the four corners. On the whole macro with the drawn core (benches/qtrange.sp,
+rows qt_span_code1 and qt_span_code14, CI run of commit b42e67a) the spans are +11.2 and -8.19
+degrees at ss_hot, the tightest corner.
