@@ -14,3 +14,7 @@ devices' capacitance, and both slices hang on it.
 on Metal5 3.8 um above it. Each slice now puts 11.7 fF (OUT_P) and 14.4 fF (OUT_N) on its outputs,
 2.1 fF of it between them, and the gain at 26 GHz of state 0 is -2.01 dB at tt. The rest is
 the load's to recover: its coil must be retuned to the extracted slices' capacitance.
+
+**Then.** The load coil in vm_out went from 576 to 380 pH, chosen from scratch AC runs of state 0
+over the band at the four corners with the extracted slices. The CI run of commit b42e67a gives a
+least gain of the principal states of -3.59 dB at ss_hot and -0.57 dB at ff_cold (limit -8).
