@@ -87,6 +87,11 @@ The sign-off configuration `signoff/noon_vector.toml`:
 | recorded for the datasheet: input third-order intercept from two tones at 25.5 and 26.5 GHz, -15 dBm each, the lower of the two products | no limit | 4.1717 | dBm | tt | 4.1717 | 4.1717 | measured on the schematic (stretch) |
 | recorded for the datasheet: time from a code change (p = 0 to 32) until the output stays within 1 deg and 0.1 dB of the new state, in a run that ends 2.3 ns after the change; the bench prints gain_settled_in_run = 0 where the gain had not settled by then | no limit | 2276.9 | ps | tt | 2276.9 | 2276.9 | measured on the schematic (stretch) |
 
+The settle_time figure at tt, 2277 ps, is the end of its run, not a settling time: the phase was
+within 1 deg 392 ps after the change, but the gain was still 0.114 dB off at 2.3 ns, a self-heating
+tail with a time constant of about 5 ns (the settle bench's gain_settled_in_run = 0 and
+gain_tail_tau_ns, same CI run).
+
 The drawn core alone, `signoff/vm_slice.toml` (zero DRC errors, LVS match, extraction):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
