@@ -70,7 +70,7 @@ at every corner the row names.
      - medium
      - AC for the small-signal reference, short job windows, a model-guided trim, short fault benches.
      - the README's minutes of each CI run
-     - the CI run of commit b42e67a took 32 minutes on 8 cores, over the 30-minute aim, while the same machine ran make sweep for its first 25 minutes; the job bench at ss_hot (an 11.2 ns transient with two extracted slices) is the longest run
+     - the CI run of commit b42e67a took 32 minutes on 8 cores, over the 30-minute aim, while the same machine ran make sweep for its first 25 minutes; the CI run of commit 561df70 on the quiet machine took 21 minutes; the job bench (an 11.2 ns transient with two extracted slices) is the longest run
    * - R9
      - The Gilbert gain line counted Le alone: +10 to +12 dB, not +14.
      - medium

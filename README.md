@@ -108,7 +108,9 @@ run`s) took 32 minutes on 8 cores. For its first 25 minutes the same machine was
 `make sweep` (five ngspice sessions) and other benches, so it is longer than it would be on a
 quiet machine, and it is over the 30 minutes that CI aims at. The job bench at ss_hot, an 11.2 ns
 transient of the whole macro with the encoder in the loop and two extracted slices, is the longest
-single run and ended last.
+single run and ended last. The CI run of commit 561df70 (documents, comments and pending's text
+changed since b42e67a), on the same machine with nothing else running, took 21 minutes (its spec
+check 1198 s) with the same verdicts and the same table.
 
 Corners: tt (3.0 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot (2.7 V, 85 C), ff_cold (3.3 V, -40 C),
 with VDD12 1.2/1.08/1.08/1.32 V and a PTAT IREF (the locked limits). iq_imbalance and
