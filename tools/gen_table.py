@@ -2,8 +2,9 @@
 
     python3 tools/gen_table.py CSV OUT.svh
 
-CSV is the macro's AC code sweep of the I slice at 26 GHz, tt, with the Q slice at code 0: lines
-starting with '#' are comments, then a header `code,re,im` and 64 rows, code 0..63. one_slice()
+CSV is the I slice's code sweep at 26 GHz with the Q slice at code 0, through the model's card at
+tt (python3 -m model.table, make table): lines starting with '#' are comments, then a header
+`code,re,im` and 64 rows, code 0..63. one_slice()
 takes the Q slice's code-0 vector out of it, which leaves G(code), one slice's gain (keep-alive and
 feedthrough included, so G(0) is small, not zero).
 

@@ -1,0 +1,1 @@
+"""Logic bench of the vm_encoder."""

@@ -1,0 +1,69 @@
+* model harness: vm_top split at the slices' outputs
+* vm_front and vm_back place exactly what vm_top places, with the same wire loads; tests/test_model.py
+* checks that the two halves still add up to vm_top. Each slice has outputs of its own here, so a
+* bench can hold them at VCC through ammeters and read each slice's current.
+
+.subckt vm_front RFIN_P RFIN_N OUTI_P OUTI_N OUTQ_P OUTQ_N SI SQ CI5 CI4 CI3 CI2 CI1 CI0
++ CQ5 CQ4 CQ3 CQ2 CQ1 CQ0 QT3 QT2 QT1 QT0 GT4 GT3 GT2 GT1 GT0 IREF VCC VDD12 VSS
+
+* quadrature network
+xqap RFIN_P RFIN_N i_p i_n q_p q_n vb_in QT3 QT2 QT1 QT0 VDD12 VSS vm_qap
+
+* I slice
+xsi i_p i_n ei_p ei_n edi_p edi_n tail_i taild_i OUTI_P OUTI_N sgn_ip sgn_in CI5 CI4 CI3 CI2 CI1 CI0
++ vbn_i vbc vqon VCC VDD12 VSS vm_slice
+xlip ei_p tail_i ind_q12 l=40p
+xlin ei_n tail_i ind_q12 l=40p
+xldip edi_p taild_i ind_q12 l=40p
+xldin edi_n taild_i ind_q12 l=40p
+
+* Q slice
+xsq q_p q_n eq_p eq_n edq_p edq_n tail_q taild_q OUTQ_P OUTQ_N sgn_qp sgn_qn CQ5 CQ4 CQ3 CQ2 CQ1 CQ0
++ vbn_q vbc vqon VCC VDD12 VSS vm_slice
+xlqp eq_p tail_q ind_q12 l=40p
+xlqn eq_n tail_q ind_q12 l=40p
+xldqp edq_p taild_q ind_q12 l=40p
+xldqn edq_n taild_q ind_q12 l=40p
+
+* bias and sign drivers
+xbias IREF GT4 GT3 GT2 GT1 GT0 SI SQ vbn_i vbn_q vbc vb_in vqon vcas sgn_ip sgn_in sgn_qp sgn_qn
++ VCC VDD12 VSS vm_bias
+
+* wire loads
+cwi_p i_p VSS 6.4f
+cwi_n i_n VSS 6.4f
+cwi_d i_p i_n 2.4f
+cwq_p q_p VSS 6.4f
+cwq_n q_n VSS 6.4f
+cwq_d q_p q_n 2.4f
+cwei_p ei_p VSS 1.6f
+cwei_n ei_n VSS 1.6f
+cwti tail_i VSS 3.2f
+cwedi_p edi_p VSS 1.6f
+cwedi_n edi_n VSS 1.6f
+cwtdi taild_i VSS 3.2f
+cweq_p eq_p VSS 1.6f
+cweq_n eq_n VSS 1.6f
+cwtq tail_q VSS 3.2f
+cwedq_p edq_p VSS 1.6f
+cwedq_n edq_n VSS 1.6f
+cwtdq taild_q VSS 3.2f
+cwsi_p sgn_ip VSS 8f
+cwsi_n sgn_in VSS 8f
+cwsq_p sgn_qp VSS 8f
+cwsq_n sgn_qn VSS 8f
+.ends vm_front
+
+.subckt vm_back OUT_P OUT_N RFOUT_P RFOUT_N VCC VSS
+
+* load and followers
+xout OUT_P OUT_N RFOUT_P RFOUT_N VCC VSS vm_out
+
+* wire loads
+cwo_p OUT_P VSS 12f
+cwo_n OUT_N VSS 12f
+cwo_d OUT_P OUT_N 4.5f
+cwr_p RFOUT_P VSS 8f
+cwr_n RFOUT_N VSS 8f
+cwr_d RFOUT_P RFOUT_N 3f
+.ends vm_back

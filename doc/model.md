@@ -1,38 +1,95 @@
-# The behavioural model (not built yet)
+# The behavioural model
 
-The specification's rows rms_phase, rms_amplitude, step_min, step_max and model_gain (and their
-mismatch twins rms_phase_mc, rms_amplitude_mc, step_min_mc, step_max_mc at ss_cold over ten
-samples) are judged on a Verilog-A model compiled by OpenVAF, over the 128 phase states and the band.
-None of it exists yet: every one of these rows is listed in `signoff/pending`, and so is the model
-itself (key `model`). This page fixes what the model must be, so that it is built to it.
+`model/vm_model.va` is a Verilog-A model of the whole macro, compiled by OpenVAF. It judges the
+state-sweep rows of the specification (rms_phase, rms_amplitude, step_min, step_max and their
+mismatch twins) over the 128 phase states and the band, and it stands in for the macro in the
+encoder's logic bench. The model bench (`python3 -m model`, bench `model` in
+`signoff/noon_vector.toml`) builds its parameters afresh at each corner and mismatch sample from
+transistor-level runs of the macro's own blocks.
 
-## What the model is
+## Equations
 
-A command bench (`model`) that lists its blocks in `cell` and, through `$SIGNOFF_HEADER` and
-`$SIGNOFF_NETLIST`, simulates the transistors at the corner (and sample) it is given, fits the
-model's parameters from those runs, runs the model over the states and frequencies, and prints
-`rms_phase_deg`, `rms_amp_db`, `step_min_deg`, `step_max_deg`, `gain_err_db` and
-`rms_phase_untrimmed_deg`. Its equations, per frequency f:
+With s normalised to 2*pi*26 GHz, the output for an open-circuit source voltage Vs is
 
-    V(p, a, f) = sI * H_I(f) * G_I(cI, f)  +  sQ * H_Q(f) * G_Q(cQ, f)
+    Vout/(Vs/2) = Z(s) P(s) [ sI GI(ci) MI(gt) HI(s, qt) + sQ GQ(cq) MQ(gt) HQ(s, qt) ]
 
-with (sI, sQ, cI, cQ) the encoder's outputs for (p, a), H_I and H_Q the all-pass network's two
-paths into the loaded slices (QT at the trimmed code), and G_I, G_Q each slice's complex gain
-against its own DAC code (GT at the trimmed code), keep-alive included.
+| Term | What it is | Form |
+|---|---|---|
+| HI, HQ | the all-pass network's two paths into the loaded pairs | cubic over cubic in s; each numerator coefficient a cubic in qt - 8 |
+| GI, GQ | each slice's gain at 26 GHz against its own DAC code, sign up | piecewise linear through 16 knots (codes 0, 1, 2, 3, 4, 6, 8, 12, 15, 16, 24, 31, 32, 40, 48, 63) |
+| MI, MQ | the GT code's effect on each slice | 1 + m1 e + m2 e^2, complex, e = gt - 16 |
+| sI, sQ | the signs | +1 for a sign bit 0 |
+| P | the slices' own roll-off over the band | (b0 + b1 s)/(1 + a1 s) |
+| Z | shared load and followers into the next stage | biquad, ohm |
 
-## One sample, one session
+A complex slice gain g acts on its path's voltage v as Re(g) v + Im(g) (dv/dt)/w0, which is exact
+at 26 GHz. The knots at 31/32 and 15/16 keep the DAC's major carries, where mismatch shows. Every
+filter is built from `ddt` and internal nodes held by unit conductances, because OpenVAF has no
+Laplace operators. The code and trim inputs are read as bits against V(vdd12)/2, so the encoder
+can drive the model through d_cosim.
 
-A mismatch sample is a set of device values that ngspice draws in one session, in the order it
-meets the devices. A separate vm_slice deck run with the same seed draws other values than the
-slices inside vm_top do, and the same deck used for both slices, or run twice with one seed, gives
-I and Q identical DAC errors. A model built that way would judge a sample with no I/Q mismatch, or
-apply trim codes that the trim procedure found on another sample, and rms_phase_mc,
-rms_amplitude_mc and step_*_mc could pass while the real sample fails. model_gain compares only the
-reference state, where Q is idle, so it would not show it.
+## Where the parameters come from
 
-So, for each sample:
-- the network's H_I and H_Q, both slices' separate code curves G_I(c) and G_Q(c) (64 codes each),
-  and the trim codes all come from one vm_top session of that sample (the trim procedure's session,
-  or one that repeats its codes after it), never from block decks of their own;
-- the model is compared with the transistors of that same session at p = 0, 32 and 16 (the
-  reference state, Q alone, both on), not at the reference state alone.
+At each corner the bench runs three kinds of simulation through `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST` (the drawn slice's extracted netlist, the other blocks' schematics):
+
+1. **Blocks.** `model/harness.spice` splits vm_top at the slices' outputs, with vm_top's own wire
+   loads (a test checks that the two halves add up to vm_top). The front half (network, both
+   slices, bias) has each slice's outputs held at VCC through ammeters. It is swept at 8 QT codes
+   (both slices at code 32), at the 16 knot codes and at GT 0 and 31, 23 to 29 GHz. The back half
+   (load, followers, next stage) is driven by a differential current. These runs give HI, HQ, the
+   block knots, P, MI, MQ and Z.
+2. **The macro.** One vm_top session of the corner or sample runs the trim procedure, then takes
+   each slice's code curve at the 16 knots by sign difference (that slice's sign up less its sign
+   down, the other slice held at full scale), at mid-scale trim, and at a corner also the states
+   p = 0, 16 and 48 over the band.
+3. **The model**, twice. The block model takes its knots from the block runs alone. The macro
+   model takes its knots from the session's curves, divided by the fitted chain Z P H at 26 GHz,
+   so that it gives the session's curves back at mid-scale. This holds each sample's DAC errors and
+   its network's I/Q ratio. The macro model is swept over the 158 states of `sweep.figures`
+   (128 phase states, and the amplitude states of p = 0 and 48), 24 to 28 GHz in 0.5 GHz steps,
+   with the trim codes the session found and again at mid-scale.
+
+The figures follow the specification's definitions: rms_phase_deg, rms_amp_db, step_min_deg,
+step_max_deg and rms_phase_untrimmed_deg from the macro model, and gain_err_db (model_gain) from the
+block model against the session's reference state at 24, 26 and 28 GHz. Because the block model
+shares no run with the session, that comparison tests how the blocks compose. The project rows
+model_compare_gain and model_compare_phase compare the block model with the transistors at p = 16
+and 48, the phase taken against the reference state (at most half a phase step apart). On a
+mismatch sample the bench skips the block knots and the comparison, which the rows judge at the
+corners only.
+
+## Figures of one run
+
+`python3 -m model --corner tt` (standalone, nominal models, extracted core) gave:
+
+| Figure | Value |
+|---|---|
+| RMS phase error after trim, worst frequency | 0.87 deg (25 GHz) |
+| RMS amplitude error after trim | 0.21 dB (28 GHz) |
+| least and largest phase step at 26 GHz | 2.21 and 3.64 deg |
+| RMS phase error with the trim at mid-scale | 1.40 deg |
+| block model minus transistors, reference state | -0.008 dB |
+| block model minus transistors, p = 16 and 48 | -0.03 dB, +0.98 deg |
+| trim codes | GT 15, QT 9 |
+| fit residuals, network I and Q paths | 0.05 and 0.27 deg |
+
+`make sweep CORNER=tt SAMPLES=0` gave 0.74 deg RMS and steps of 2.17 to 3.65 deg on the
+transistors alone (`doc/sweep.md`), with the encoder table of that time. The sign-off run's
+figures at every corner and sample are in the README.
+
+## Known limits
+
+- Away from 26 GHz a code's own phase slope is the full-scale slope P, and Im(g) grows with
+  frequency. The effect is largest at low codes, whose phase turns most with frequency.
+- QT's and GT's effects come from the block runs. After trim, the model's imbalance at the trim
+  codes differs from the trim's own by about 0.07 dB at tt (model_imbalance_db against
+  trim_imbalance_db in the bench's output).
+- The network is fitted with both slices at code 32. Its phase moves by under 0.7 deg with the
+  code (row network_load_phase).
+
+## Using the model
+
+`make card` writes `model/vm_model_tt.mod`, the card of the model bench at tt. The encoder's table
+(`make table`) and the logic bench use that card, and `make states` runs all 2048 control words
+through it.
