@@ -79,7 +79,7 @@ states: codes
 	cat build/states/summary.txt
 	$(PYTHON) doc/plots.py --states build/states/states.csv
 
-# The encoder through the kit's stock OpenROAD flow
+# The encoder through the kit's stock OpenROAD flow, timed at its slow and fast corners
 flow:
 	tclsh flow/run.tcl
 

@@ -23,7 +23,9 @@ xpsi si_code 0 0 0 0 0 si codeprobe
 xpsq sq_code 0 0 0 0 0 sq codeprobe
 .control
 set num_threads=1
-tran 0.5p 11.2n 0 0.5p
+* 1 ps steps: against 0.5 ps at tt the worst phase error moved by 0.015 deg and the attenuation
+* by 0.001 dB, in half the time
+tran 1p 11.2n 0 1p
 linearize v(outp) v(outn) v(si_code) v(sq_code) v(ci_code) v(cq_code)
 let w = 2*pi*26e9
 let vd = v(outp) - v(outn)

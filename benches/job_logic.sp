@@ -10,8 +10,9 @@
 * about 22 ps after an edge (bridge 1 ps, d_cosim 1 ps, ramp 20 ps). Reset pulses from 0.05 to
 * 0.15 ns, since an input held low from t = 0 gives Icarus no edge.
 *
-* The clock runs at 833 MHz, one load a window: the table behind the flops is about 13 gate levels
-* deep and the bench must not run the logic faster than the flow times it.
+* The clock runs at 833 MHz, one load a window, to keep the transient short. Icarus has no gate
+* delays, so the codes are right at any clock, but the stock flow does not close the table's path
+* at this period (row flow_setup in signoff/pending).
 * XSPICE bridges and d_cosim default to 1 ns delays, so every delay is set here.
 
 .param jl_tw = 1.2n           $ one state's window = one clock period

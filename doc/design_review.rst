@@ -111,14 +111,14 @@ at every corner the row names.
      - A logic bench that judges the analog error fails a correct encoder.
      - high
      - The encoder drives one copy of the model, the committed table's codes a second; a failure is a difference over 0.2 deg or 0.05 dB, or a move while LOAD is low.
-     - logic bench and its fault
-     - not built yet (the model is not built); listed as pending
+     - logic bench (rows logic_bench, logic_reset) and its fault, the I sign from PH[6] alone (tests/faults/logic_isign_ph6.patch)
+     - @R15@
    * - R16
      - A model built from the vm_top session it is compared with agrees by construction.
      - high
-     - Nominal parameters from block simulations at each corner; per-sample curves from one session by sign difference; a row comparing model and transistors at p = 16 and 48.
-     - model_gain row and that project row at every corner
-     - not built yet; listed as pending
+     - Nominal parameters from block runs on a harness that splits vm_top at the slices' outputs (network at 8 QT codes, slices at 16 codes and GT 0, 16, 31, load and followers); each corner's and sample's code curves from one vm_top session by sign difference; GT and QT inputs on the model; rows comparing the block model with the transistors at the reference state and at p = 16 and 48.
+     - model bench (rows model_gain, model_compare_gain, model_compare_phase at every corner; the state-sweep rows at every corner and on the ten samples) and its fault, bits 4 and 5 of the Q code swapped in vm_top (tests/faults/vm_top_q_bits_swapped.patch)
+     - @R16@
    * - R17
      - The error budget was over the stretch row and had no line for the offset against the reference state.
      - low

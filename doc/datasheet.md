@@ -106,8 +106,11 @@ RST_N low resets the register at once, without a clock edge, to the reference st
 a = 0), where the I stage runs at code 63 with a positive sign and the Q stage at code 0.
 
 The job bench clocks the encoder at 833 MHz (1.2 ns period) and changes the word at the falling
-CLK edge before each loading edge. The encoder has not been through the OpenROAD flow yet, so no
-setup or hold figure is given.
+CLK edge before each loading edge. The encoder does not meet timing at that clock. In the kit's
+stock OpenROAD flow (flow/run.tcl, slow and fast corners with a 5% derate) it routes with no
+violation and meets hold, but its setup slack at 1.2 ns is -1.81 ns at the slow corner and
+-0.24 ns at the fast one, because the path from PH through the 512-entry table takes about 2.4 ns
+at the slow corner. With only the period changed to 3.2 ns (312 MHz), the same flow closes with +0.10 ns of setup slack at the slow corner and +0.12 ns of hold slack. Clock the control interface no faster than that.
 
 ## Trim procedure
 
@@ -285,18 +288,17 @@ to 4.6 deg).
 ## Plots
 
 The plots below are made by doc/plots.py from the behavioural model's states (model_states.csv,
-after trim). They come from the model, not from transistors. These were made by
+after trim). They come from the model, not from transistors, with the model's parameters taken from
+simulations of the extracted vm_slice and the other blocks' schematics. They were made by
 
-    python3 doc/plots.py build/model --standalone --corners tt
+    signoff sim signoff/noon_vector.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 4 --out build/model_corners
+    python3 doc/plots.py build/model_corners/spec/model
 
-from a standalone model run at tt (python3 -m model --corner tt, nominal models, with the model's
-parameters taken from block simulations on the extracted vm_slice and the other blocks'
-schematics). Its trim procedure picked GT 15 and QT 9, and the states give 0.85 deg RMS phase
-error (worst at 25 GHz) and 0.21 dB RMS amplitude error (worst at 28 GHz). In its constellation
-the five states before each axis (p = 27 to 31 and their turns by 90 deg) lie 0.3 to 0.6 dB below
-the axis state. The model code is not committed yet, and the other corners have not been run, so
-the RMS plot has one line. Once the model bench runs in sign-off, make the plots from its run folder
-with `python3 doc/plots.py build/signoff/noon_vector/spec/model`.
+on the circuit and table of commit 42a98bf. In that run the RMS phase error after trim was 0.82 deg
+(tt), 1.36 deg (ss_cold), 2.02 deg (ss_hot) and 1.26 deg (ff_cold), each at its worst frequency. In
+the tt constellation the five states before each axis (p = 27 to 31 and their turns by 90 deg) lie
+0.3 to 0.6 dB below the axis state, because at a = 0 the I code cannot rise above 63 to hold their
+amplitude.
 
 ![Gain of the principal states](img/gain_principal.png)
 

@@ -211,3 +211,30 @@ ff_cold, against the specification's 1.0 deg.
 The same run at ss_hot was stopped after 35 minutes, during the sweep after trim (its trim had
 picked GT 12, QT 9 in three rounds), so it has no figures. Its operating points started dynamic
 gmin stepping, which made each AC run several times slower than at the other corners.
+
+### With the encoder table from the model
+
+Run K simulates the circuit of commit 42a98bf, whose blocks equal those of runs I and J. Only the
+encoder table differs: `make table` now inverts the I slice's curve through the model's card at tt
+(`model/vm_model_tt.mod`). That curve lies within 0.3 deg and 0.06 dB of the slice sweep the
+earlier table came from, and 68 of the 512 entries moved by one code. The four corners ran at once
+from 08:10 UTC on 2026-12-20, beside other simulations.
+
+| run | command |
+|---|---|
+| K | `python3 -m sweep --corner CORNER --samples 0 --jobs 1`, for each corner |
+
+| corner | GT | QT | trim | RMS phase before (deg) | RMS phase after (deg) | RMS amplitude after (dB) | least step (deg) | largest step (deg) | AM-PM p=0 (deg) | AM-PM p=48 (deg) | minutes |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 15 | 9 | codes still moving after 3 rounds | 1.49 | 0.70 | 0.226 | 2.17 (p 25) | 3.75 (p 100) | -0.81 | -1.99 | 19.5 |
+| ss_cold | 11 | 9 | converged | 2.28 | 1.46 | 0.346 | 2.23 (p 25) | 3.81 (p 122) | -3.38 | -4.76 | 19.8 |
+| ss_hot | 12 | 9 | converged | 2.76 | 2.11 | 0.403 | 1.27 (p 31) | 3.81 (p 122) | -6.65 | -7.14 | 43.0 |
+| ff_cold | 18 | 9 | converged | 1.88 | 1.48 | 0.262 | 2.08 (p 89) | 3.93 (p 95) | +5.20 | +5.14 | 19.0 |
+
+Every figure still meets the specification's limits. RMS phase after trim moved by less than
+0.07 deg at every corner, and the steps are as before. AM-PM of p = 48 is worse at the slow
+corners: -4.76 deg at ss_cold (was -3.07) and -7.14 deg at ss_hot (was -5.40). The entries of
+p = 16 in the first quadrant at a = 13 and 14 moved across the DAC's carry from code 15 to 16,
+where the slice's phase moves most with corner, so the 4 deg target of the review is now missed
+at ss_cold too. The ten samples were not run again with this table, so run J's sample figures
+belong to the earlier one.
