@@ -32,7 +32,8 @@ let gss16 = db(2*mag(v(outp16) - v(outn16)))
 set acplot = $curplot
 
 * take the fundamental over 0.5 to 1.0 ns, 13 whole periods
-tran 0.25p 1.0n 0.5n 0.25p
+* 0.5 ps steps: 1 ps moved the job bench's gains by under 0.02 dB against 0.5 ps
+tran 0.5p 1.0n 0.5n 0.5p
 linearize v(outp0) v(outn0) v(outp16) v(outn16)
 let w = 2*pi*26e9
 let c = cos(w*time)

@@ -22,7 +22,7 @@ from sweep.figures import FigureError, gain_db, phase_deg, states, sweep_figures
 from trim.__main__ import CONFIG, LIMITS, _env_float
 from trim.bench import (SetupError, encoder_codes, kit_header, netlist_files, read_corner,
                         spice_options, spiceinit, standalone_cells, write_deck)
-from trim.ngspice import Session, SimError
+from trim.ngspice import SimError
 from trim.search import GT_MID, QT_MID, TrimError, wrap_deg
 
 from . import blocks, deck, params, transistors
@@ -96,19 +96,20 @@ def main_run(a, env, out, err) -> int:
     codes = dict(zip(sts, encoder_codes(root, sts)))
     osdi = deck.compile_model(run)
 
-    # block simulations and their fits
+    # block runs, and the macro's sessions, all at once
     blocks.front_deck(run / "blocks_front.sp", title, header, netlist, fixture)
     blocks.back_deck(run / "blocks_back.sp", title, header, netlist, fixture)
-    blk = blocks.simulate(run / "blocks_front.sp", run / "blocks_back.sp", run, vdd12, nenv, err,
-                          knots=[63] if sample else blocks.KNOTS)
+    write_deck(run / "macro.sp", header, netlist, fixture, vdd12, title)
+
+    def block_runs():
+        return blocks.simulate(run / "blocks_front.sp", run / "blocks_back.sp", run / "blocks",
+                               vdd12, nenv, err, knots=[63] if sample else blocks.KNOTS)
+
+    tr, blk = transistors.run(run, run / "macro.sp", codes, vdd12, nenv, err, compare=not sample,
+                              blocks_task=block_runs)
     sh = params.shapes(blk)
     for k, (db, deg) in sh.residuals.items():
         print(f"model: fit of {k} within {db:.3f} dB, {deg:.2f} deg", file=err, flush=True)
-
-    # the macro on transistors: trim, code curves, states to compare
-    write_deck(run / "macro.sp", header, netlist, fixture, vdd12, title)
-    with Session(run, env=nenv, log_name="macro.log") as s:
-        tr = transistors.run(s, run / "macro.sp", codes, vdd12, err, compare=not sample)
 
     # cards: block knots alone, and the macro's own code curves
     cards = "" if sample else deck.card("vm_blocks", params.card_params(sh, *params.block_knots(blk, sh)))

@@ -133,6 +133,7 @@ class Blocks:
 def simulate(front: Path, back: Path, workdir: Path, vdd12: float, env: dict, err,
              knots=KNOTS) -> Blocks:
     blocks = Blocks(freqs=frequencies())
+    Path(workdir).mkdir(parents=True, exist_ok=True)
     with Session(workdir, env=env, log_name="blocks_front.log") as s:
         bench = BlockBench(s, front, vdd12)
         for qt in QT_CODES:

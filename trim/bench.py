@@ -287,6 +287,8 @@ class Bench:
         self.gains: dict[tuple[int, int], tuple[float, float]] = {}
         self.s.run(["set num_threads=1", "set numdgt=10", f"source {Path(deck).resolve()}"],
                    what="source the deck")
+        # every operating point of the macro needs gmin stepping: go to it at once
+        self.s.run(["option noopiter"], what="set noopiter")
 
     def _set(self, levels: dict[str, int]) -> list[str]:
         cmds = []

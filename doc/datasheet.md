@@ -37,8 +37,9 @@ trim moves the ratio of the I and Q full-scale currents to balance the two paths
 
 The encoder (rtl/vm_encoder.sv) registers the control word and turns it into the signs and the
 two DAC codes. The quadrant comes from PH[6:5]. The codes within a quadrant come from a 32 x 16
-table that inverts G(code) as it was measured on the extracted stage at tt (make table), so the
-code-dependent gain and phase of the stage are corrected by the table.
+table that inverts G(code) as the model's card at tt gives it (make card, then make table), so
+the code-dependent gain and phase of the stage are corrected by the table. The card's code curves
+are measured on the whole macro with the extracted stage.
 
 vm_slice is the drawn core. Both stages of every bench simulate its extracted netlist, and the
 other blocks are simulated as their schematics.
@@ -265,25 +266,31 @@ holds at another. The insertion phase common to every state moves by 0.5 to 0.6 
 ## Phase and amplitude accuracy
 
 The specification judges the RMS phase error, the RMS amplitude error and the phase steps on the
-behavioural model, which was not built at commit b42e67a. Until those rows are measured, the
-transistor-level sweep (make sweep, doc/sweep.md) gives the figures on the extracted core. Every
-phase state at full amplitude was swept from 24 to 28 GHz at each corner with its nominal models
-(run I of doc/sweep.md, circuit of commit e0f79d6, drawn core in both stages), after the trim
-procedure set its codes.
+behavioural model (doc/model.md), whose parameters the model bench takes afresh at each corner and
+mismatch sample from simulations of the blocks and of the whole macro on the extracted core. The
+electrical characteristics above give its figures from the CI run. The transistor-level sweep
+(make sweep, run K of doc/sweep.md, nominal models, drawn core in both stages, the encoder table
+from the model) gives these figures on transistors alone, after the trim procedure set its codes:
 
-| Corner | RMS phase error (deg) | RMS amplitude error (dB) | Least step (deg) | Largest step (deg) | AM-PM of p = 0 (deg) |
-|---|---|---|---|---|---|
-| tt | 0.74 | 0.226 | 2.17 | 3.65 | -0.81 |
-| ss_cold | 1.50 | 0.344 | 2.23 | 3.81 | -3.38 |
-| ss_hot | 2.13 | 0.399 | 1.27 | 3.81 | -6.65 |
-| ff_cold | 1.41 | 0.268 | 2.08 | 3.93 | +5.20 |
+| Corner | RMS phase error (deg) | RMS amplitude error (dB) | Least step (deg) | Largest step (deg) | AM-PM of p = 0 (deg) | AM-PM of p = 48 (deg) |
+|---|---|---|---|---|---|---|
+| tt | 0.70 | 0.226 | 2.17 | 3.75 | -0.81 | -1.99 |
+| ss_cold | 1.46 | 0.346 | 2.23 | 3.81 | -3.38 | -4.76 |
+| ss_hot | 2.11 | 0.403 | 1.27 | 3.81 | -6.65 | -7.14 |
+| ff_cold | 1.48 | 0.262 | 2.08 | 3.93 | +5.20 | +5.14 |
 
 The RMS figures are at the worst frequency of the band. The steps and AM-PM are at 26 GHz, and
 AM-PM is the largest phase of an amplitude state against a = 0. On the ten fixed-seed mismatch
-samples at ss_cold (run J of doc/sweep.md, commit 4c9d1c1) the RMS phase error after trim was 1.38
-to 1.90 deg, the RMS amplitude error at most 0.410 dB, and every step lay between 1.97 and
-3.94 deg. Every one of these figures meets the specification's limits (3 deg, 1 dB, steps of 1.0
-to 4.6 deg).
+samples at ss_cold, with the encoder table of the time before (run J of doc/sweep.md), the RMS
+phase error after trim was 1.38 to 1.90 deg and every step lay between 1.97 and 3.94 deg.
+
+All 2048 control words through the model's card at tt at 26 GHz (make states) give an RMS phase
+error of 0.92 deg and an RMS amplitude error of 0.156 dB, against the reference state and the
+ideal 0.5 dB steps. The worst phase error is -2.79 deg, at a = 15.
+
+![All 2048 states](img/states_tt.png)
+
+*Every control word at 26 GHz, tt, model after trim (make states), one colour an amplitude code.*
 
 ## Plots
 

@@ -39,21 +39,24 @@ At each corner the bench runs three kinds of simulation through `$SIGNOFF_HEADER
    (both slices at code 32), at the 16 knot codes and at GT 0 and 31, 23 to 29 GHz. The back half
    (load, followers, next stage) is driven by a differential current. These runs give HI, HQ, the
    block knots, P, MI, MQ and Z.
-2. **The macro.** One vm_top session of the corner or sample runs the trim procedure, then takes
-   each slice's code curve at the 16 knots by sign difference (that slice's sign up less its sign
-   down, the other slice held at full scale), at mid-scale trim, and at a corner also the states
-   p = 0, 16 and 48 over the band.
+2. **The macro.** Three ngspice sessions of one vm_top deck run at once, beside the block runs.
+   One runs the trim procedure and, at a corner, the states p = 0, 16 and 48 over the band at
+   mid-scale. The other two take each slice's code curve at the 16 knots by sign difference (that
+   slice's sign up less its sign down, the other slice held at full scale), at mid-scale trim.
+   Because each session sources the same deck with the same seed, each draws the same mismatch
+   sample. The reference state, run in all three, must agree within 0.01 dB and 0.06 deg, or the
+   bench stops.
 3. **The model**, twice. The block model takes its knots from the block runs alone. The macro
-   model takes its knots from the session's curves, divided by the fitted chain Z P H at 26 GHz,
-   so that it gives the session's curves back at mid-scale. This holds each sample's DAC errors and
+   model takes its knots from the sessions' curves, divided by the fitted chain Z P H at 26 GHz,
+   so that it gives those curves back at mid-scale. This holds each sample's DAC errors and
    its network's I/Q ratio. The macro model is swept over the 158 states of `sweep.figures`
    (128 phase states, and the amplitude states of p = 0 and 48), 24 to 28 GHz in 0.5 GHz steps,
-   with the trim codes the session found and again at mid-scale.
+   with the trim codes the trim session found and again at mid-scale.
 
 The figures follow the specification's definitions: rms_phase_deg, rms_amp_db, step_min_deg,
 step_max_deg and rms_phase_untrimmed_deg from the macro model, and gain_err_db (model_gain) from the
-block model against the session's reference state at 24, 26 and 28 GHz. Because the block model
-shares no run with the session, that comparison tests how the blocks compose. The project rows
+block model against the trim session's reference state at 24, 26 and 28 GHz. Because the block model
+shares no run with the macro's sessions, that comparison tests how the blocks compose. The project rows
 model_compare_gain and model_compare_phase compare the block model with the transistors at p = 16
 and 48, the phase taken against the reference state (at most half a phase step apart). On a
 mismatch sample the bench skips the block knots and the comparison, which the rows judge at the
@@ -61,7 +64,8 @@ corners only.
 
 ## Figures of one run
 
-`python3 -m model --corner tt` (standalone, nominal models, extracted core) gave:
+`python3 -m model --corner tt` (standalone, nominal models, extracted core, the encoder table of
+that time) gave:
 
 | Figure | Value |
 |---|---|
