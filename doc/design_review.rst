@@ -8,7 +8,7 @@ and the test or run that covers it with its latest result. Severity is *high* wh
 specification would fail, *medium* where a project row, a budget or a measurement was at risk, and
 *low* where only a margin or a document was.
 
-Unless a row names another run, every result is from the CI run `bash .ci/run` of commit b42e67a on
+Unless a row names another run, every result is from the CI run `bash .ci/run` of commit 8b469af on
 a clean clone beside ../shared (2026-12-20, this session's 8-core machine); the drawn core's
 extracted netlist is in both stages of every bench, every other block is its schematic. "Met" means
 at every corner the row names.
@@ -64,13 +64,13 @@ at every corner the row names.
      - high
      - The encoder's table inverts the slice's complex gain from a code sweep (tools/gen_table.py).
      - job bench at every corner (rows job_phase, job_attenuation)
-     - job_phase at most 2.76 deg (ss_hot); job_attenuation 7.19 (ff_cold) to 7.94 dB (ss_hot): met
+     - job_phase at most 2.75 deg (ss_hot); job_attenuation 7.19 (ff_cold) to 7.94 dB (ss_hot): met
    * - R8
      - The plan's CI time was under-counted: 28 to 32 minutes against a 30-minute aim.
      - medium
      - AC for the small-signal reference, short job windows, a model-guided trim, short fault benches.
      - the README's minutes of each CI run
-     - the CI run of commit b42e67a took 32 minutes on 8 cores, over the 30-minute aim, while the same machine ran make sweep for its first 25 minutes; the CI run of commit 561df70 on the quiet machine took 21 minutes; the job bench (an 11.2 ns transient with two extracted slices) is the longest run
+     - the CI run of commit 8b469af, with the model bench on ten samples and four corners, the logic bench, the flow and three faults, took 25 minutes on the quiet 8-core machine (its spec check 1280 s). The model bench runs its block runs and three macro sessions at once, the job bench steps at 1 ps and lin at 0.5 ps; the previous CI run, without these, took 40 minutes
    * - R9
      - The Gilbert gain line counted Le alone: +10 to +12 dB, not +14.
      - medium
@@ -88,7 +88,7 @@ at every corner the row names.
      - high
      - A 4 kohm bleed from each pair collector (0.41 mA at 2.7 V); the table made at tt, the corner whose curve lies nearest the mean of ss_hot's and ff_cold's; a Q sign bit in the table.
      - make sweep at the four corners and on ten samples at ss_cold (doc/sweep.md); then the model's step rows
-     - make sweep on the drawn core, nominal models, after trim: least step 1.27 deg (ss_hot) to 2.23 deg (target 1.1); RMS phase 0.74 (tt) to 2.13 deg (ss_hot, at 28 GHz; target 2); AM-PM -0.8 (tt), -3.4 (ss_cold), **-6.65 (ss_hot) and +5.2 deg (ff_cold)** against a target of 4: pending (amp-pm, rms-phase-target). On the ten samples at ss_cold: RMS phase 1.38 to 1.90 deg, least step 1.97 deg, AM-PM at most -4.16 deg (sample 6, p = 48).
+     - make sweep run K (table from the model), nominal models, drawn core, after trim: least step 1.27 deg (ss_hot) to 2.23 deg (target 1.1); RMS phase 0.70 (tt) to 2.11 deg (ss_hot, at 28 GHz; target 2); AM-PM -1.99 (tt), **-4.76 (ss_cold), -7.14 (ss_hot) and +5.20 deg (ff_cold)** against a target of 4: pending (amp-pm, rms-phase-target). The model's rows: least step 1.47 deg (ss_hot), 2.22 deg on the ten samples; RMS phase 0.82 to 2.02 deg (ss_hot), 1.30 to 1.93 deg on the samples
    * - R12
      - The quadrature trim's usable range (codes 1 to 14) reached only -6.2 deg above mid-scale at ss_hot.
      - medium
@@ -112,19 +112,19 @@ at every corner the row names.
      - high
      - The encoder drives one copy of the model, the committed table's codes a second; a failure is a difference over 0.2 deg or 0.05 dB, or a move while LOAD is low.
      - logic bench (rows logic_bench, logic_reset) and its fault, the I sign from PH[6] alone (tests/faults/logic_isign_ph6.patch)
-     - @R15@
+     - logic_bench 0 failures over 53 windows, logic_reset 0 unknown outputs: met. The fault is caught: 20 failed windows, 174.5 deg at p = 63
    * - R16
      - A model built from the vm_top session it is compared with agrees by construction.
      - high
      - Nominal parameters from block runs on a harness that splits vm_top at the slices' outputs (network at 8 QT codes, slices at 16 codes and GT 0, 16, 31, load and followers); each corner's and sample's code curves from one vm_top session by sign difference; GT and QT inputs on the model; rows comparing the block model with the transistors at the reference state and at p = 16 and 48.
      - model bench (rows model_gain, model_compare_gain, model_compare_phase at every corner; the state-sweep rows at every corner and on the ten samples) and its fault, bits 4 and 5 of the Q code swapped in vm_top (tests/faults/vm_top_q_bits_swapped.patch)
-     - @R16@
+     - model_gain -0.026 to +0.020 dB; model_compare_gain -0.055 to -0.029 dB; model_compare_phase +0.88 to +1.22 deg (ss_hot), against 1.4: met at every corner. The fault is caught: rms_phase 6.1 to 6.2 deg at the corners
    * - R17
      - The error budget was over the stretch row and had no line for the offset against the reference state.
      - low
      - The budget counts the offset with AM-PM and comes to 1.8 deg RSS.
      - make sweep; the model's rms_phase rows
-     - make sweep, after trim: RMS phase 0.74 to 2.13 deg over the corners (ss_hot worst, at 28 GHz) ; 1.38 to 1.90 deg on the ten samples at ss_cold. The offset against the reference state is in each state's error, as the specification defines it
+     - the model's rms_phase rows, after trim: 0.82 (tt) to 2.02 deg (ss_hot, at 28 GHz) over the corners and 1.30 to 1.93 deg on the ten samples at ss_cold; make sweep run K on transistors 0.70 to 2.11 deg. The offset against the reference state is in each state's error, as the specification defines it
    * - R18
      - The sign drivers' lower cascodes saturate at 2.7 V (Vce 0.21 V, Vbc +0.66 V at ss_hot), and no row held it.
      - medium

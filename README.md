@@ -15,11 +15,11 @@ datasheet, [`doc/datasheet.md`](doc/datasheet.md), is the user guide.
 **Sign-off.** The project needs the sign-off tool `signoff` (on PATH here; read `signoff help`). CI
 runs `signoff run` on each configuration in `signoff/`. Only a last line of **SIGNOFF PASS** is signed
 off; SIGNOFF OPEN, PARTIAL or FAIL is not. What is not met or not built yet is listed in
-`signoff/pending`, which CI prints. In the CI run of commit b42e67a the drawn core's own
+`signoff/pending`, which CI prints. In the CI run of commit 8b469af the drawn core's own
 configuration, `signoff/vm_slice.toml`, ended in SIGNOFF PASS, and `signoff/noon_vector.toml` in
-SIGNOFF OPEN: every item that fails is on that list (the rows judged on the model, the logic's
-bench and flow, which are not built yet, and the project's own gt_step row), so the macro is not
-signed off yet.
+SIGNOFF OPEN: the two rows that fail, the encoder's setup slack at the job bench's 1.2 ns clock
+and the project's own gt_step row, are on that list with their figures, so the macro is not
+signed off.
 
 ```
             QT[3:0]                           GT[4:0]  IREF
@@ -34,40 +34,41 @@ CLK RST_N LOAD PH[6:0] AMP[3:0] --> [vm_encoder.sv] --> SI, SQ, CI[5:0], CQ[5:0]
 ## Results
 
 Generated from the `spec/table.md` that `signoff run` left in each configuration's run folder, in
-the CI run `bash .ci/run` of commit b42e67a on a clean clone beside ../shared (2026-12-20, this
+the CI run `bash .ci/run` of commit 8b469af on a clean clone beside ../shared (2026-12-20, this
 session's 8-core machine, with an empty HOME). The drawn core's extracted netlist is in both stages
-of every bench; every other block is its schematic, which is why signoff's status column says
-"schematic". Later commits changed only documents, comments, bench headers, the project's own rows
-of `signoff/pending` and the loop of `make crossed`, which CI does not run.
+of every bench, and every other block is its schematic, which is why signoff's status column says
+"schematic". The rows judged on the model (RMS phase and amplitude error, the steps, model_gain)
+come from the Verilog-A model that the model bench builds at each corner and sample
+(`doc/model.md`).
 
 The sign-off configuration `signoff/noon_vector.toml`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | least gain of the eight principal states, 24 to 28 GHz | at least -8 | -3.5938 | dB | ss_hot | -3.5938 | -0.56962 | met on the schematic |
-| gain at -12 dBm available input minus small-signal gain, 26 GHz, reference and 45-degree states | at least -1, at most 1 | -0.11062 | dB | ff_cold | -0.11062 | 0.019253 | met on the schematic |
+| gain at -12 dBm available input minus small-signal gain, 26 GHz, reference and 45-degree states | at least -1, at most 1 | -0.11504 | dB | ff_cold | -0.11504 | 0.016105 | met on the schematic |
 | gain of the 0-degree state minus the 90-degree state at 26 GHz, after the trim procedure sets its codes | at least -0.25, at most 0.25 | 0.10849 | dB | ss_cold sample 9 | -0.035992 | 0.10849 | met on the schematic |
-| RMS phase error of the 128 states after trim, worst frequency of 24 to 28 GHz | at most 3 |  | deg |  |  |  | not measured |
-| as rms_phase, on each mismatch sample | at most 3 |  | deg |  |  |  | not measured |
-| RMS amplitude error of the 128 phase states after trim, worst frequency of 24 to 28 GHz | at most 1 |  | dB |  |  |  | not measured |
-| as rms_amplitude, on each mismatch sample | at most 1 |  | dB |  |  |  | not measured |
-| least adjacent phase step at 26 GHz over all 128 steps; at least 1.0 also means monotonic | at least 1 |  | deg |  |  |  | not measured |
-| greatest adjacent phase step at 26 GHz over all 128 steps | at most 4.6 |  | deg |  |  |  | not measured |
-| step_min_mc | at least 1 |  | deg |  |  |  | not measured |
-| step_max_mc | at most 4.6 |  | deg |  |  |  | not measured |
+| RMS phase error of the 128 states after trim, worst frequency of 24 to 28 GHz | at most 3 | 2.0159 | deg | ss_hot | 0.82155 | 2.0159 | met on the schematic |
+| as rms_phase, on each mismatch sample | at most 3 | 1.9278 | deg | ss_cold sample 6 | 1.2993 | 1.9278 | met on the schematic |
+| RMS amplitude error of the 128 phase states after trim, worst frequency of 24 to 28 GHz | at most 1 | 0.37285 | dB | ss_hot | 0.2129 | 0.37285 | met on the schematic |
+| as rms_amplitude, on each mismatch sample | at most 1 | 0.36377 | dB | ss_cold sample 6 | 0.32551 | 0.36377 | met on the schematic |
+| least adjacent phase step at 26 GHz over all 128 steps; at least 1.0 also means monotonic | at least 1 | 1.4672 | deg | ss_hot | 1.4672 | 2.2796 | met on the schematic |
+| greatest adjacent phase step at 26 GHz over all 128 steps | at most 4.6 | 3.8277 | deg | ss_hot | 3.6825 | 3.8277 | met on the schematic |
+| step_min_mc | at least 1 | 2.218 | deg | ss_cold sample 8 | 2.218 | 2.3205 | met on the schematic |
+| step_max_mc | at most 4.6 | 3.8565 | deg | ss_cold sample 4 | 3.7314 | 3.8565 | met on the schematic |
 | VCC and VDD12 together, from a transient, in the state and trim codes that draw the most | at most 24 | 20 | mA | tt | 20 | 20 | met on the schematic |
-| model gain minus transistor gain in the reference state, worst of 24, 26 and 28 GHz | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |
+| model gain minus transistor gain in the reference state, worst of 24, 26 and 28 GHz | at least -0.5, at most 0.5 | -0.025548 | dB | ss_cold | -0.025548 | 0.020245 | met on the schematic |
 | fall of the I DAC's full-scale output current, at the GT code that draws most, when its output node is lowered 100 mV below its operating point | at most 0.5 | 0.13644 | % | ss_cold | 0.13644 | 0.13644 | met on the schematic |
-| the whole circuit with its logic acting: worst phase error of the eight principal states, each in its own octant | at most 22.5 | 2.759 | deg | ss_hot | 0.98271 | 2.759 | met on the schematic |
-| the whole circuit with its logic acting: attenuation of amplitude code 15 against code 0 at 0 degrees, 26 GHz | at least 6.5, at most 8.5 | 7.9372 | dB | ss_hot | 7.1885 | 7.9372 | met on the schematic |
+| the whole circuit with its logic acting: worst phase error of the eight principal states, each in its own octant | at most 22.5 | 2.754 | deg | ss_hot | 0.998 | 2.754 | met on the schematic |
+| the whole circuit with its logic acting: attenuation of amplitude code 15 against code 0 at 0 degrees, 26 GHz | at least 6.5, at most 8.5 | 7.9392 | dB | ss_hot | 7.1879 | 7.9392 | met on the schematic |
 | emitter-follower buffer on its load: ringing 1 to 1.5 ns after a kick over ringing in the first 0.5 ns | at most 0.1 | 7.2765e-06 |  | ff_cold | 2.298e-07 | 7.2765e-06 | met on the schematic |
-| failed checks of the encoder's self-checking bench in ngspice through d_cosim around the model | at most 0 |  |  |  |  |  | not measured |
-| outputs still unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| violations left after detailed routing in the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| rms_phase_stretch | at most 2 |  | deg |  |  |  | not measured (stretch) |
-| RMS phase error with the trim pins at mid-scale | at most 6 |  | deg |  |  |  | not measured (stretch) |
+| failed checks of the encoder's self-checking bench in ngspice through d_cosim around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| violations left after detailed routing in the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | -1.8138 | ns | tt | -1.8138 | -1.8138 | missed |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.11168 | ns | tt | 0.11168 | 0.11168 | met |
+| rms_phase_stretch | at most 2 | 2.0159 | deg | ss_hot | 0.82155 | 2.0159 | missed on the schematic (stretch) |
+| RMS phase error with the trim pins at mid-scale | at most 6 | 2.6627 | deg | ss_hot | 1.4383 | 2.6627 | met on the schematic (stretch) |
 | highest node an sg13_lv terminal touches, codes 0, 32, 63 (architecture decision e; design review R3) | at most 1.32 | 1.32 | V | ff_cold | 1.08 | 1.32 | met on the schematic |
 | highest Vce of any npn13G2 kind, codes 0, 32, 63 (architecture decision e) | at most 1.6 | 1.4565 | V | ff_cold | 1.3 | 1.4565 | met on the schematic |
 | TAIL at the operating codes 32 and 63 (design review R6) | at least 0.75 | 0.86131 | V | ff_cold | 0.86131 | 0.88464 | met on the schematic |
@@ -79,6 +80,8 @@ The sign-off configuration `signoff/noon_vector.toml`:
 | quadrature moved by QT from mid-scale 8 to code 1, the lowest code a trimmed sample may end on | at least 8 | 11.212 | deg | ss_hot | 11.212 | 12.335 | met on the schematic |
 | quadrature moved by QT from mid-scale 8 to code 14, the highest code a trimmed sample may end on | at most -8 | -8.1939 | deg | ss_hot | -9.1727 | -8.1939 | met on the schematic |
 | a trim code ending at either end of its range fails the sample, even inside +/-0.25 dB (design review R1) | at most 0 | 0 |  | ss_cold sample 1 | 0 | 0 | met on the schematic |
+| gain of the model built from block simulations minus the transistors', states p = 16 and 48, worst of 24, 26 and 28 GHz (design review R16) | at least -0.5, at most 0.5 | -0.055297 | dB | ss_hot | -0.055297 | -0.029049 | met on the schematic |
+| phase against the reference state, model built from block simulations minus the transistors', states p = 16 and 48, worst of 24, 26 and 28 GHz: within half a phase step (design review R16) | at least -1.4, at most 1.4 | 1.2155 | deg | ss_hot | 0.88188 | 1.2155 | met on the schematic |
 | highest base-collector forward bias of any npn13G2 meant to stay forward-active, codes 0, 32, 63 and both signs. In the kit's model one Nx=1 device at 0.5 mA loses 1% of its collector current, and gains 10% of base current, at Vbc 0.64 V at ss_hot and 0.72 V at tt (hbt_vbc bench); 0.4 V keeps the junction's injection some three decades under that at 85 C, and still admits the input pairs' +0.2 V when cold | at most 0.4 | 0.18174 | V | ss_hot | 0.0076888 | 0.18174 | met on the schematic |
 | least real part of the differential output impedance at RFOUT, 1 to 200 GHz, reference state, input on the 100 ohm source | at least 0 | 36.217 | ohm | ff_cold | 36.217 | 49.343 | met on the schematic |
 | least Edwards-Sinsky mu of the macro as a two-port, 1 to 100 GHz, reference state; the bench also prints Rollett K and \|Delta\| and checks its method on a resistive divider | at least 1 | 2.1331 |  | ff_cold | 2.1331 | 2.9393 | met on the schematic |
@@ -102,21 +105,46 @@ The drawn core alone, `signoff/vm_slice.toml` (zero DRC errors, LVS match, extra
 
 | configuration | verdict | minutes |
 |---|---|---|
-| `signoff/noon_vector.toml` | SIGNOFF OPEN noon_vector | 31 (its spec check 1900 s) |
+| `signoff/noon_vector.toml` | SIGNOFF OPEN noon_vector | 25 (its spec check 1280 s, its faults 230 s) |
 | `signoff/vm_slice.toml` | SIGNOFF PASS vm_slice | under 1 |
 
-The whole CI run (installs, drawing the core, `make test` with 121 tests passed, both `signoff
-run`s) took 32 minutes on 8 cores. For its first 25 minutes the same machine was also running
-`make sweep` (five ngspice sessions) and other benches, so it is longer than it would be on a
-quiet machine, and it is over the 30 minutes that CI aims at. The job bench at ss_hot, an 11.2 ns
-transient of the whole macro with the encoder in the loop and two extracted slices, is the longest
-single run and ended last. The CI run of commit 561df70 (documents, comments and pending's text
-changed since b42e67a), on the same machine with nothing else running, took 21 minutes (its spec
-check 1198 s) with the same verdicts and the same table.
+The whole CI run (installs, drawing the core, `make test` with 147 tests passed, both `signoff
+run`s) took 25 minutes on 8 cores with nothing else running. Each bench's minutes in that run,
+from its run folders' file times (`python3 tools/bench_minutes.py build/signoff/noon_vector`), are
+wall minutes on the loaded machine:
+
+| bench | runs | longest run (min) | sum of runs (min) |
+|---|---|---|---|
+| ac | 4 | 4.9 | 10.9 |
+| flow | 1 | 8.3 | 8.3 |
+| gtrange | 4 | 2.6 | 6.8 |
+| headroom | 1 | 0.1 | 0.1 |
+| idd | 1 | 2.6 | 2.6 |
+| iip3 | 1 | 1.5 | 1.5 |
+| job | 4 | 7.9 | 30.2 |
+| lin | 4 | 3.7 | 12.2 |
+| logic | 1 | 0.3 | 0.3 |
+| model | 14 | 8.4 | 56.5 |
+| noise | 4 | 0.4 | 1.1 |
+| p1db | 1 | 1.5 | 1.5 |
+| ports | 4 | 0.7 | 1.8 |
+| qtrange | 4 | 2.7 | 7.0 |
+| rules | 4 | 1.7 | 4.4 |
+| settle | 1 | 1.3 | 1.3 |
+| stab | 4 | 1.7 | 6.5 |
+| trim | 10 | 2.1 | 8.6 |
+| zout | 2 | 1.2 | 2.4 |
+
+The model bench runs its block simulations and three sessions of the macro at once, so one of its
+runs keeps up to four cores busy. The three faults (the VBC diode too wide, bits 4 and 5 of the Q
+code swapped in vm_top, the I sign from PH[6] alone) were each caught, by dac_headroom,
+rms_phase (6.1 to 6.2 deg at the corners) and logic_bench (20 failed windows, 174.5 deg at
+p = 63).
 
 Corners: tt (3.0 V, 27 C), ss_cold (2.7 V, -40 C), ss_hot (2.7 V, 85 C), ff_cold (3.3 V, -40 C),
-with VDD12 1.2/1.08/1.08/1.32 V and a PTAT IREF (the locked limits). iq_imbalance and
-trim_codes_inside run on ten fixed-seed mismatch samples at ss_cold. The rows after the
+with VDD12 1.2/1.08/1.08/1.32 V and a PTAT IREF (the locked limits). iq_imbalance,
+trim_codes_inside and the model's rows marked "on each mismatch sample" run on ten fixed-seed
+mismatch samples at ss_cold. The rows after the
 specification's own are the project's, each holding a finding of the design review
 (`doc/design_review.rst`); rows marked stretch with no limit only record a figure for the datasheet.
 
@@ -168,7 +196,8 @@ specification's own are the project's, each holding a finding of the design revi
   (the encoder in the loop through d_cosim).
 - `trim/`: the trim procedure (Python product code), `python3 -m trim`.
 - `sweep/`: the transistor-level state sweep, `python3 -m sweep`.
-- `tools/`: `encoder_codes.py` (Icarus runs of the encoder), `gen_table.py`.
+- `tools/`: `encoder_codes.py` (Icarus runs of the encoder), `gen_table.py`, `bench_minutes.py`
+  (each bench's minutes in a sign-off run folder).
 - `signoff/`: `noon_vector.toml` (kind models; includes the locked `noon_vector.limits.toml`),
   `vm_slice.toml` (kind analog, the drawn core; includes the locked `vm_slice.limits.toml`),
   `pending`.

@@ -49,7 +49,7 @@ other blocks are simulated as their schematics.
 *The drawn core vm_slice, 122 x 106 um, as layout/vm_slice.py draws it (make layout). The HBT
 rows of the input pair, quad and replica pair are at the top, and the DAC's unit sources sit in a
 common-centroid array with a ring of dummies at the lower left, beside the switches and cascodes.
-In the CI run of commit b42e67a its configuration, signoff/vm_slice.toml, passed with zero DRC
+In the CI run of commit 8b469af its configuration, signoff/vm_slice.toml, passed with zero DRC
 errors, an LVS match and its DAC headroom row met.*
 
 ## Pins
@@ -147,7 +147,7 @@ trim_failed = 1 and the reason for a failed part. The usable codes are therefore
 QT 1 to 14. The procedure does not judge the imbalance itself. It prints it, and the
 specification holds it within +/-0.25 dB at 26 GHz.
 
-In the CI run of commit b42e67a, the trim on ten fixed-seed mismatch samples at ss_cold (2.7 V,
+In the CI run of commit 8b469af, the trim on ten fixed-seed mismatch samples at ss_cold (2.7 V,
 -40 C), on the extracted core, left an imbalance of -0.036 to +0.108 dB, with no code at the end of
 its range. Over the four corners, GT moves the I/Q gain from mid-scale by +1.64 to +1.82 dB at
 code 31 and by -1.86 to -2.00 dB at code 0. QT moves the quadrature from mid-scale by +11.2 to
@@ -156,37 +156,39 @@ code 31 and by -1.86 to -2.00 dB at code 0. QT moves the quadrature from mid-sca
 ## Electrical characteristics
 
 The table below is the sign-off table of signoff/noon_vector.toml from the CI run `bash .ci/run`
-of commit b42e67a, on a clean clone. In that run vm_slice is its extracted netlist in both stages
+of commit 8b469af, on a clean clone. In that run vm_slice is its extracted netlist in both stages
 and every other block is its schematic, which is why the status column says "schematic". The
-limits are the specification's. Rows marked "not measured" are judged on the behavioural model or
-on the logic's bench and flow, which were not built at that commit (see "What is not met yet").
+rows of RMS phase and amplitude error, the phase steps and model_gain are judged on the
+behavioural model, which the model bench builds afresh at each corner and mismatch sample from
+simulations of the blocks and of the whole macro on that netlist. The limits are the
+specification's, and the rows after the specification's own are the project's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | least gain of the eight principal states, 24 to 28 GHz | at least -8 | -3.5938 | dB | ss_hot | -3.5938 | -0.56962 | met on the schematic |
-| gain at -12 dBm available input minus small-signal gain, 26 GHz, reference and 45-degree states | at least -1, at most 1 | -0.11062 | dB | ff_cold | -0.11062 | 0.019253 | met on the schematic |
+| gain at -12 dBm available input minus small-signal gain, 26 GHz, reference and 45-degree states | at least -1, at most 1 | -0.11504 | dB | ff_cold | -0.11504 | 0.016105 | met on the schematic |
 | gain of the 0-degree state minus the 90-degree state at 26 GHz, after the trim procedure sets its codes | at least -0.25, at most 0.25 | 0.10849 | dB | ss_cold sample 9 | -0.035992 | 0.10849 | met on the schematic |
-| RMS phase error of the 128 states after trim, worst frequency of 24 to 28 GHz | at most 3 |  | deg |  |  |  | not measured |
-| as rms_phase, on each mismatch sample | at most 3 |  | deg |  |  |  | not measured |
-| RMS amplitude error of the 128 phase states after trim, worst frequency of 24 to 28 GHz | at most 1 |  | dB |  |  |  | not measured |
-| as rms_amplitude, on each mismatch sample | at most 1 |  | dB |  |  |  | not measured |
-| least adjacent phase step at 26 GHz over all 128 steps; at least 1.0 also means monotonic | at least 1 |  | deg |  |  |  | not measured |
-| greatest adjacent phase step at 26 GHz over all 128 steps | at most 4.6 |  | deg |  |  |  | not measured |
-| step_min_mc | at least 1 |  | deg |  |  |  | not measured |
-| step_max_mc | at most 4.6 |  | deg |  |  |  | not measured |
+| RMS phase error of the 128 states after trim, worst frequency of 24 to 28 GHz | at most 3 | 2.0159 | deg | ss_hot | 0.82155 | 2.0159 | met on the schematic |
+| as rms_phase, on each mismatch sample | at most 3 | 1.9278 | deg | ss_cold sample 6 | 1.2993 | 1.9278 | met on the schematic |
+| RMS amplitude error of the 128 phase states after trim, worst frequency of 24 to 28 GHz | at most 1 | 0.37285 | dB | ss_hot | 0.2129 | 0.37285 | met on the schematic |
+| as rms_amplitude, on each mismatch sample | at most 1 | 0.36377 | dB | ss_cold sample 6 | 0.32551 | 0.36377 | met on the schematic |
+| least adjacent phase step at 26 GHz over all 128 steps; at least 1.0 also means monotonic | at least 1 | 1.4672 | deg | ss_hot | 1.4672 | 2.2796 | met on the schematic |
+| greatest adjacent phase step at 26 GHz over all 128 steps | at most 4.6 | 3.8277 | deg | ss_hot | 3.6825 | 3.8277 | met on the schematic |
+| step_min_mc | at least 1 | 2.218 | deg | ss_cold sample 8 | 2.218 | 2.3205 | met on the schematic |
+| step_max_mc | at most 4.6 | 3.8565 | deg | ss_cold sample 4 | 3.7314 | 3.8565 | met on the schematic |
 | VCC and VDD12 together, from a transient, in the state and trim codes that draw the most | at most 24 | 20 | mA | tt | 20 | 20 | met on the schematic |
-| model gain minus transistor gain in the reference state, worst of 24, 26 and 28 GHz | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |
+| model gain minus transistor gain in the reference state, worst of 24, 26 and 28 GHz | at least -0.5, at most 0.5 | -0.025548 | dB | ss_cold | -0.025548 | 0.020245 | met on the schematic |
 | fall of the I DAC's full-scale output current, at the GT code that draws most, when its output node is lowered 100 mV below its operating point | at most 0.5 | 0.13644 | % | ss_cold | 0.13644 | 0.13644 | met on the schematic |
-| the whole circuit with its logic acting: worst phase error of the eight principal states, each in its own octant | at most 22.5 | 2.759 | deg | ss_hot | 0.98271 | 2.759 | met on the schematic |
-| the whole circuit with its logic acting: attenuation of amplitude code 15 against code 0 at 0 degrees, 26 GHz | at least 6.5, at most 8.5 | 7.9372 | dB | ss_hot | 7.1885 | 7.9372 | met on the schematic |
+| the whole circuit with its logic acting: worst phase error of the eight principal states, each in its own octant | at most 22.5 | 2.754 | deg | ss_hot | 0.998 | 2.754 | met on the schematic |
+| the whole circuit with its logic acting: attenuation of amplitude code 15 against code 0 at 0 degrees, 26 GHz | at least 6.5, at most 8.5 | 7.9392 | dB | ss_hot | 7.1879 | 7.9392 | met on the schematic |
 | emitter-follower buffer on its load: ringing 1 to 1.5 ns after a kick over ringing in the first 0.5 ns | at most 0.1 | 7.2765e-06 |  | ff_cold | 2.298e-07 | 7.2765e-06 | met on the schematic |
-| failed checks of the encoder's self-checking bench in ngspice through d_cosim around the model | at most 0 |  |  |  |  |  | not measured |
-| outputs still unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| violations left after detailed routing in the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| rms_phase_stretch | at most 2 |  | deg |  |  |  | not measured (stretch) |
-| RMS phase error with the trim pins at mid-scale | at most 6 |  | deg |  |  |  | not measured (stretch) |
+| failed checks of the encoder's self-checking bench in ngspice through d_cosim around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| violations left after detailed routing in the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | -1.8138 | ns | tt | -1.8138 | -1.8138 | missed |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.11168 | ns | tt | 0.11168 | 0.11168 | met |
+| rms_phase_stretch | at most 2 | 2.0159 | deg | ss_hot | 0.82155 | 2.0159 | missed on the schematic (stretch) |
+| RMS phase error with the trim pins at mid-scale | at most 6 | 2.6627 | deg | ss_hot | 1.4383 | 2.6627 | met on the schematic (stretch) |
 | highest node an sg13_lv terminal touches, codes 0, 32, 63 (architecture decision e; design review R3) | at most 1.32 | 1.32 | V | ff_cold | 1.08 | 1.32 | met on the schematic |
 | highest Vce of any npn13G2 kind, codes 0, 32, 63 (architecture decision e) | at most 1.6 | 1.4565 | V | ff_cold | 1.3 | 1.4565 | met on the schematic |
 | TAIL at the operating codes 32 and 63 (design review R6) | at least 0.75 | 0.86131 | V | ff_cold | 0.86131 | 0.88464 | met on the schematic |
@@ -198,6 +200,8 @@ on the logic's bench and flow, which were not built at that commit (see "What is
 | quadrature moved by QT from mid-scale 8 to code 1, the lowest code a trimmed sample may end on | at least 8 | 11.212 | deg | ss_hot | 11.212 | 12.335 | met on the schematic |
 | quadrature moved by QT from mid-scale 8 to code 14, the highest code a trimmed sample may end on | at most -8 | -8.1939 | deg | ss_hot | -9.1727 | -8.1939 | met on the schematic |
 | a trim code ending at either end of its range fails the sample, even inside +/-0.25 dB (design review R1) | at most 0 | 0 |  | ss_cold sample 1 | 0 | 0 | met on the schematic |
+| gain of the model built from block simulations minus the transistors', states p = 16 and 48, worst of 24, 26 and 28 GHz (design review R16) | at least -0.5, at most 0.5 | -0.055297 | dB | ss_hot | -0.055297 | -0.029049 | met on the schematic |
+| phase against the reference state, model built from block simulations minus the transistors', states p = 16 and 48, worst of 24, 26 and 28 GHz: within half a phase step (design review R16) | at least -1.4, at most 1.4 | 1.2155 | deg | ss_hot | 0.88188 | 1.2155 | met on the schematic |
 | highest base-collector forward bias of any npn13G2 meant to stay forward-active, codes 0, 32, 63 and both signs. In the kit's model one Nx=1 device at 0.5 mA loses 1% of its collector current, and gains 10% of base current, at Vbc 0.64 V at ss_hot and 0.72 V at tt (hbt_vbc bench); 0.4 V keeps the junction's injection some three decades under that at 85 C, and still admits the input pairs' +0.2 V when cold | at most 0.4 | 0.18174 | V | ss_hot | 0.0076888 | 0.18174 | met on the schematic |
 | least real part of the differential output impedance at RFOUT, 1 to 200 GHz, reference state, input on the 100 ohm source | at least 0 | 36.217 | ohm | ff_cold | 36.217 | 49.343 | met on the schematic |
 | least Edwards-Sinsky mu of the macro as a two-port, 1 to 100 GHz, reference state; the bench also prints Rollett K and \|Delta\| and checks its method on a resistive divider | at least 1 | 2.1331 |  | ff_cold | 2.1331 | 2.9393 | met on the schematic |
@@ -212,7 +216,7 @@ Of the 20 mA supply current at tt, VDD12 draws 0.50 mA static (idd bench, same r
 
 ## Port figures
 
-These come from the ports, noise, p1db and iip3 benches of the same CI run (commit b42e67a,
+These come from the ports, noise, p1db and iip3 benches of the same CI run (commit 8b469af,
 extracted vm_slice, other blocks as schematics), in the reference state.
 
 | Figure | tt | Four corners | Unit | Condition |
@@ -326,22 +330,17 @@ states.*
 
 ## What is not met yet
 
-Every item below but the last is listed in signoff/pending, which CI prints. The figures are from
-the CI run of commit b42e67a unless another run is named.
+Every item below is listed in signoff/pending, which CI prints.
 
-- The behavioural model and its bench are not built, so the rows judged on the model have no figure:
-  RMS phase and amplitude error (nominal and on the ten samples), the phase steps, the stretch rows
-  and the comparison of model and transistor gain.
-- The encoder's self-checking bench around the model, the reset test as a bench (it runs in pytest
-  meanwhile) and the OpenROAD flow of the encoder are not built, so there is no routing or timing
-  figure for the logic.
+- The encoder does not meet setup timing at the job bench's 1.2 ns clock in the stock flow
+  (-1.81 ns at the slow corner). It closes at 3.2 ns (see "Control word and timing").
 - The mean GT step is 0.113 dB (ss_cold) to 0.123 dB (ss_hot), over the project's 0.11 dB. Five
   GT bits cannot give both this step and a span of at least 1.6 dB each way at every corner.
-- AM-PM over the amplitude states misses the project's 4 deg target at ss_hot (-6.65 deg) and at
-  ff_cold (+5.20 deg), at a = 15 after trim (make sweep, runs I and J of doc/sweep.md). Sample 6
-  at ss_cold gives -4.16 deg at p = 48.
-- RMS phase error after trim misses the specification's stretch row of 2 deg at ss_hot on
-  transistors (2.13 deg at 28 GHz, run I). The specification's 3 deg is met.
+- AM-PM over the amplitude states misses the project's 4 deg target at ss_hot (-7.14 deg at
+  p = 48), at ff_cold (+5.20 deg) and at ss_cold (-4.76 deg at p = 48), at a = 13 to 15 after
+  trim (make sweep, run K of doc/sweep.md).
+- RMS phase error after trim misses the specification's stretch row of 2 deg at ss_hot, by
+  2.02 deg at 28 GHz (CI run of commit 8b469af) on the model and 2.11 deg on transistors (run K). The specification's 3 deg is met.
 - At two crossed corners outside sign-off (make crossed), the QT span from code 8 to 14 is
   -7.99 deg (ff_hot_lv) and -7.97 deg (ssdev_bcspass), just short of -8 deg.
 - The macro draws 20.0 mA at tt against the architecture's budget of 19.6 mA, and VDD12 draws
@@ -349,7 +348,6 @@ the CI run of commit b42e67a unless another run is named.
 - VBC follows VCC through its feed resistor, by 137 mV from 2.7 to 3.3 V at tt, which moves the
   DAC cascodes' sources by 117 mV (oppoint bench, circuit of commit e0f79d6). It stays within the
   devices' room at every corner.
-- make states (all 2048 states through the model) and the planted faults that need the model or
-  the logic bench are not built.
-- The gain has not settled within 0.1 dB 2.3 ns after a code change (see "Settling after a code
-  change").
+
+The gain has not been shown to settle within 0.1 dB after a code change (see "Settling after a
+code change"). This is recorded as a figure, not as a limit.
