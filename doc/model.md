@@ -96,4 +96,19 @@ figures at every corner and sample are in the README.
 
 `make card` writes `model/vm_model_tt.mod`, the card of the model bench at tt. The encoder's table
 (`make table`) and the logic bench use that card, and `make states` runs all 2048 control words
-through it.
+through it at 26 GHz, with the trim codes of the card's own run (GT 15, QT 9), and writes
+`build/states/states.csv` and `doc/img/states_tt.png`.
+
+`make states` on the card and table of commit 42a98bf gave, against the reference state and the
+ideal 0.5 dB steps below the mean gain of a = 0:
+
+| a | RMS phase error (deg) | worst (deg) | RMS amplitude error (dB) | worst (dB) |
+|---|---|---|---|---|
+| 0 | 0.70 | -1.52 | 0.201 | -0.535 |
+| 5 | 0.86 | -1.92 | 0.151 | +0.362 |
+| 10 | 1.07 | -2.35 | 0.171 | +0.361 |
+| 15 | 1.18 | -2.79 | 0.167 | +0.378 |
+| all 2048 | 0.92 | | 0.156 | |
+
+The phase error grows with a because the table's amplitude states lean on low codes, whose phase
+the slice turns most (AM-PM).
