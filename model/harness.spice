@@ -1,7 +1,7 @@
 * model harness: vm_top split at the slices' outputs
-* vm_front and vm_back place exactly what vm_top places, with the same wire loads; tests/test_model.py
-* checks that the two halves still add up to vm_top. Each slice has outputs of its own here, so a
-* bench can hold them at VCC through ammeters and read each slice's current.
+
+* vm_front and vm_back must place exactly what vm_top places, wire loads included (tests/test_model.py
+* checks it). Each slice has outputs of its own, so a bench can read each slice's current.
 
 .subckt vm_front RFIN_P RFIN_N OUTI_P OUTI_N OUTQ_P OUTQ_N SI SQ CI5 CI4 CI3 CI2 CI1 CI0
 + CQ5 CQ4 CQ3 CQ2 CQ1 CQ0 QT3 QT2 QT1 QT0 GT4 GT3 GT2 GT1 GT0 IREF VCC VDD12 VSS

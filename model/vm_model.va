@@ -2,10 +2,6 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// Gain against the source: Vout/(Vs/2) = Z(s) P(s) [sI GI(ci) MI(gt) HI(s,qt) + sQ GQ(cq) MQ(gt) HQ(s,qt)]
-// with s normalised to 2 pi f0. A complex slice gain g = gr + j gi acts as gr v + gi (dv/dt)/w0,
-// exact at f0. Every block is built from ddt and internal nodes held by unit conductances.
-
 module vm_model(inp, inn, outp, outn, si, sq, ci5, ci4, ci3, ci2, ci1, ci0,
                 cq5, cq4, cq3, cq2, cq1, cq0, qt3, qt2, qt1, qt0,
                 gt4, gt3, gt2, gt1, gt0, vdd12, vss);
@@ -74,6 +70,10 @@ module vm_model(inp, inn, outp, outn, si, sq, ci5, ci4, ci3, ci2, ci1, ci0,
         bit = v > half ? 1 : 0;
     endfunction
 
+    // Vout/(Vs/2) = Z P [sI GI(ci) MI(gt) HI(s,qt) + sQ GQ(cq) MQ(gt) HQ(s,qt)], s normalised
+    // to 2 pi f0. A complex slice gain g = gr + j gi acts as gr v + gi (dv/dt)/w0, exact at f0.
+    // OpenVAF has no Laplace operators, so each filter is ddt on internal nodes held by unit
+    // conductances.
     analog begin
         w0 = 2*`M_PI*f0;
         vin = V(inp, inn)/2;
