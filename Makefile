@@ -38,7 +38,7 @@ oppoint: codes
 
 # Each block's shortest bench at the crossed corners (corners/crossed.toml), outside CI:
 # qtrange for vm_qap, headroom for vm_slice, rules for vm_bias, stab for vm_out
-CROSSED := ss_cold_hv,ff_hot_lv,ssdev_bcspass,ffdev_wcspass
+CROSSED := ss_cold_hv,ff_hot_lv,ssdev_bcspass,ffdev_wcspass,tt_hot_hv,ff_hot_hv
 crossed: codes
 	rc=0; for b in qtrange headroom rules stab; do signoff sim corners/crossed.toml $$b --corner $(CROSSED) --out build/crossed/$$b || rc=1; done; exit $$rc
 

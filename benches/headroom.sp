@@ -36,6 +36,15 @@ xpgt gt_code 0 gt4 gt3 gt2 gt1 gt0 codeprobe
 
 .control
 set num_threads=1
+
+* keep the nominal figures in the const plot, which every analysis sees
+setplot const
+let fs_nom = 0
+let vbc_nom = 0
+let vcc_nom = 0
+let v12_nom = 0
+let fs_sweep = unitvec(4)
+let vbc_sweep = unitvec(2)
 echo "headroom: operating point, then TAIL 100 mV lower"
 dc vstep 0 -0.1 -0.1
 let idac = abs(i(vstep))*1e3
@@ -62,5 +71,78 @@ let vca = v(tail_i) - v(xsi.xa)
 let vcal = vca[1]
 echo "vds_cascode_low_v = $&vcal"
 echo "droop_pct = $&droop"
+let const.fs_nom = i0
+let const.vbc_nom = v(vbc)[0]
+let const.vcc_nom = v(vcc)[0]
+let const.v12_nom = v(vdd12)[0]
+let vbe = v(i_p)[0] - v(ei_p)[0]
+let vbcn = v(vbc)[0]
+echo "vbe_v = $&vbe"
+echo "vbc_v = $&vbcn"
+
+* full scale at VDD12 1.08 and 1.32 V
+echo "headroom: full scale over VDD12, then over VCC"
+alterparam vdd12 = 1.08
+reset
+op
+let const.fs_sweep[0] = abs(i(vstep))*1e3
+alterparam vdd12 = 1.32
+reset
+op
+let const.fs_sweep[1] = abs(i(vstep))*1e3
+let v12 = const.v12_nom
+alterparam vdd12 = $&v12
+
+* full scale and VBC at VCC 2.7 and 3.3 V
+alterparam vdd = 2.7
+reset
+op
+let const.fs_sweep[2] = abs(i(vstep))*1e3
+let const.vbc_sweep[0] = v(vbc)
+alterparam vdd = 3.3
+reset
+op
+let const.fs_sweep[3] = abs(i(vstep))*1e3
+let const.vbc_sweep[1] = v(vbc)
+let fs = const.fs_sweep
+let nom = const.fs_nom
+let f12 = fs[0,1]
+let fvcc = fs[2,3]
+let a12 = fs[0]
+let b12 = fs[1]
+let avcc = fs[2]
+let bvcc = fs[3]
+let m12 = 100*(vecmax(f12) - vecmin(f12))/nom
+let mvcc = 100*(vecmax(fvcc) - vecmin(fvcc))/nom
+let vb = const.vbc_sweep
+let mvbc = 1000*abs(vb[1] - vb[0])
+echo "i_fullscale_vdd12_low_ma = $&a12"
+echo "i_fullscale_vdd12_high_ma = $&b12"
+echo "i_fullscale_vcc_low_ma = $&avcc"
+echo "i_fullscale_vcc_high_ma = $&bvcc"
+echo "fs_vdd12_move_pct = $&m12"
+echo "fs_vcc_move_pct = $&mvcc"
+echo "vbc_vcc_move_mv = $&mvbc"
+
+* droop at 3.3 V, VDD12 1.32 V, 85 C and IREF 119.32 uA, with this corner's devices
+echo "headroom: the same step at 3.3 V and 85 C"
+alterparam vdd = 3.3
+alterparam vdd12 = 1.32
+alterparam iref = 119.32e-6
+reset
+option temp=85
+dc vstep 0 -0.1 -0.1
+let idx = abs(i(vstep))*1e3
+let ix0 = idx[0]
+let ix1 = idx[1]
+let droopx = 100*(ix0 - ix1)/ix0
+let vbex = v(i_p)[0] - v(ei_p)[0]
+let vbcx = v(vbc)[0]
+let vtx = v(tail_i)[0]
+echo "i_fullscale_cross_ma = $&ix0"
+echo "tail_op_cross_v = $&vtx"
+echo "vbc_cross_v = $&vbcx"
+echo "vbe_cross_v = $&vbex"
+echo "droop_cross_pct = $&droopx"
 .endc
 .end

@@ -34,6 +34,7 @@ set num_threads=1
 * from .op.
 tran 2p 0.4n
 let imax = 0
+let i12max = 0
 foreach k 1 2 3 4 5 6
   let ik = -1e3*(i(vc{$k}) + i(vl{$k}))
   meas tran i_cand{$k}_ma avg ik from=0.2n to=0.4n
@@ -50,7 +51,12 @@ foreach k 1 2 3 4 5 6
   if cur > imax
     let imax = cur
   end
+  let cur12 = i_vdd12_cand{$k}_ma
+  if cur12 > i12max
+    let i12max = cur12
+  end
 end
 echo "i_supply_ma = $&imax"
+echo "i_vdd12_ma = $&i12max"
 .endc
 .end

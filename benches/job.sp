@@ -1,6 +1,6 @@
 * job: the whole circuit with its logic acting
 * The encoder runs in Icarus through d_cosim (job_logic.sp) and drives SI, SQ, CI and CQ, while a
-* 26 GHz tone of -33 dBm available (Vs = 20 mV) passes; states change every 1.2 ns, trim at
+* 26 GHz tone of -33 dBm available (Vs = 20 mV) passes; states change every 4 ns, trim at
 * mid-scale. Each state is measured over the last 0.5 ns of its window (13 whole periods).
 .include fixture.sp
 .include codebits.sp
@@ -23,9 +23,10 @@ xpsi si_code 0 0 0 0 0 si codeprobe
 xpsq sq_code 0 0 0 0 0 sq codeprobe
 .control
 set num_threads=1
-* 1 ps steps: against 0.5 ps at tt the worst phase error moved by 0.015 deg and the attenuation
-* by 0.001 dB, in half the time
-tran 1p 11.2n 0 1p
+* Keep 1 ps steps. At tt, outside CI, with the circuits of commit 3d8f815, 2 ps moved the worst
+* phase error by 0.03 deg and the attenuation by 0.0003 dB against 1 ps, but every window's phase
+* by 0.34 to 0.38 deg, and that run was no shorter (17 minutes against 14, run side by side).
+tran 1p 36.4n 0 1p
 linearize v(outp) v(outn) v(si_code) v(sq_code) v(ci_code) v(cq_code)
 let w = 2*pi*26e9
 let vd = v(outp) - v(outn)
@@ -35,7 +36,7 @@ let dt = time[1] - time[0]
 let n = floor(0.5e-9/dt + 0.5)
 let errmax = 0
 foreach k 0 1 2 3 4 5 6 7 8
-  let t1 = 1.6e-9 + 1.2e-9*{$k}
+  let t1 = 4.4e-9 + 4e-9*{$k}
   let i2 = floor(t1/dt + 0.5) - 1
   let i1 = i2 - n + 1
   let a = 2*mean(c[i1,i2])

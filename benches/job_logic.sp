@@ -5,17 +5,15 @@
 * signoff nor ngspice notices a stale file. vm_encoder must be the only root module, since d_cosim
 * takes the first root's ports as its own.
 *
-* Windows of 1.2 ns, one rising CLK edge each at 0.4 + 1.2 k ns; the word changes at the falling
-* edge before. States in order: p = 0, 16 ... 112 at a = 0, then p = 0 at a = 15. The pins move
-* about 22 ps after an edge (bridge 1 ps, d_cosim 1 ps, ramp 20 ps). Reset pulses from 0.05 to
-* 0.15 ns, since an input held low from t = 0 gives Icarus no edge.
+* Windows of 4 ns, one rising CLK edge each at 0.4 + 4 k ns; the word changes at the falling edge
+* before. States in order: p = 0, 16 ... 112 at a = 0, then p = 0 at a = 15. The pins move about
+* 22 ps after an edge (bridge 1 ps, d_cosim 1 ps, ramp 20 ps). Reset pulses from 0.05 to 0.15 ns,
+* since an input held low from t = 0 gives Icarus no edge.
 *
-* The clock runs at 833 MHz, one load a window, to keep the transient short. Icarus has no gate
-* delays, so the codes are right at any clock, but the stock flow does not close the table's path
-* at this period (row flow_setup in signoff/pending).
+* The clock runs at 250 MHz, as in the encoder's constraints, with one load a window.
 * XSPICE bridges and d_cosim default to 1 ns delays, so every delay is set here.
 
-.param jl_tw = 1.2n           $ one state's window = one clock period
+.param jl_tw = 4n             $ one state's window = one clock period
 .param jl_t0 = 0.4n           $ first loading edge (start of window 0)
 .param jl_tr = 20p            $ rise and fall of the logic pins
 .param jl_tedge = 10p         $ edges of the stimulus sources (internal, 0/1 V)

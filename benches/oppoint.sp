@@ -21,7 +21,7 @@ foreach g 0 16 31
   echo "i_dac_fullscale_gt{$g}_ma = $&ifs"
 end
 let vgs_iref = v(x16.iref)
-let vsg_pf = v(vdd12) - v(x16.xtop.xbias.pf)
+let vsg_pf = v(vcc) - v(x16.xtop.xbias.pf)
 let vbn = v(x16.xtop.vbn_i)
 let vbc = v(x16.xtop.vbc)
 let xa = v(x16.xtop.xsi.xa)
@@ -35,6 +35,10 @@ echo "vgs_iref_v = $&vgs_iref"
 echo "vsg_pmos_mirror_v = $&vsg_pf"
 echo "vbn_v = $&vbn"
 echo "vbc_v = $&vbc"
+let vec = v(x16.xtop.xbias.ec)
+let vpc = v(x16.xtop.xbias.pc)
+echo "ec_v = $&vec"
+echo "pc_v = $&vpc"
 echo "xa_v = $&xa"
 echo "src_msb_vds_v = $&s5"
 echo "vb_in_v = $&vbin"

@@ -2,35 +2,63 @@
 .subckt vm_bias IREF GT4 GT3 GT2 GT1 GT0 SI SQ VBN_I VBN_Q VBC VB_IN VQON VCAS
 + SGN_IP SGN_IN SGN_QP SGN_QN VCC VDD12 VSS
 
-* reference diode
+* reference stack
+* IREF enters at the top of a replica of the DAC's output stack: a cascode at the output cascode's
+* L over the reference diode, which stands for the unit source. XA then sits where the unit sources
+* need it, 0.42 V (ff_cold) to 0.55 V (ss_hot), and VBC has no path from VCC (oppoint bench).
+* 3 um: VBC 1.27 V at ss_hot, its highest; a narrower device raises VBC and lowers the droop at
+* 3.3 V and 85 C, a wider one does the opposite.
+xmrc IREF VBC nref VSS sg13_lv_nmos w=3u l=0.13u ng=1
 * Each mirror copy at L = 1 um is a multiple of this 3.2 um unit, 25 uA at 27 C (IREF is PTAT).
-* Its Vgs is 0.40 V at ff_cold to 0.53 V at ss_hot (oppoint bench).
-xmin IREF IREF VSS VSS sg13_lv_nmos w=12.8u l=1u ng=4
+xmin nref nref VSS VSS sg13_lv_nmos w=12.8u l=1u ng=4
+* no DC through it: the cascode gates see the pin through 2 kohm and the capacitor
+xrbc IREF VBC VSS rppd w=1u l=7.7u
+xcbc VBC VSS cap_cmim w=18u l=18u
+
+* PMOS reference
+* Two PMOS diodes from VCC, then an npn cascode whose Vce takes up VCC's range (0.46 V at ss_hot
+* to 1.42 V at ff_cold), so its emitter ec stays put: ec holds the sink's drain and the second
+* cascodes' gates. Its base is a tap on the VB_IN multiplier, which does not follow VCC.
+xmpf ec nref VSS VSS sg13_lv_nmos w=6.4u l=1u ng=2
+xqrc pc xtap ec VSS npn13G2 Nx=1
+xmcd pc pc pf pf sg13_lv_pmos w=15u l=1u ng=3
+xmpd pf pf VCC VCC sg13_lv_pmos w=15u l=1u ng=3
 
 * DAC references
-* The VBN_I and VBN_Q diodes each take I_P = 141 uA from VDD12. The trim sinks (31 - GT) trim
-* units from VBN_I and GT units from VBN_Q, plus one fixed unit from VBN_I, so the two diode
+* A mirror device and two cascodes an output, each in its own well. pc holds the first cascodes,
+* so every mirror device sees the diode's own Vsd. The second cascodes, 3/8 as wide, sit on ec and
+* split what is left, so no PMOS pair sees more than 1.27 V at 3.3 V (rules bench).
+xmpi pi1 pf VCC VCC sg13_lv_pmos w=40u l=1u ng=8
+xmci1 pi2 pc pi1 pi1 sg13_lv_pmos w=40u l=1u ng=8
+xmci2 VBN_I ec pi2 pi2 sg13_lv_pmos w=15u l=1u ng=3
+xmpq pq1 pf VCC VCC sg13_lv_pmos w=40u l=1u ng=8
+xmcq1 pq2 pc pq1 pq1 sg13_lv_pmos w=40u l=1u ng=8
+xmcq2 VBN_Q ec pq2 pq2 sg13_lv_pmos w=15u l=1u ng=3
+
+* unit-source replicas
+* The on-switch replica, gate on VDD12, moves the replica's Vds as the DAC's switch moves the unit
+* sources', so the full scale holds within 0.9 % over VDD12 (headroom bench at tt). 1.85 units wide
+* for 3.24, 4.09 and 4.89 mA at GT = 0, 16 and 31 (tt, oppoint bench). The trim sinks take
+* (31 - GT) units from VBN_I and GT units from VBN_Q, plus one fixed unit from VBN_I, so the two
 * currents are equal at GT = 16.
-xmpf pf IREF VSS VSS sg13_lv_nmos w=18.1u l=1u ng=4
-* Vsg 0.58 V (ff_cold) to 0.72 V (ss_hot), leaving Vsd >= 0.52 V on the outputs (oppoint bench)
-xmpd pf pf VDD12 VDD12 sg13_lv_pmos w=40u l=1u ng=8
-xmpi VBN_I pf VDD12 VDD12 sg13_lv_pmos w=40u l=1u ng=8
-xmpq VBN_Q pf VDD12 VDD12 sg13_lv_pmos w=40u l=1u ng=8
-* unit-source replicas 1.9 units wide, for 3.25, 4.12 and 4.92 mA at GT = 0, 16 and 31 (tt, oppoint)
-xmdi VBN_I VBN_I VSS VSS sg13_lv_nmos w=7.6u l=0.5u ng=2
-xmdq VBN_Q VBN_Q VSS VSS sg13_lv_nmos w=7.6u l=0.5u ng=2
+xmri VBN_I VDD12 ri VSS sg13_lv_nmos w=4.75u l=0.13u ng=2
+xmdi ri VBN_I VSS VSS sg13_lv_nmos w=7.4u l=0.5u ng=2
+xmrq VBN_Q VDD12 rq VSS sg13_lv_nmos w=4.75u l=0.13u ng=2
+xmdq rq VBN_Q VSS VSS sg13_lv_nmos w=7.4u l=0.5u ng=2
 
 * trim units
-* A unit is 0.5 um x 3 um, about 1.7 uA, mirrored from a diode of its own L fed 32 uA from the PMOS
-* mirror. Mirrored straight from the 1 um reference, the trim's span drifted from 3.2 to 4.3 dB
-* over the corners (design note "The I/Q full-scale trim (GT) drifted with the corner").
-xmpt trd pf VDD12 VDD12 sg13_lv_pmos w=9.2u l=1u ng=2
-xmtd trd trd VSS VSS sg13_lv_nmos w=9.4u l=3u ng=2
+* Every bit, the fixed unit and the diode are fingers of one 0.5 um x 3 um unit, so the steps are
+* equal: the largest is 1.05 to 1.08 times the mean (gtrange bench). The diode's 22 units take
+* 33 uA, which puts the span from GT = 16 to 31 at 1.61 (ss_cold) to 1.82 dB (ff_cold).
+xmpt pt1 pf VCC VCC sg13_lv_pmos w=10u l=1u ng=2
+xmct1 pt2 pc pt1 pt1 sg13_lv_pmos w=10u l=1u ng=2
+xmct2 trd ec pt2 pt2 sg13_lv_pmos w=3.75u l=1u
+xmtd trd trd VSS VSS sg13_lv_nmos w=11u l=3u ng=22
 xmt0 t0 trd VSS VSS sg13_lv_nmos w=0.5u l=3u
-xmt1 t1 trd VSS VSS sg13_lv_nmos w=1u l=3u
-xmt2 t2 trd VSS VSS sg13_lv_nmos w=2u l=3u
-xmt3 t3 trd VSS VSS sg13_lv_nmos w=4u l=3u
-xmt4 t4 trd VSS VSS sg13_lv_nmos w=8u l=3u ng=2
+xmt1 t1 trd VSS VSS sg13_lv_nmos w=1u l=3u ng=2
+xmt2 t2 trd VSS VSS sg13_lv_nmos w=2u l=3u ng=4
+xmt3 t3 trd VSS VSS sg13_lv_nmos w=4u l=3u ng=8
+xmt4 t4 trd VSS VSS sg13_lv_nmos w=8u l=3u ng=16
 * fixed unit on VBN_I: mid-scale balanced, 15 steps up and 16 down
 xmtc VBN_I trd VSS VSS sg13_lv_nmos w=0.5u l=3u
 
@@ -63,13 +91,6 @@ xmg4p gt4b GT4 VDD12 VDD12 sg13_lv_pmos w=1u l=0.13u
 xcbi VBN_I VSS cap_cmim w=18u l=18u
 xcbq VBN_Q VSS cap_cmim w=18u l=18u
 
-* DAC cascode gate
-* A low W/L diode fed from VCC puts XA at 0.37 V (ss_cold) to 0.52 V (tt). The feed follows VCC,
-* so VBC moves 137 mV and XA 117 mV from 2.7 to 3.3 V at tt (oppoint bench).
-xrbc VCC VBC VSS rppd w=1u l=60u
-xmbc VBC VBC VSS VSS sg13_lv_nmos w=1u l=1.2u
-xcbc VBC VSS cap_cmim w=18u l=18u
-
 * input base rail
 * Vbe multiplier with a PTAT pull on its base: VB_IN = Vbe (1 + R1/R2) + Ip R1, R1/R2 = 0.66 and
 * Ip R1 = 0.32 V at 27 C, so TAIL = VB_IN - Vbe is nearly flat with temperature.
@@ -77,10 +98,12 @@ xrfd VCC VB_IN VSS rppd w=2u l=17.7u
 xqvb vbc2 vbb VSS VSS npn13G2 Nx=1
 * diode in the collector, so Qvb sees about a Vbe and not VB_IN's 1.72 to 1.77 V (oppoint bench)
 xqvd VB_IN VB_IN vbc2 VSS npn13G2 Nx=1
-xr1 VB_IN vbb VSS rppd w=1u l=24.6u
+* R1 is tapped a fifth of the way down for the PMOS reference's npn cascode
+xr1a VB_IN xtap VSS rppd w=1u l=4.9u
+xr1b xtap vbb VSS rppd w=1u l=19.7u
 xr2 vbb VSS VSS rppd w=1u l=37.3u
 * Ip = 50 uA, two units
-xmip vbb IREF VSS VSS sg13_lv_nmos w=6.4u l=1u ng=2
+xmip vbb nref VSS VSS sg13_lv_nmos w=6.4u l=1u ng=2
 xcvb VB_IN VSS cap_cmim w=25u l=25u
 
 * sign drivers' lower cascode rail
@@ -93,7 +116,7 @@ xqbl vb_low vblb VSS VSS npn13G2 Nx=1
 xrla vb_low vblb VSS rppd w=1u l=28.3u
 xrlb vblb VSS VSS rppd w=1u l=74.4u
 * Ip = 25 uA, one unit
-xmil vblb IREF VSS VSS sg13_lv_nmos w=3.2u l=1u
+xmil vblb nref VSS VSS sg13_lv_nmos w=3.2u l=1u
 xcbl vb_low VSS cap_cmim w=18u l=18u
 
 * quad-on and upper cascode rails
@@ -103,22 +126,22 @@ xrq1 VCC VQON VSS rppd w=4u l=7.7u
 xrq2 VQON VCAS VSS rppd w=2u l=10.3u
 xqd1 VCAS VCAS qd2 VSS npn13G2 Nx=1
 xqd2 qd2 qd2 qd3 VSS npn13G2 Nx=1
-xmqs qd3 IREF VSS VSS sg13_lv_nmos w=38.4u l=1u ng=8
+xmqs qd3 nref VSS VSS sg13_lv_nmos w=38.4u l=1u ng=8
 xcqon VQON VSS cap_cmim w=25u l=25u
 xccas VCAS VSS cap_cmim w=18u l=18u
 
 * sign drivers
 * The on side sits at VQON's level, 0.12 to 0.23 V below VCC, and the steered side drops 0.36 V
 * (ff_cold) to 0.59 V (ss_hot) more (oppoint bench).
-xsdi SI SGN_IP SGN_IN VCAS vb_low IREF VCC VDD12 VSS vm_sgndrv
-xsdq SQ SGN_QP SGN_QN VCAS vb_low IREF VCC VDD12 VSS vm_sgndrv
+xsdi SI SGN_IP SGN_IN VCAS vb_low nref VCC VDD12 VSS vm_sgndrv
+xsdq SQ SGN_QP SGN_QN VCAS vb_low nref VCC VDD12 VSS vm_sgndrv
 .ends vm_bias
 
 * vm_sgndrv: one sign driver
 .subckt vm_sgndrv S SGP SGN VCAS VBL NREF VCC VDD12 VSS
 
 * loads
-* 700 ohm, kept low so the quad bases follow a sign change well inside a 1.2 ns state
+* 700 ohm, kept low so the quad bases follow a sign change in a few hundred picoseconds
 xrap VCC SGP VSS rppd w=2u l=5.4u
 xran VCC SGN VSS rppd w=2u l=5.4u
 

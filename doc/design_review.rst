@@ -1,17 +1,18 @@
 Design review
 =============
 
-The plan was reviewed twice by reviewers who had no part in it: once before any circuit existed
-(R1 to R10) and once after the first cut had run (R11 to R19, and a case on the mismatch rows).
-Each row below gives the failing case they showed, its severity, the fix or the reason for none,
-and the test or run that covers it with its latest result. Severity is *high* where a row of the
-specification would fail, *medium* where a project row, a budget or a measurement was at risk, and
-*low* where only a margin or a document was.
+The plan was reviewed three times by reviewers who had no part in it: before any circuit existed
+(R1 to R10), after the first cut had run (R11 to R19, and a case on the mismatch rows), and after
+the whole circuit had run with its drawn core and its model (R20 onward). Each row below gives the
+failing case that was shown, its severity, the fix or the reason for none, and the test or run that
+covers it with its latest result. Severity is *high* where a row of the specification would fail,
+*medium* where a project row, a budget or a measurement was at risk, and *low* where only a margin
+or a document was.
 
 Unless a row names another run, every result is from the CI run `bash .ci/run` of commit 8b469af on
-a clean clone beside ../shared (2026-12-20, this session's 8-core machine); the drawn core's
-extracted netlist is in both stages of every bench, every other block is its schematic. "Met" means
-at every corner the row names.
+a clean clone beside ../shared (2026-12-20, an 8-core machine); the drawn core's extracted netlist
+is in both stages of every bench, every other block is its schematic. "Met" means at every corner
+the row names.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +35,7 @@ at every corner the row names.
      - high
      - At most 26 mV peak at each pair at -12 dBm (the network's split); compression budgeted at p = 16; the follower's peak load current at most half its bias.
      - lin bench at every corner (row compression)
-     - worst -0.111 dB at ff_cold (limit 1): met
+     - worst -0.115 dB at ff_cold (limit 1): met
    * - R3
      - An idle DAC output floats to 1.3 to 1.45 V, over the lv limit, and rests on a pA-level exponential.
      - high
@@ -70,7 +71,7 @@ at every corner the row names.
      - medium
      - AC for the small-signal reference, short job windows, a model-guided trim, short fault benches.
      - the README's minutes of each CI run
-     - the CI run of commit 8b469af, with the model bench on ten samples and four corners, the logic bench, the flow and three faults, took 25 minutes on the quiet 8-core machine (its spec check 1280 s). The model bench runs its block runs and three macro sessions at once, the job bench steps at 1 ps and lin at 0.5 ps; the previous CI run, without these, took 40 minutes
+     - the CI run of commit 8b469af, with the model bench on ten samples and four corners, the logic bench, the flow and three faults, took 25 minutes on 8 cores with nothing else running (its spec check 1280 s). The model bench runs its block runs and three macro sessions at once, the job bench steps at 1 ps and lin at 0.5 ps
    * - R9
      - The Gilbert gain line counted Le alone: +10 to +12 dB, not +14.
      - medium
@@ -118,7 +119,7 @@ at every corner the row names.
      - high
      - Nominal parameters from block runs on a harness that splits vm_top at the slices' outputs (network at 8 QT codes, slices at 16 codes and GT 0, 16, 31, load and followers); each corner's and sample's code curves from one vm_top session by sign difference; GT and QT inputs on the model; rows comparing the block model with the transistors at the reference state and at p = 16 and 48.
      - model bench (rows model_gain, model_compare_gain, model_compare_phase at every corner; the state-sweep rows at every corner and on the ten samples) and its fault, bits 4 and 5 of the Q code swapped in vm_top (tests/faults/vm_top_q_bits_swapped.patch)
-     - model_gain -0.026 to +0.020 dB; model_compare_gain -0.055 to -0.029 dB; model_compare_phase +0.88 to +1.22 deg (ss_hot), against 1.4: met at every corner. The fault is caught: rms_phase 6.1 to 6.2 deg at the corners
+     - model_gain -0.026 to +0.020 dB; model_compare_gain -0.055 to -0.029 dB; model_compare_phase +0.88 to +1.22 deg (ss_hot), against 1.4: met at every corner. The fault is caught: rms_phase 6.1 to 6.3 deg at the corners
    * - R17
      - The error budget was over the stretch row and had no line for the offset against the reference state.
      - low
@@ -140,6 +141,60 @@ at every corner the row names.
    * - Second review
      - A mismatch row on the model built from block decks judges a sample with no I/Q mismatch, or trims it with another sample's codes.
      - high
-     - Every sample's network, both slices' code curves and trim codes come from one vm_top session (doc/model.md, "One sample, one session").
-     - the model's mismatch rows
-     - not built yet; listed as pending
+     - Each sample's model is built from three ngspice sessions of one vm_top deck with one seed, run at once, so each draws the same sample. One runs the trim procedure. Each of the other two takes one slice's code curve at the 16 knot codes by sign difference, the other slice held at full scale, at mid-scale trim. The reference state is run in all three, and the bench stops unless the sessions agree within 0.01 dB and 0.06 deg.
+     - model bench on the ten samples at ss_cold (rows rms_phase_mc, rms_amplitude_mc, step_min_mc, step_max_mc)
+     - rms_phase_mc 1.30 to 1.93 deg (sample 6), rms_amplitude_mc 0.326 to 0.364 dB (sample 6), step_min_mc 2.22 deg at the least (sample 8), step_max_mc 3.86 deg at the most (sample 4): met
+   * - R20
+     - At 3.3 V and 85 C (tt and ff, VDD12 1.32 V, IREF 119.32 uA) VBC reaches 1.356 and 1.358 V, over the 1.32 V rating of the lv gates it drives, because it comes from a resistor off VCC into a diode. At the same crossing TAIL reaches 0.947 V and the DAC's droop 0.41 %.
+     - high
+     - VBC from a current derived from IREF, moving at most 20 mV from 2.7 to 3.3 V. The 3.3 V, 85 C crossing gets project rows (lv terminals, VBC, droop) run in the ff_cold decks with the temperature raised, and is listed in corners/crossed.toml.
+     - rules and headroom benches at the 3.3 V, 85 C crossing; make crossed
+     - this issue's CI run:
+   * - R21
+     - At tt the DAC's full scale is 4.62, 4.92 and 5.14 mA at VDD12 1.08, 1.2 and 1.32 V, and the gain moves 0.57 dB over that range, because the references' PMOS mirror runs from VDD12. The encoder's switching then modulates the RF gain, and VDD12 draws 0.5 mA static.
+     - medium
+     - The references are fed from VCC, and VDD12 feeds only the logic, the switch drivers and the trim inverters. GT's units are copies of one device.
+     - a project row on the full scale moved by VDD12 and by VCC at tt; the VDD12 share in the idd bench; the gtrange rows
+     - VDD12 draws 0.50 mA static at tt (budget-vdd12, pending); this issue's CI run:
+   * - R22
+     - At the slow corner a 1.2 ns stage leaves about 0.55 ns for logic, some 2.5 cells, while the table takes 2.43 ns after its port, so one more register stage still leaves about -1.8 ns. The 3.2 ns closure held only because the constraints kept a 0.30 ns port budget; with port delays of a true quarter period the slack is about -0.4 ns.
+     - high
+     - A 250 MHz clock with port delays of a quarter period, and the job and logic benches at that clock.
+     - flow rows (setup slack at least +0.1 ns at the slow corner)
+     - setup slack -1.81 ns at the 1.2 ns clock (flow_setup, pending); this issue's CI run:
+   * - R25
+     - The noise bench took the source's noise at the corner's temperature, not at 290 K, so near 20 dB the noise figure read about 0.9 dB high at -40 C and 0.9 dB low at 85 C.
+     - medium
+     - The source is referenced to 290 K at every corner.
+     - noise bench at every corner (row noise_figure)
+     - 19.4 to 21.2 dB over the corners, with the source at the corner's temperature; this issue's CI run:
+   * - R28
+     - With the PMOS references on an ideal 1.2 V, the full scale at tt (code 63, GT 31) still moves 3.7 % over VDD12 (4.797, 4.916 and 4.973 mA at 1.08, 1.2 and 1.32 V), because the on-switch's drop of 150, 86 and 53 mV moves the unit sources' Vds, which the replica diode does not see.
+     - medium
+     - A replica of the on-switch, gate on VDD12, in series with each VBN replica diode and re-centred by its width. Simulated at tt, the full scale then moves 0.3 % (5.077, 5.067 and 5.061 mA).
+     - the project row on the full scale moved by VDD12 at tt
+     - this issue's CI run:
+   * - R29
+     - An npn13G2 between an lv PMOS mirror and a diode either sets the branch current twice or puts a device over its rating (the npn at Vce 2.85 V at ff_cold and 3.3 V, or the PMOS at about 2.5 V). Used as fixed drops, one npn diode leaves the PMOS 2.00 V at ff_cold, two leave 1.33 V at 3.3 V and 85 C and move the full scale about 3 % over VCC, and three do not fit at 2.7 V.
+     - high
+     - An lv PMOS cascode in its own well on each mirror output, its gate a fixed drop below VCC. npn cascodes are used only where an emitter faces an NMOS sink.
+     - rules bench (rows lv_rule, vce_rule) at every corner and at the 3.3 V, 85 C crossing; the row on the full scale moved by VCC
+     - this issue's CI run:
+   * - R30
+     - Fed k times IREF, the 1 um / 1.2 um VBC diode rises 0.36 to 0.49 V from -40 to 85 C. dac_headroom at ss_cold needs k of about 0.65 or more, and VBC of at most 1.25 V at tt and 85 C needs k of at most 0.83, while ff_cold droops 0.56 % at k = 0.7 and ss_hot reaches 1.27 V at k = 0.8. At the present k of 1.246, VBC would reach 1.56 V at ss_hot, a locked corner.
+     - high
+     - VBC from a replica of the output stack (cascode over switch over unit source) fed from IREF. VBC must stay at most 1.28 V and the droop at most 0.5 % at every locked corner, ss_hot included.
+     - rules and headroom benches at the four corners and at the 3.3 V, 85 C crossing
+     - this issue's CI run:
+   * - R31
+     - GT's bits are unequal devices. At ss_cold bit 4 carries 9 % more per unit than bits 0 to 3 (4.5 % elsewhere), and the steps at codes 7 to 8 and 15 to 16, where the trim starts, are 2.3 times the mean, about 0.26 dB. The span at ss_cold is +1.639/-1.864 dB, so even scaled to +1.60 dB up it leaves 1.82 dB down and a mean step of 0.110 dB.
+     - medium
+     - Every bit, the fixed unit and the diode are copies of one unit device, and the largest step is held at 1.5 times the mean by a project row. The span up must lie within 1.60 to 1.65 dB at every corner; if it does not, gt_step stays unmet with its records.
+     - gtrange bench at every corner
+     - span +1.64/-1.86 dB at ss_cold, mean step 0.113 (ss_cold) to 0.123 dB (ss_hot) against 0.11 (gt_step, pending); this issue's CI run:
+   * - R32
+     - The CI budget was counted from the CI run of commit 3d8f815 (16 minutes), while the CI run of commit 8b469af took 25 minutes for the same work. The job bench's transient grows from 11.2 to 36.4 ns, which takes its longest run from about 8 to 26 minutes at 1 ps (13 at 2 ps), about 28 minutes of CI, and the drawn vm_qap and vm_out add runs of their own.
+     - medium
+     - The budget is counted from 25 minutes. The job bench steps at 2 ps, and its check against 1 ps is recorded once outside CI. Each bench's minutes go in the README.
+     - the README's minutes of each CI run
+     - 25 minutes, the job bench's longest run 7.9 minutes at 1 ps; this issue's CI run:

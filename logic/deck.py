@@ -4,7 +4,7 @@ from .reference import reset_codes, timeline
 
 TONE = 26e9             # Hz
 VS = 0.02               # V, open-circuit source amplitude
-PERIOD = 1.2e-9         # one window, one clock period
+PERIOD = 4e-9           # one window, one clock period (250 MHz)
 FIRST_EDGE = 0.4e-9     # loading edge of window 0
 MEASURED = 13 / TONE    # last 0.5 ns of a window, whole periods of the tone
 STEP = 1e-12            # uniform grid of the written data

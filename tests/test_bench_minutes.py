@@ -6,12 +6,17 @@ import sys
 import time
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 TOOL = [sys.executable, str(ROOT / "tools" / "bench_minutes.py")]
 
 
-def test_minutes_of_two_runs(tmp_path):
-    for run, late in (("tt", 120), ("ss_hot", 30)):
+# the runs are read in name order, so the longer one comes first in one case and second in the other
+@pytest.mark.parametrize("runs", [(("ff_cold", 120), ("tt", 30)), (("ff_cold", 30), ("tt", 120))],
+                         ids=["longer_first", "longer_second"])
+def test_minutes_of_two_runs(tmp_path, runs):
+    for run, late in runs:
         folder = tmp_path / "spec" / "ac" / run
         folder.mkdir(parents=True)
         log = folder / "run.log"

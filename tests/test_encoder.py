@@ -145,7 +145,7 @@ def test_generator_inverts_the_synthetic_sweep():
     table, a0, phi0 = gen_table.invert(g)
     s = gen_table.summary(g, table, a0, phi0)
     assert 7.0 <= s["atten_a15_db"] <= 8.0          # the row's window is 6.5 to 8.5 dB
-    assert s["ratio_table_atten_a15_db"] < 6.5      # R7: the ratio table misses it on this sweep
+    assert s["ratio_table_atten_a15_db"] < 6.5      # a ratio table misses the window on this sweep
     assert s["rms_phase_a0_deg"] < 0.6              # the quantisation's share of the phase budget
     assert 1.0 <= s["step_min_a0_deg"] and s["step_max_a0_deg"] <= 4.6
     assert s["states_outside_amp_bound"] == 0

@@ -1,6 +1,7 @@
 """Logic bench arithmetic."""
 import math
 import os
+import re
 
 import numpy
 import pytest
@@ -10,6 +11,8 @@ from logic import deck, measure, reference, run
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TABLE = os.path.join(ROOT, "rtl", "vm_encoder_table.svh")
+SDC = os.path.join(ROOT, "flow", "vm_encoder.sdc")
+JOB_LOGIC = os.path.join(ROOT, "benches", "job_logic.sp")
 
 
 def vector(codes, gain):
@@ -79,6 +82,26 @@ def test_word_sequence_covers_the_plan():
     for k, word in enumerate(words):
         if not word.load:
             assert reference.codes(entries, word.p, word.a) != held[k], f"window {k}"
+
+
+def test_windows_run_at_the_encoder_clock():
+    period = re.search(r"^set clk_period (\S+)$", open(SDC).read(), re.MULTILINE)
+    window = re.search(r"^\.param jl_tw = (\S+)n\s", open(JOB_LOGIC).read(), re.MULTILINE)
+    assert period and window, "no clock period in the SDC or no window in job_logic.sp"
+    assert deck.PERIOD == pytest.approx(float(period.group(1)) * 1e-9)
+    assert deck.PERIOD == pytest.approx(float(window.group(1)) * 1e-9)
+
+
+def test_word_changes_at_the_falling_edge_and_settles_before_the_measure():
+    words = [reference.Word(0, 0), reference.Word(40, 3), reference.Word(100, 9)]
+    steps = deck.stimulus(words)
+    assert [time for time, _ in steps["ph3"]] == pytest.approx([0.0, deck.edge(1) - deck.PERIOD / 2,
+                                                                deck.edge(2) - deck.PERIOD / 2])
+    for k in range(len(words)):
+        start, stop = deck.measured_part(k)
+        assert stop == pytest.approx(deck.edge(k + 1))
+        assert (stop - start) * deck.TONE == pytest.approx(round((stop - start) * deck.TONE))
+        assert start - deck.edge(k) > deck.PERIOD / 2
 
 
 def sampled_tone(amplitude, phase, start=3.7e-9, offset=0.0, harmonic=0.0):

@@ -71,7 +71,7 @@ def test_converges_on_one_sample():
 
 @pytest.mark.parametrize("seed", range(40))
 def test_converges_over_the_raw_spread(seed):
-    """The architecture's budget: raw imbalance within +/-1.0 dB against GT's +/-1.6 dB, quadrature
+    """The budgeted spread: raw imbalance within +/-1.0 dB against GT's +/-1.6 dB, quadrature
     within +/-4 deg plus GT's pull of up to +/-3 deg against QT's +/-8.8 deg; slopes 20% off nominal.
     The codes end where no neighbour is better, within the row's limit, in three rounds at most."""
     rnd = random.Random(seed)
@@ -224,7 +224,7 @@ def test_standin_trim(tmp_path):
     assert abs(f["iq_imbalance_mid_db"] - 0.8) < 0.25
     assert f["quad_err_mid_deg"] == pytest.approx(4.0, abs=0.01)
     assert f["gt_code"] < 16 and f["qt_code"] > 8     # I too strong: GT down; Q leads: QT up
-    # the codes applied, as the encoder gave them (design review, R10)
+    # the codes found on the pins are the encoder's
     assert (f["p0_si"], f["p0_sq"], f["p0_ci"], f["p0_cq"]) == (0, 0, 63, 0)
     assert (f["p32_si"], f["p32_sq"], f["p32_ci"], f["p32_cq"]) == (0, 0, 0, 63)
     assert f["repeat_delta_db"] == 0 and f["repeat_delta_deg"] == 0

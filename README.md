@@ -34,8 +34,8 @@ CLK RST_N LOAD PH[6:0] AMP[3:0] --> [vm_encoder.sv] --> SI, SQ, CI[5:0], CQ[5:0]
 ## Results
 
 Generated from the `spec/table.md` that `signoff run` left in each configuration's run folder, in
-the CI run `bash .ci/run` of commit 8b469af on a clean clone beside ../shared (2026-12-20, this
-session's 8-core machine, with an empty HOME). The drawn core's extracted netlist is in both stages
+the CI run `bash .ci/run` of commit 8b469af on a clean clone beside ../shared (2026-12-20, an
+8-core machine, with an empty HOME). The drawn core's extracted netlist is in both stages
 of every bench, and every other block is its schematic, which is why signoff's status column says
 "schematic". The rows judged on the model (RMS phase and amplitude error, the steps, model_gain)
 come from the Verilog-A model that the model bench builds at each corner and sample

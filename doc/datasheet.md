@@ -343,7 +343,7 @@ Every item below is listed in signoff/pending, which CI prints.
   2.02 deg at 28 GHz (CI run of commit 8b469af) on the model and 2.11 deg on transistors (run K). The specification's 3 deg is met.
 - At two crossed corners outside sign-off (make crossed), the QT span from code 8 to 14 is
   -7.99 deg (ff_hot_lv) and -7.97 deg (ssdev_bcspass), just short of -8 deg.
-- The macro draws 20.0 mA at tt against the architecture's budget of 19.6 mA, and VDD12 draws
+- The macro draws 20.0 mA at tt against its design budget of 19.6 mA, and VDD12 draws
   0.50 mA static against 0.2 mA. The specification's 24 mA is met.
 - VBC follows VCC through its feed resistor, by 137 mV from 2.7 to 3.3 V at tt, which moves the
   DAC cascodes' sources by 117 mV (oppoint bench, circuit of commit e0f79d6). It stays within the

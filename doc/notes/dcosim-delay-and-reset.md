@@ -4,8 +4,9 @@
 pins lagged each 1.2 ns window by about one window, and the outputs stayed unknown until the
 first LOAD.
 
-**Cause.** d_cosim, like XSPICE's bridges, defaults to a 1 ns delay (kit notes: set them). And with
-RST_N low from t = 0, Icarus sees no falling edge, so the asynchronous reset never fires.
+**Cause.** d_cosim, like XSPICE's bridges, defaults to a 1 ns delay, so every such delay must be
+set in the deck. And with RST_N low from t = 0, Icarus sees no falling edge, so the asynchronous
+reset never fires.
 
 **Fix.** `delay=1p` on the d_cosim model and 1 ps bridge delays with 20 ps ramps
 (benches/job_logic.sp); RST_N starts high, falls at 0.05 ns and rises at 0.15 ns, so the reset is

@@ -10,5 +10,7 @@ there costs the phase, which the phase rows are judged on (at full amplitude).
 
 **Fix.** No amplitude bound at a = 0; a degree of phase weighs as much as 0.5 dB of amplitude in
 the search. The bound (half an amplitude step) stays for a > 0, so the sixteen amplitudes stay
-distinct and a = 15 lands in the job_attenuation window. On the tt code sweep the generator
-predicts 0.23 deg RMS phase error at a = 0 (rtl/vm_encoder_table.svh, its header).
+distinct and a = 15 lands in the job_attenuation window. For the committed table, made by
+`make table` from the model card's code sweep at tt (commit 42a98bf), the generator predicts
+0.181 deg RMS phase error at a = 0 (the header of rtl/vm_encoder_table.svh). The table of commit
+a355603, made from the transistor-level code sweep at tt, predicted 0.230 deg.

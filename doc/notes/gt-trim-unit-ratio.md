@@ -1,12 +1,13 @@
 # The I/Q full-scale trim (GT) drifted with the corner
 
-**Seen.** The gtrange bench (design review R1: I/Q gain at GT = 0, 16, 31, 26 GHz; signoff sim at
-each corner on the first cut of vm_bias) gave a gain span
-of -1.84/+1.67 dB at tt, -2.35/+2.09 at ss_cold and -1.70/+1.54 at ff_cold, so its step (0.104 to
-0.143 dB) and its span could not both meet R1 at every corner. A scratch run of the I DAC's
-full-scale current at GT = 0, 16, 31 showed the cause upstream of the pairs: the current span was
-3.37 dB at tt, 4.27 dB at ss_cold and 3.19 dB at ff_cold, against 3.0 dB by design. The pairs'
-own sensitivity was steady: 0.52 dB of I/Q gain a dB of path current at every corner.
+**Seen.** The gtrange bench (the I/Q gain at GT = 0, 16 and 31, 26 GHz), run by `signoff sim` at
+each corner on the first cut of vm_bias before commit a355603, gave a gain span of -1.84/+1.67 dB
+at tt, -2.35/+2.09 at ss_cold and -1.70/+1.54 at ff_cold. Its step (0.104 to 0.143 dB) and its
+span could not both meet the aims of at least +/-1.6 dB and at most 0.11 dB a step at every
+corner. A scratch run of the I DAC's full-scale current at GT = 0, 16 and 31 (its deck is not in
+the repository) showed the cause upstream of the pairs: the current span was 3.37 dB at tt,
+4.27 dB at ss_cold and 3.19 dB at ff_cold, against 3.0 dB by design. The pairs' own sensitivity
+was steady: 0.52 dB of I/Q gain a dB of path current at every corner.
 
 **Cause.** The trim units (W = 0.5 um, L = 3 um) were mirrored straight from the IREF diode
 (L = 1 um). A long, narrow device and a short, wide one do not keep their current ratio over
@@ -19,7 +20,9 @@ each way at every corner: +1.63/-1.85 dB at ss_cold, up to +1.78/-1.97 at tt (th
 commit 18abf0a).
 
 **Left.** The pairs' gain is compressive in current, so the span up is 0.2 dB shorter than down, and
-with 5 bits (the pins the architecture gives) a span of at least +/-1.6 dB at every corner costs a
-mean step of 0.112 to 0.121 dB, over R1's 0.11 dB. The range decides whether a sample can be
-trimmed at all; the step sets a residual of about +/-0.06 dB inside the +/-0.25 dB of the
-iq_imbalance row. The project's row gt_step stays pending with that figure.
+with the 5 GT bits a span of at least +/-1.6 dB at every corner costs a mean step of 0.112 to
+0.121 dB in the CI run of commit 18abf0a, over the 0.11 dB aim. In the CI run of commit 8b469af
+the span was +1.64/-1.86 dB at ss_cold, up to +1.82/-2.00 dB, and the mean step 0.113 to
+0.123 dB. The range decides whether a sample can be trimmed at all. The step sets a residual of
+about +/-0.06 dB inside the +/-0.25 dB of the iq_imbalance row, and the project's row gt_step
+stays pending with the figure of the latest CI run.

@@ -7,7 +7,7 @@ took minutes, against about 3 s for a state of the trim.
 
 **Cause.** With both slices at a low code the quads carry little more than the bleed current, and
 with one sign flipped the shared load's two sides sit far apart. The kit's HBT model with
-self-heating converges badly near zero current (kit notes), and no state of the table puts both
+self-heating converges badly near zero current, and no state of the table puts both
 slices at a low code.
 
 **Fix.** The other slice is held at full scale with its sign up, so every curve run is a state the

@@ -3,7 +3,7 @@
 **Seen.** Listing each npn13G2's collector and emitter while writing the rules bench: the Vbe
 multiplier that makes VB_IN (vm_bias, xqvb) had its collector on VB_IN and its emitter on VSS, so
 Vce = VB_IN = 1.72 to 1.77 V at every corner (the first cut's operating points, scratch runs at
-tt, ss_cold, ss_hot and ff_cold), over the 1.6 V of architecture decision (e).
+tt, ss_cold, ss_hot and ff_cold), over the model's vce_max of 1.6 V.
 
 **Cause.** A Vbe multiplier's transistor carries the whole output voltage across it; VB_IN is
 1.66 Vbe + 0.32 V by design.

@@ -2,9 +2,9 @@
 
 **Attempt.** The first-order LR-CR constant-resistance split (I: series L into R; Q: series C into
 R; L = R²C), and then a pair of first-order lattice all-pass sections (Dome pair, time constants
-1/(2.414·ω0) and 2.414/ω0), both with rppd terminations and cap_cmim capacitors. The first was worked by hand from its
-phase formula; the second in a small nodal model with Q = 12 inductors and the slices' input
-admittance as load.
+1/(2.414·ω0) and 2.414/ω0), both with rppd terminations and cap_cmim capacitors. The first was
+worked from its phase formula, the second in a small nodal model with Q = 12 inductors and the
+slices' input admittance as load.
 
 **Failure.** The I/Q phase at the fast corner, with the network centred at the slow corner:
 - LR-CR: 90 + atan(ωL/R) − atan(ωRC) = 107 degrees (17 degrees off).
