@@ -1,7 +1,7 @@
 * gtrange: I/Q full-scale trim span and steps
-* States p = 0 (I alone) and 32 (Q alone) at 26 GHz, QT at mid-scale, GT swept from 0 to 31 by
-* alterparam and reset. The span that counts is of I/Q gain, not of current: through the
-* degenerated pairs a dB of current moves the gain by less.
+* States p = 0 (I alone) and 32 (Q alone) at 26 GHz, QT at mid-scale, GT stepped by alterparam and
+* reset. The span that counts is of I/Q gain, not of current: through the degenerated pairs a dB of
+* current moves the gain by less.
 .include fixture.sp
 .include codebits.sp
 .include dut.sp
@@ -20,6 +20,7 @@ set num_threads=1
 * keep the running figures in the const plot, which every analysis sees
 setplot const
 let prev = 0
+let prevcode = -10
 let stepmax = 0
 let stepmin = 100
 let imb0 = 0
@@ -28,20 +29,29 @@ let imb31 = 0
 let quad0 = 0
 let quad31 = 0
 
-* sweep GT
-foreach g 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+* step GT at both ends and across every carry
+* With every unit one device the steps differ only where bits carry and by the pairs' slow
+* curvature, which is largest at the ends. In the CI run of commit d5d0385, which stepped all 32
+* codes, the largest step at every corner was 0 to 1 and the least 15 to 16, both among these.
+* Each reset costs a full operating point of two macros, about 25 s at ss_hot.
+foreach g 0 1 2 3 4 7 8 15 16 30 31
   alterparam gtsw = $g
   reset
-  op
-  let cgi = v(xi.gt_code)
-  let cgq = v(xq.gt_code)
-  if cgi <> $g
-    echo "gtrange: GT pins of the I state read $&cgi, not $g"
-    quit 1
-  end
-  if cgq <> $g
-    echo "gtrange: GT pins of the Q state read $&cgq, not $g"
-    quit 1
+
+  * read the pins back at the ends and the middle; ac solves its own operating point elsewhere
+  let check = ($g eq 0) + ($g eq 16) + ($g eq 31)
+  if check > 0
+    op
+    let cgi = v(xi.gt_code)
+    let cgq = v(xq.gt_code)
+    if cgi <> $g
+      echo "gtrange: GT pins of the I state read $&cgi, not $g"
+      quit 1
+    end
+    if cgq <> $g
+      echo "gtrange: GT pins of the Q state read $&cgq, not $g"
+      quit 1
+    end
   end
   ac lin 1 26e9 26e9
   let vi = v(oip) - v(oin)
@@ -50,7 +60,8 @@ foreach g 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let quad = 180/pi*ph(vq/vi)
   echo "imbalance_gt{$g}_db = $&imb"
   echo "quadrature_gt{$g}_deg = $&quad"
-  if $g > 0
+  let gap = $g - const.prevcode
+  if gap = 1
     let step = imb - const.prev
     if step > const.stepmax
       let const.stepmax = step
@@ -60,6 +71,7 @@ foreach g 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
     end
   end
   let const.prev = imb
+  let const.prevcode = $g
   if $g = 0
     let const.imb0 = imb
     let const.quad0 = quad

@@ -38,7 +38,7 @@ xmcq2 VBN_Q ec pq2 pq2 sg13_lv_pmos w=15u l=1u ng=3
 * unit-source replicas
 * The on-switch replica, gate on VDD12, moves the replica's Vds as the DAC's switch moves the unit
 * sources', so the full scale holds within 0.9 % over VDD12 (headroom bench at tt). 1.85 units wide
-* for 3.24, 4.09 and 4.89 mA at GT = 0, 16 and 31 (tt, oppoint bench). The trim sinks take
+* for 3.29, 4.11 and 4.89 mA at GT = 0, 16 and 31 (tt, oppoint bench). The trim sinks take
 * (31 - GT) units from VBN_I and GT units from VBN_Q, plus one fixed unit from VBN_I, so the two
 * currents are equal at GT = 16.
 xmri VBN_I VDD12 ri VSS sg13_lv_nmos w=4.75u l=0.13u ng=2
@@ -48,12 +48,12 @@ xmdq rq VBN_Q VSS VSS sg13_lv_nmos w=7.4u l=0.5u ng=2
 
 * trim units
 * Every bit, the fixed unit and the diode are fingers of one 0.5 um x 3 um unit, so the steps are
-* equal: the largest is 1.05 to 1.08 times the mean (gtrange bench). The diode's 22 units take
-* 33 uA, which puts the span from GT = 16 to 31 at 1.61 (ss_cold) to 1.82 dB (ff_cold).
-xmpt pt1 pf VCC VCC sg13_lv_pmos w=10u l=1u ng=2
-xmct1 pt2 pc pt1 pt1 sg13_lv_pmos w=10u l=1u ng=2
-xmct2 trd ec pt2 pt2 sg13_lv_pmos w=3.75u l=1u
-xmtd trd trd VSS VSS sg13_lv_nmos w=11u l=3u ng=22
+* equal: the largest is 1.05 to 1.08 times the mean (gtrange bench). The diode's 34 units take
+* 50 uA, which puts the span from GT = 16 to 31 at 1.62 (ss_cold) to 1.78 dB (ff_cold).
+xmpt pt1 pf VCC VCC sg13_lv_pmos w=15u l=1u ng=3
+xmct1 pt2 pc pt1 pt1 sg13_lv_pmos w=15u l=1u ng=3
+xmct2 trd ec pt2 pt2 sg13_lv_pmos w=5.6u l=1u
+xmtd trd trd VSS VSS sg13_lv_nmos w=17u l=3u ng=34
 xmt0 t0 trd VSS VSS sg13_lv_nmos w=0.5u l=3u
 xmt1 t1 trd VSS VSS sg13_lv_nmos w=1u l=3u ng=2
 xmt2 t2 trd VSS VSS sg13_lv_nmos w=2u l=3u ng=4

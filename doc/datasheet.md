@@ -33,7 +33,10 @@ two stages' collector currents are summed in a shared inductive load, and emitte
 
 with sI and sQ the signs, cI and cQ the DAC codes, H_I and H_Q the network's two paths and G the
 stage's complex gain against its code. vm_bias derives every bias from IREF, and its 5-bit GT
-trim moves the ratio of the I and Q full-scale currents to balance the two paths.
+trim moves the ratio of the I and Q full-scale currents to balance the two paths. IREF itself
+flows through a replica of the DAC's output stack, whose top is the DAC cascodes' gate, and a
+cascoded PMOS mirror from VCC feeds the DAC references. The full scale therefore follows neither
+supply (within 1 % over each at tt), and VDD12 carries no bias current.
 
 The encoder (rtl/vm_encoder.sv) registers the control word and turns it into the signs and the
 two DAC codes. The quadrant comes from PH[6:5]. The codes within a quadrant come from a 32 x 16
@@ -59,9 +62,9 @@ errors, an LVS match and its DAC headroom row met.*
 | RFIN_P, RFIN_N | input | RF, AC coupled inside | differential RF input from a 100 ohm differential source |
 | RFOUT_P, RFOUT_N | output | RF, DC 1.7 to 2.4 V | emitter-follower outputs to the next stage's input pair, which you AC couple |
 | VCC | supply | 2.7 to 3.3 V | analog supply |
-| VDD12 | supply | 1.08 to 1.32 V | logic, DAC switch drivers and trim |
+| VDD12 | supply | 1.08 to 1.32 V | logic, DAC switch drivers, the switch replicas' gates and the trim inverters; no static current beyond leakage |
 | VSS | ground | 0 V | ground |
-| IREF | input | 100 uA at 27 C into the pin, PTAT | reference current from the transceiver's bias generator |
+| IREF | input | 100 uA at 27 C into the pin, PTAT; the pin sits at 1.03 to 1.27 V | reference current from the transceiver's bias generator, which must drive the pin up to 1.3 V |
 | CLK | input | VDD12 CMOS | clock of the control register |
 | RST_N | input | VDD12 CMOS, active low | asynchronous reset of the control register to the reference state |
 | LOAD | input | VDD12 CMOS, active high | when asserted at a rising CLK edge, the word on PH and AMP is applied |
@@ -248,8 +251,7 @@ settle within 0.1 dB has not been measured.
 
 The gain and phase of p = 0 and p = 32 at 26 GHz were simulated at tt (27 C, VDD12 1.2 V, IREF
 100 uA) with the trim pins at mid-scale (GT 16, QT 8), on the extracted vm_slice with the other
-blocks as schematics. The circuit is that of commit e394379, which equals the circuit of commit
-b42e67a. The run was
+blocks as schematics, on the circuit of commit d5d0385. The run was
 
     make codes STATE=0 AMP=0 && signoff sim -j 2 signoff/noon_vector.toml typ --corner tt --at vdd=2.7,3.0,3.3 --out build/datasheet/vcc_p0
     make codes STATE=32 AMP=0 && signoff sim -j 2 signoff/noon_vector.toml typ --corner tt --at vdd=2.7,3.0,3.3 --out build/datasheet/vcc_p32
@@ -258,14 +260,16 @@ Phase is the output's against the source.
 
 | VCC (V) | Gain p = 0 (dB) | Phase p = 0 (deg) | Gain p = 32 (dB) | Phase p = 32 (deg) | Imbalance (dB) | Quadrature error (deg) |
 |---|---|---|---|---|---|---|
-| 2.7 | -0.897 | 85.47 | -0.985 | 176.27 | +0.088 | +0.80 |
-| 3.0 | -0.727 | 87.36 | -0.807 | 178.15 | +0.080 | +0.79 |
-| 3.3 | -0.610 | 88.90 | -0.683 | 179.69 | +0.073 | +0.79 |
+| 2.7 | -0.894 | 85.45 | -0.939 | 176.24 | +0.045 | +0.79 |
+| 3.0 | -0.767 | 87.37 | -0.804 | 178.13 | +0.037 | +0.76 |
+| 3.3 | -0.674 | 88.93 | -0.704 | 179.68 | +0.030 | +0.75 |
 
-From 2.7 to 3.3 V both states gain about 0.29 dB and turn by about 3.4 deg together. The I/Q
-imbalance moves by 0.015 dB and the quadrature error by 0.02 deg, so a trim found at one supply
-holds at another. The insertion phase common to every state moves by 0.5 to 0.6 deg for each
-0.1 V of VCC, and channels whose supplies differ will differ by that much.
+From 2.7 to 3.3 V both states gain about 0.22 dB and turn by about 3.5 deg together. The DAC's
+full scale moves less than 1 % over the same range (headroom bench), so the rest of the move
+comes from other blocks; which ones was not traced. The I/Q imbalance moves by 0.015 dB and the
+quadrature error by 0.04 deg, so a trim found at one supply holds at another. The insertion phase
+common to every state moves by about 0.6 deg for each 0.1 V of VCC, and channels whose supplies
+differ will differ by that much.
 
 ## Phase and amplitude accuracy
 

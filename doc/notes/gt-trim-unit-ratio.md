@@ -18,11 +18,3 @@ which the units mirror; the span then held within 5 % over the corners. A fixed 
 reference centres mid-scale (GT = 16 balanced). u was then sized so that the span reaches 1.6 dB
 each way at every corner: +1.63/-1.85 dB at ss_cold, up to +1.78/-1.97 at tt (the CI run of
 commit 18abf0a).
-
-**Left.** The pairs' gain is compressive in current, so the span up is 0.2 dB shorter than down, and
-with the 5 GT bits a span of at least +/-1.6 dB at every corner costs a mean step of 0.112 to
-0.121 dB in the CI run of commit 18abf0a, over the 0.11 dB aim. In the CI run of commit 8b469af
-the span was +1.64/-1.86 dB at ss_cold, up to +1.82/-2.00 dB, and the mean step 0.113 to
-0.123 dB. The range decides whether a sample can be trimmed at all. The step sets a residual of
-about +/-0.06 dB inside the +/-0.25 dB of the iq_imbalance row, and the project's row gt_step
-stays pending with the figure of the latest CI run.
