@@ -25,7 +25,8 @@ xpsq sq_code 0 0 0 0 0 sq codeprobe
 set num_threads=1
 * Keep 1 ps steps. At tt, outside CI, with the circuits of commit 3d8f815, 2 ps moved the worst
 * phase error by 0.03 deg and the attenuation by 0.0003 dB against 1 ps, but every window's phase
-* by 0.34 to 0.38 deg, and that run was no shorter (17 minutes against 14, run side by side).
+* by 0.34 to 0.38 deg. Nor was it shorter: 17 minutes against 14 there, and 22.1 against 19.5 on
+* the circuits of commit d5d0385 with the two runs alone on an 8-core machine.
 tran 1p 36.4n 0 1p
 linearize v(outp) v(outn) v(si_code) v(sq_code) v(ci_code) v(cq_code)
 let w = 2*pi*26e9

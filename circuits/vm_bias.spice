@@ -8,10 +8,12 @@
 * need it, 0.42 V (ff_cold) to 0.55 V (ss_hot), and VBC has no path from VCC (oppoint bench).
 * 3 um: VBC 1.27 V at ss_hot, its highest; a narrower device raises VBC and lowers the droop at
 * 3.3 V and 85 C, a wider one does the opposite.
-xmrc IREF VBC nref VSS sg13_lv_nmos w=3u l=0.13u ng=1
+xmrc IREF IREF nref VSS sg13_lv_nmos w=3u l=0.13u ng=1
 * Each mirror copy at L = 1 um is a multiple of this 3.2 um unit, 25 uA at 27 C (IREF is PTAT).
 xmin nref nref VSS VSS sg13_lv_nmos w=12.8u l=1u ng=4
-* no DC through it: the cascode gates see the pin through 2 kohm and the capacitor
+* The cascode gates see the pin through 2 kohm and the capacitor, with no DC through them. The
+* replica's own gate is on the pin: gated from VBC, it starved when a solver's gmin loaded VBC, and
+* an operating point at ss_hot did not converge.
 xrbc IREF VBC VSS rppd w=1u l=7.7u
 xcbc VBC VSS cap_cmim w=18u l=18u
 

@@ -27,3 +27,13 @@ the droop at ss_cold by less than 0.1 %, and one a tenth as wide (0.3 um) puts t
 triode there and still gives only 0.19 %: once XA is high, the DAC's own switches saturate and
 cascode the unit sources. The narrow replica does raise VBC to 1.68 V, so the planted fault is now
 that slip, aimed at the vbc_limit row.
+
+**A later failure: the replica's gate starved in the solver.** In the CI run of commit c858d03 one
+operating point of the model bench at ss_hot (GT 16, QT 8, I code 63, Q code 24) did not converge:
+dynamic and true gmin stepping, source stepping and the transient operating point all failed, and
+the IREF-to-VBC resistor warned of its vmax throughout. The replica's gate then sat on VBC, behind
+the 2 kohm filter. While the solver loads every node with gmin, VBC sags below the pin, the replica
+barely conducts, and the ideal IREF source drives the pin far up. The replica's gate is now on the
+pin itself, and VBC still reaches the cascodes through the filter, with no DC through it. The same
+model run at ss_hot (`python3 -m model --corner ss_hot` on the extracted core) then converged at
+every point with dynamic gmin stepping alone, in 3 minutes, where it had failed after 7.
