@@ -29,7 +29,7 @@ xmpd pf pf VCC VCC sg13_lv_pmos w=15u l=1u ng=3
 * DAC references
 * A mirror device and two cascodes an output, each in its own well. pc holds the first cascodes,
 * so every mirror device sees the diode's own Vsd. The second cascodes, 3/8 as wide, sit on ec and
-* split what is left, so no PMOS pair sees more than 1.27 V at 3.3 V (rules bench).
+* split what is left, so no PMOS pair sees more than 1.28 V at 3.3 V (rules bench).
 xmpi pi1 pf VCC VCC sg13_lv_pmos w=40u l=1u ng=8
 xmci1 pi2 pc pi1 pi1 sg13_lv_pmos w=40u l=1u ng=8
 xmci2 VBN_I ec pi2 pi2 sg13_lv_pmos w=15u l=1u ng=3

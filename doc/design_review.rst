@@ -147,54 +147,54 @@ the row names.
    * - R20
      - At 3.3 V and 85 C (tt and ff, VDD12 1.32 V, IREF 119.32 uA) VBC reaches 1.356 and 1.358 V, over the 1.32 V rating of the lv gates it drives, because it comes from a resistor off VCC into a diode. At the same crossing TAIL reaches 0.947 V and the DAC's droop 0.41 %.
      - high
-     - VBC from a current derived from IREF, moving at most 20 mV from 2.7 to 3.3 V. The 3.3 V, 85 C crossing gets project rows (lv terminals, VBC, droop) run in the ff_cold decks with the temperature raised, and is listed in corners/crossed.toml.
-     - rules and headroom benches at the 3.3 V, 85 C crossing; make crossed
-     - this issue's CI run:
+     - VBC is the top of a replica stack that IREF itself runs through (R30), so it has no path from VCC; a row holds its move over VCC to 20 mV. The rules and headroom decks repeat their operating point at the 3.3 V, 85 C crossing with each corner's devices, ff_cold's among them, and project rows judge the lv terminals, VBC and the droop there. tt and ff at the crossing are in corners/crossed.toml.
+     - rules and headroom benches at the 3.3 V, 85 C crossing (rows lv_rule_crossing, vbc_crossing, dac_headroom_crossing, vbc_vcc); make crossed
+     - CI run of commit 81807d6: at the crossing with each corner's devices the highest lv pair is 1.32 V (VDD12 itself), VBC 1.06 to 1.27 V and the droop 0.16 to 0.24 % (limit 0.25); VBC moves under 0.1 uV over VCC: met. make crossed on commit d5d0385 (doc/crossed_corners.md): TAIL 0.959 V at tt_hot_hv, over its 0.95 V window, listed in signoff/pending
    * - R21
      - At tt the DAC's full scale is 4.62, 4.92 and 5.14 mA at VDD12 1.08, 1.2 and 1.32 V, and the gain moves 0.57 dB over that range, because the references' PMOS mirror runs from VDD12. The encoder's switching then modulates the RF gain, and VDD12 draws 0.5 mA static.
      - medium
      - The references are fed from VCC, and VDD12 feeds only the logic, the switch drivers and the trim inverters. GT's units are copies of one device.
      - a project row on the full scale moved by VDD12 and by VCC at tt; the VDD12 share in the idd bench; the gtrange rows
-     - VDD12 draws 0.50 mA static at tt (budget-vdd12, pending); this issue's CI run:
+     - CI run of commit 8b469af: VDD12 drew 0.50 mA static at tt. CI run of commit 81807d6: the full scale moves 0.86 % over VDD12 and 0.92 % over VCC at tt (rows fs_vdd12, fs_vcc, limit 1 %), VDD12 draws 7.5 nA static (row vdd12_static): met
    * - R22
      - At the slow corner a 1.2 ns stage leaves about 0.55 ns for logic, some 2.5 cells, while the table takes 2.43 ns after its port, so one more register stage still leaves about -1.8 ns. The 3.2 ns closure held only because the constraints kept a 0.30 ns port budget; with port delays of a true quarter period the slack is about -0.4 ns.
      - high
      - A 250 MHz clock with port delays of a quarter period, and the job and logic benches at that clock.
      - flow rows (setup slack at least +0.1 ns at the slow corner)
-     - setup slack -1.81 ns at the 1.2 ns clock (flow_setup, pending); this issue's CI run:
+     - CI run of commit 8b469af: setup slack -1.81 ns at the 1.2 ns clock. CI run of commit 81807d6: at 4 ns, +0.137 ns of setup slack at the slow corner, +0.113 ns of hold slack, no route violation: met; the logic bench, 53 windows of 4 ns, 0 failures
    * - R25
      - The noise bench took the source's noise at the corner's temperature, not at 290 K, so near 20 dB the noise figure read about 0.9 dB high at -40 C and 0.9 dB low at 85 C.
      - medium
      - The source is referenced to 290 K at every corner.
      - noise bench at every corner (row noise_figure)
-     - 19.4 to 21.2 dB over the corners, with the source at the corner's temperature; this issue's CI run:
+     - CI run of commit 8b469af: 19.4 to 21.2 dB with the source at the corner's temperature. CI run of commit 81807d6: 18.6 (ff_cold) to 21.9 dB (ss_hot), 20.4 dB at tt, with the source at 290 K
    * - R28
      - With the PMOS references on an ideal 1.2 V, the full scale at tt (code 63, GT 31) still moves 3.7 % over VDD12 (4.797, 4.916 and 4.973 mA at 1.08, 1.2 and 1.32 V), because the on-switch's drop of 150, 86 and 53 mV moves the unit sources' Vds, which the replica diode does not see.
      - medium
      - A replica of the on-switch, gate on VDD12, in series with each VBN replica diode and re-centred by its width. Simulated at tt, the full scale then moves 0.3 % (5.077, 5.067 and 5.061 mA).
      - the project row on the full scale moved by VDD12 at tt
-     - this issue's CI run:
+     - CI run of commit 81807d6: 0.86 % at tt (row fs_vdd12, limit 1 %): met
    * - R29
      - An npn13G2 between an lv PMOS mirror and a diode either sets the branch current twice or puts a device over its rating (the npn at Vce 2.85 V at ff_cold and 3.3 V, or the PMOS at about 2.5 V). Used as fixed drops, one npn diode leaves the PMOS 2.00 V at ff_cold, two leave 1.33 V at 3.3 V and 85 C and move the full scale about 3 % over VCC, and three do not fit at 2.7 V.
      - high
-     - An lv PMOS cascode in its own well on each mirror output, its gate a fixed drop below VCC. npn cascodes are used only where an emitter faces an NMOS sink.
+     - Each mirror output has two lv PMOS cascodes, each in its own well. The first has its gate on the reference's second PMOS diode, two Vsg below VCC, so every mirror device sees the diode's Vsd. The second has its gate on the emitter of an npn cascode that faces the reference's NMOS sink; that npn's Vce takes up VCC's range, so its emitter does not follow VCC (doc/notes/pmos-reference-follows-vcc.md).
      - rules bench (rows lv_rule, vce_rule) at every corner and at the 3.3 V, 85 C crossing; the row on the full scale moved by VCC
-     - this issue's CI run:
+     - CI run of commit 81807d6: the highest PMOS pair is 1.26 V at the corners and 1.28 V at the crossing, the highest Vce 1.46 V (ff_cold), the npn cascode's forward Vbc 0.27 V (ss_hot), the full scale moves 0.92 % over VCC at tt (row fs_vcc, limit 1 %): met
    * - R30
      - Fed k times IREF, the 1 um / 1.2 um VBC diode rises 0.36 to 0.49 V from -40 to 85 C. dac_headroom at ss_cold needs k of about 0.65 or more, and VBC of at most 1.25 V at tt and 85 C needs k of at most 0.83, while ff_cold droops 0.56 % at k = 0.7 and ss_hot reaches 1.27 V at k = 0.8. At the present k of 1.246, VBC would reach 1.56 V at ss_hot, a locked corner.
      - high
-     - VBC from a replica of the output stack (cascode over switch over unit source) fed from IREF. VBC must stay at most 1.28 V and the droop at most 0.5 % at every locked corner, ss_hot included.
+     - IREF itself runs through a replica of the output stack: a cascode at the output cascode's L, diode-connected, over the reference diode, which stands for the unit source. The on-switch replica planned between them starved at VDD12 = 1.08 V and was left out (doc/notes/vbc-replica-switch-starved.md). VBC must stay at most 1.28 V and the droop at most 0.5 % at every locked corner, ss_hot included.
      - rules and headroom benches at the four corners and at the 3.3 V, 85 C crossing
-     - this issue's CI run:
+     - CI run of commit 81807d6: VBC 1.03 (ff_cold) to 1.27 V (ss_hot), row vbc_limit; droop 0.04 (ss_cold) to 0.22 % (ff_cold), rows dac_headroom and dac_headroom_corners: met
    * - R31
      - GT's bits are unequal devices. At ss_cold bit 4 carries 9 % more per unit than bits 0 to 3 (4.5 % elsewhere), and the steps at codes 7 to 8 and 15 to 16, where the trim starts, are 2.3 times the mean, about 0.26 dB. The span at ss_cold is +1.639/-1.864 dB, so even scaled to +1.60 dB up it leaves 1.82 dB down and a mean step of 0.110 dB.
      - medium
      - Every bit, the fixed unit and the diode are copies of one unit device, and the largest step is held at 1.5 times the mean by a project row. The span up must lie within 1.60 to 1.65 dB at every corner; if it does not, gt_step stays unmet with its records.
      - gtrange bench at every corner
-     - span +1.64/-1.86 dB at ss_cold, mean step 0.113 (ss_cold) to 0.123 dB (ss_hot) against 0.11 (gt_step, pending); this issue's CI run:
+     - CI run of commit 8b469af: span +1.64/-1.86 dB at ss_cold, mean step 0.113 (ss_cold) to 0.123 dB (ss_hot). CI run of commit 81807d6: largest step 1.05 to 1.08 times the mean (row gt_step_even): met. Span up 1.62 (ss_cold) to 1.78 dB (ff_cold), down -1.70 to -1.90 dB: met. Mean step 0.107 to 0.119 dB against 0.11: **unmet** at tt, ss_hot and ff_cold after the third recorded attempt, pending with its records (out_of_reach)
    * - R32
      - The CI budget was counted from the CI run of commit 3d8f815 (16 minutes), while the CI run of commit 8b469af took 25 minutes for the same work. The job bench's transient grows from 11.2 to 36.4 ns, which takes its longest run from about 8 to 26 minutes at 1 ps (13 at 2 ps), about 28 minutes of CI, and the drawn vm_qap and vm_out add runs of their own.
      - medium
-     - The budget is counted from 25 minutes. The job bench steps at 2 ps, and its check against 1 ps is recorded once outside CI. Each bench's minutes go in the README.
+     - The budget is counted from 25 minutes, and each bench's minutes go in the README. The job bench was to step at 2 ps, but at tt 2 ps moved every window's phase by 0.34 to 0.38 deg and was no faster (22.1 against 19.5 minutes on a quiet machine), so it stays at 1 ps; the check is recorded in its deck. The gtrange bench steps GT across its carries and ends only, and the IREF stack's fix also made the operating points converge faster.
      - the README's minutes of each CI run
-     - 25 minutes, the job bench's longest run 7.9 minutes at 1 ps; this issue's CI run:
+     - CI run of commit 8b469af: 25 minutes, the job bench's longest run 7.9 minutes. CI run of commit 81807d6: 30 minutes, the job bench's longest run 13.4 minutes and the model bench's 7.9: met, with no room left

@@ -14,7 +14,7 @@ RFIN_P/N --> [vm_qap] --I_P/N--> [vm_slice I] --+      [vm_bias] --VBN_I/Q, VBC,
             all-pass,  --Q_P/N--> [vm_slice Q] --+--OUT_P/N--> [vm_out] --> RFOUT_P/N
             Q=12 L's     E_P/N, ED_P/N --Le--> TAIL, TAILD      L load + EF     (next stage's pair)
                                    SGN_I/Q_P/N from the sign drivers in vm_bias
-CLK RST_N LOAD PH[6:0] AMP[3:0] --> [vm_encoder.sv] --> SI, SQ, CI[5:0], CQ[5:0] (VDD12 logic)
+CLK RST_N LOAD PH[6:0] AMP[3:0] --> [vm_encoder.sv] --> SI, SQ, CI[5:0], CQ[5:0] (VDD12 logic, CLK at most 250 MHz)
 ```
 
 A lumped LC all-pass network (vm_qap) splits the input into an I and a Q path, 90 deg apart. Its
@@ -52,7 +52,7 @@ other blocks are simulated as their schematics.
 *The drawn core vm_slice, 122 x 106 um, as layout/vm_slice.py draws it (make layout). The HBT
 rows of the input pair, quad and replica pair are at the top, and the DAC's unit sources sit in a
 common-centroid array with a ring of dummies at the lower left, beside the switches and cascodes.
-In the CI run of commit 8b469af its configuration, signoff/vm_slice.toml, passed with zero DRC
+In the CI run of commit 81807d6 its configuration, signoff/vm_slice.toml, passed with zero DRC
 errors, an LVS match and its DAC headroom row met.*
 
 ## Pins
@@ -65,7 +65,7 @@ errors, an LVS match and its DAC headroom row met.*
 | VDD12 | supply | 1.08 to 1.32 V | logic, DAC switch drivers, the switch replicas' gates and the trim inverters; no static current beyond leakage |
 | VSS | ground | 0 V | ground |
 | IREF | input | 100 uA at 27 C into the pin, PTAT; the pin sits at 1.03 to 1.27 V | reference current from the transceiver's bias generator, which must drive the pin up to 1.3 V |
-| CLK | input | VDD12 CMOS | clock of the control register |
+| CLK | input | VDD12 CMOS, at most 250 MHz | clock of the control register |
 | RST_N | input | VDD12 CMOS, active low | asynchronous reset of the control register to the reference state |
 | LOAD | input | VDD12 CMOS, active high | when asserted at a rising CLK edge, the word on PH and AMP is applied |
 | PH[6:0] | input | VDD12 CMOS | phase code p |
@@ -109,12 +109,11 @@ codes whatever PH and AMP do.
 RST_N low resets the register at once, without a clock edge, to the reference state (p = 0,
 a = 0), where the I stage runs at code 63 with a positive sign and the Q stage at code 0.
 
-The job bench clocks the encoder at 833 MHz (1.2 ns period) and changes the word at the falling
-CLK edge before each loading edge. The encoder does not meet timing at that clock. In the kit's
-stock OpenROAD flow (flow/run.tcl, slow and fast corners with a 5% derate) it routes with no
-violation and meets hold, but its setup slack at 1.2 ns is -1.81 ns at the slow corner and
--0.24 ns at the fast one, because the path from PH through the 512-entry table takes about 2.4 ns
-at the slow corner. With only the period changed to 3.2 ns (312 MHz), the same flow closes with +0.10 ns of setup slack at the slow corner and +0.12 ns of hold slack. Clock the control interface no faster than that.
+CLK may run at up to 250 MHz (4 ns). The job bench and the encoder's own logic bench clock it at
+exactly that, and change the word at the falling CLK edge before each loading edge. In the kit's
+stock OpenROAD flow (flow/run.tcl: slow and fast corners, 5% derate, input and output delays of
+a quarter of the period, 1.0 ns) the encoder routes with no violation, with +0.137 ns of setup
+slack at the slow corner and +0.113 ns of hold slack (CI run of commit 81807d6).
 
 ## Trim procedure
 
@@ -150,16 +149,17 @@ trim_failed = 1 and the reason for a failed part. The usable codes are therefore
 QT 1 to 14. The procedure does not judge the imbalance itself. It prints it, and the
 specification holds it within +/-0.25 dB at 26 GHz.
 
-In the CI run of commit 8b469af, the trim on ten fixed-seed mismatch samples at ss_cold (2.7 V,
--40 C), on the extracted core, left an imbalance of -0.036 to +0.108 dB, with no code at the end of
-its range. Over the four corners, GT moves the I/Q gain from mid-scale by +1.64 to +1.82 dB at
-code 31 and by -1.86 to -2.00 dB at code 0. QT moves the quadrature from mid-scale by +11.2 to
-+12.3 deg at code 1 and by -8.19 to -9.17 deg at code 14.
+In the CI run of commit 81807d6, the trim on ten fixed-seed mismatch samples at ss_cold (2.7 V,
+-40 C), on the extracted core, left an imbalance of -0.045 to +0.035 dB, with no code at the end of
+its range. Over the four corners, GT moves the I/Q gain from mid-scale by +1.62 to +1.78 dB at
+code 31 and by -1.70 to -1.90 dB at code 0, in steps of 0.107 to 0.119 dB on average and at most
+1.08 times that. QT moves the quadrature from mid-scale by +11.2 to +12.3 deg at code 1 and by
+-8.20 to -9.17 deg at code 14.
 
 ## Electrical characteristics
 
 The table below is the sign-off table of signoff/noon_vector.toml from the CI run `bash .ci/run`
-of commit 8b469af, on a clean clone. In that run vm_slice is its extracted netlist in both stages
+of commit 81807d6, on a clean clone. In that run vm_slice is its extracted netlist in both stages
 and every other block is its schematic, which is why the status column says "schematic". The
 rows of RMS phase and amplitude error, the phase steps and model_gain are judged on the
 behavioural model, which the model bench builds afresh at each corner and mismatch sample from
@@ -168,65 +168,75 @@ specification's, and the rows after the specification's own are the project's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| least gain of the eight principal states, 24 to 28 GHz | at least -8 | -3.5938 | dB | ss_hot | -3.5938 | -0.56962 | met on the schematic |
-| gain at -12 dBm available input minus small-signal gain, 26 GHz, reference and 45-degree states | at least -1, at most 1 | -0.11504 | dB | ff_cold | -0.11504 | 0.016105 | met on the schematic |
-| gain of the 0-degree state minus the 90-degree state at 26 GHz, after the trim procedure sets its codes | at least -0.25, at most 0.25 | 0.10849 | dB | ss_cold sample 9 | -0.035992 | 0.10849 | met on the schematic |
-| RMS phase error of the 128 states after trim, worst frequency of 24 to 28 GHz | at most 3 | 2.0159 | deg | ss_hot | 0.82155 | 2.0159 | met on the schematic |
-| as rms_phase, on each mismatch sample | at most 3 | 1.9278 | deg | ss_cold sample 6 | 1.2993 | 1.9278 | met on the schematic |
-| RMS amplitude error of the 128 phase states after trim, worst frequency of 24 to 28 GHz | at most 1 | 0.37285 | dB | ss_hot | 0.2129 | 0.37285 | met on the schematic |
-| as rms_amplitude, on each mismatch sample | at most 1 | 0.36377 | dB | ss_cold sample 6 | 0.32551 | 0.36377 | met on the schematic |
-| least adjacent phase step at 26 GHz over all 128 steps; at least 1.0 also means monotonic | at least 1 | 1.4672 | deg | ss_hot | 1.4672 | 2.2796 | met on the schematic |
-| greatest adjacent phase step at 26 GHz over all 128 steps | at most 4.6 | 3.8277 | deg | ss_hot | 3.6825 | 3.8277 | met on the schematic |
-| step_min_mc | at least 1 | 2.218 | deg | ss_cold sample 8 | 2.218 | 2.3205 | met on the schematic |
-| step_max_mc | at most 4.6 | 3.8565 | deg | ss_cold sample 4 | 3.7314 | 3.8565 | met on the schematic |
-| VCC and VDD12 together, from a transient, in the state and trim codes that draw the most | at most 24 | 20 | mA | tt | 20 | 20 | met on the schematic |
-| model gain minus transistor gain in the reference state, worst of 24, 26 and 28 GHz | at least -0.5, at most 0.5 | -0.025548 | dB | ss_cold | -0.025548 | 0.020245 | met on the schematic |
-| fall of the I DAC's full-scale output current, at the GT code that draws most, when its output node is lowered 100 mV below its operating point | at most 0.5 | 0.13644 | % | ss_cold | 0.13644 | 0.13644 | met on the schematic |
-| the whole circuit with its logic acting: worst phase error of the eight principal states, each in its own octant | at most 22.5 | 2.754 | deg | ss_hot | 0.998 | 2.754 | met on the schematic |
-| the whole circuit with its logic acting: attenuation of amplitude code 15 against code 0 at 0 degrees, 26 GHz | at least 6.5, at most 8.5 | 7.9392 | dB | ss_hot | 7.1879 | 7.9392 | met on the schematic |
-| emitter-follower buffer on its load: ringing 1 to 1.5 ns after a kick over ringing in the first 0.5 ns | at most 0.1 | 7.2765e-06 |  | ff_cold | 2.298e-07 | 7.2765e-06 | met on the schematic |
+| least gain of the eight principal states, 24 to 28 GHz | at least -8 | -2.8716 | dB | ss_hot | -2.8716 | -1.1023 | met on the schematic |
+| gain at -12 dBm available input minus small-signal gain, 26 GHz, reference and 45-degree states | at least -1, at most 1 | -0.14183 | dB | ff_cold | -0.14183 | 0.032005 | met on the schematic |
+| gain of the 0-degree state minus the 90-degree state at 26 GHz, after the trim procedure sets its codes | at least -0.25, at most 0.25 | -0.044727 | dB | ss_cold sample 7 | -0.044727 | 0.034826 | met on the schematic |
+| RMS phase error of the 128 states after trim, worst frequency of 24 to 28 GHz | at most 3 | 1.7165 | deg | ss_hot | 0.84247 | 1.7165 | met on the schematic |
+| as rms_phase, on each mismatch sample | at most 3 | 1.9819 | deg | ss_cold sample 8 | 1.3505 | 1.9819 | met on the schematic |
+| RMS amplitude error of the 128 phase states after trim, worst frequency of 24 to 28 GHz | at most 1 | 0.35496 | dB | ss_hot | 0.21018 | 0.35496 | met on the schematic |
+| as rms_amplitude, on each mismatch sample | at most 1 | 0.35551 | dB | ss_cold sample 6 | 0.31759 | 0.35551 | met on the schematic |
+| least adjacent phase step at 26 GHz over all 128 steps; at least 1.0 also means monotonic | at least 1 | 1.721 | deg | ss_hot | 1.721 | 2.275 | met on the schematic |
+| greatest adjacent phase step at 26 GHz over all 128 steps | at most 4.6 | 3.8796 | deg | ss_hot | 3.6715 | 3.8796 | met on the schematic |
+| step_min_mc | at least 1 | 2.2428 | deg | ss_cold sample 5 | 2.2428 | 2.315 | met on the schematic |
+| step_max_mc | at most 4.6 | 3.9028 | deg | ss_cold sample 7 | 3.7452 | 3.9028 | met on the schematic |
+| VCC and VDD12 together, from a transient, in the state and trim codes that draw the most | at most 24 | 19.83 | mA | tt | 19.83 | 19.83 | met on the schematic |
+| model gain minus transistor gain in the reference state, worst of 24, 26 and 28 GHz | at least -0.5, at most 0.5 | 0.025569 | dB | ss_hot | -0.02247 | 0.025569 | met on the schematic |
+| fall of the I DAC's full-scale output current, at the GT code that draws most, when its output node is lowered 100 mV below its operating point | at most 0.5 | 0.040636 | % | ss_cold | 0.040636 | 0.040636 | met on the schematic |
+| the whole circuit with its logic acting: worst phase error of the eight principal states, each in its own octant | at most 22.5 | 2.4649 | deg | ss_hot | 0.8323 | 2.4649 | met on the schematic |
+| the whole circuit with its logic acting: attenuation of amplitude code 15 against code 0 at 0 degrees, 26 GHz | at least 6.5, at most 8.5 | 7.1502 | dB | ss_cold | 7.1502 | 7.6682 | met on the schematic |
+| emitter-follower buffer on its load: ringing 1 to 1.5 ns after a kick over ringing in the first 0.5 ns | at most 0.1 | 7.2701e-06 |  | ff_cold | 2.2167e-07 | 7.2701e-06 | met on the schematic |
 | failed checks of the encoder's self-checking bench in ngspice through d_cosim around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | violations left after detailed routing in the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | -1.8138 | ns | tt | -1.8138 | -1.8138 | missed |
-| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.11168 | ns | tt | 0.11168 | 0.11168 | met |
-| rms_phase_stretch | at most 2 | 2.0159 | deg | ss_hot | 0.82155 | 2.0159 | missed on the schematic (stretch) |
-| RMS phase error with the trim pins at mid-scale | at most 6 | 2.6627 | deg | ss_hot | 1.4383 | 2.6627 | met on the schematic (stretch) |
-| highest node an sg13_lv terminal touches, codes 0, 32, 63 (architecture decision e; design review R3) | at most 1.32 | 1.32 | V | ff_cold | 1.08 | 1.32 | met on the schematic |
-| highest Vce of any npn13G2 kind, codes 0, 32, 63 (architecture decision e) | at most 1.6 | 1.4565 | V | ff_cold | 1.3 | 1.4565 | met on the schematic |
-| TAIL at the operating codes 32 and 63 (design review R6) | at least 0.75 | 0.86131 | V | ff_cold | 0.86131 | 0.88464 | met on the schematic |
-| TAIL at the operating codes 32 and 63 (design review R6) | at most 0.95 | 0.91921 | V | ss_hot | 0.87941 | 0.91921 | met on the schematic |
-| the all-pass network's I/Q phase moved by the DAC code, 0 to 63 (design review R5) | at most 1 | 0.64284 | deg | ss_hot | 0.24258 | 0.64284 | met on the schematic |
-| I/Q gain moved by GT from 16 to 31 (design review R1) | at least 1.6 | 1.6391 | dB | ss_cold | 1.6391 | 1.8225 | met on the schematic |
-| I/Q gain moved by GT from 16 to 0 (design review R1) | at most -1.6 | -1.8639 | dB | ss_cold | -1.9953 | -1.8639 | met on the schematic |
-| mean I/Q gain step of GT (design review R1) | at most 0.11 | 0.12315 | dB | ss_hot | 0.113 | 0.12315 | missed on the schematic |
-| quadrature moved by QT from mid-scale 8 to code 1, the lowest code a trimmed sample may end on | at least 8 | 11.212 | deg | ss_hot | 11.212 | 12.335 | met on the schematic |
-| quadrature moved by QT from mid-scale 8 to code 14, the highest code a trimmed sample may end on | at most -8 | -8.1939 | deg | ss_hot | -9.1727 | -8.1939 | met on the schematic |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 0.13718 | ns | tt | 0.13718 | 0.13718 | met |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1129 | ns | tt | 0.1129 | 0.1129 | met |
+| rms_phase_stretch | at most 2 | 1.7165 | deg | ss_hot | 0.84247 | 1.7165 | met on the schematic (stretch) |
+| RMS phase error with the trim pins at mid-scale | at most 6 | 2.4556 | deg | ss_hot | 1.428 | 2.4556 | met on the schematic (stretch) |
+| highest voltage between two terminals of any sg13_lv device (nMOS nodes against VSS, every PMOS pair in its own well), codes 0, 32, 63 (design review R3) | at most 1.32 | 1.32 | V | ff_cold | 1.2 | 1.32 | met on the schematic |
+| highest Vce of any npn13G2 kind, codes 0, 32, 63: the model's vce_max is 1.6 V | at most 1.6 | 1.4566 | V | ff_cold | 1.3 | 1.4566 | met on the schematic |
+| TAIL at the operating codes 32 and 63 (design review R6) | at least 0.75 | 0.87108 | V | ss_cold | 0.87108 | 0.89394 | met on the schematic |
+| TAIL at the operating codes 32 and 63 (design review R6) | at most 0.95 | 0.91975 | V | tt | 0.89287 | 0.91975 | met on the schematic |
+| the all-pass network's I/Q phase moved by the DAC code, 0 to 63 (design review R5) | at most 1 | 0.68261 | deg | ss_hot | 0.23285 | 0.68261 | met on the schematic |
+| I/Q gain moved by GT from 16 to 31 (design review R1) | at least 1.6 | 1.6201 | dB | ss_cold | 1.6201 | 1.7837 | met on the schematic |
+| I/Q gain moved by GT from 16 to 0 (design review R1) | at most -1.6 | -1.7034 | dB | ss_cold | -1.9007 | -1.7034 | met on the schematic |
+| mean I/Q gain step of GT (design review R1) | at most 0.11 | 0.11885 | dB | ff_cold | 0.10721 | 0.11885 | missed on the schematic |
+| largest of GT's steps at both ends and across every carry (0 to 4, 7 to 8, 15 to 16, 30 to 31) over the mean step (design review R31) | at most 1.5 | 1.0786 |  | ss_cold | 1.0482 | 1.0786 | met on the schematic |
+| quadrature moved by QT from mid-scale 8 to code 1, the lowest code a trimmed sample may end on | at least 8 | 11.216 | deg | ss_hot | 11.216 | 12.335 | met on the schematic |
+| quadrature moved by QT from mid-scale 8 to code 14, the highest code a trimmed sample may end on | at most -8 | -8.1973 | deg | ss_hot | -9.1725 | -8.1973 | met on the schematic |
 | a trim code ending at either end of its range fails the sample, even inside +/-0.25 dB (design review R1) | at most 0 | 0 |  | ss_cold sample 1 | 0 | 0 | met on the schematic |
-| gain of the model built from block simulations minus the transistors', states p = 16 and 48, worst of 24, 26 and 28 GHz (design review R16) | at least -0.5, at most 0.5 | -0.055297 | dB | ss_hot | -0.055297 | -0.029049 | met on the schematic |
-| phase against the reference state, model built from block simulations minus the transistors', states p = 16 and 48, worst of 24, 26 and 28 GHz: within half a phase step (design review R16) | at least -1.4, at most 1.4 | 1.2155 | deg | ss_hot | 0.88188 | 1.2155 | met on the schematic |
-| highest base-collector forward bias of any npn13G2 meant to stay forward-active, codes 0, 32, 63 and both signs. In the kit's model one Nx=1 device at 0.5 mA loses 1% of its collector current, and gains 10% of base current, at Vbc 0.64 V at ss_hot and 0.72 V at tt (hbt_vbc bench); 0.4 V keeps the junction's injection some three decades under that at 85 C, and still admits the input pairs' +0.2 V when cold | at most 0.4 | 0.18174 | V | ss_hot | 0.0076888 | 0.18174 | met on the schematic |
-| least real part of the differential output impedance at RFOUT, 1 to 200 GHz, reference state, input on the 100 ohm source | at least 0 | 36.217 | ohm | ff_cold | 36.217 | 49.343 | met on the schematic |
-| least Edwards-Sinsky mu of the macro as a two-port, 1 to 100 GHz, reference state; the bench also prints Rollett K and \|Delta\| and checks its method on a resistive divider | at least 1 | 2.1331 |  | ff_cold | 2.1331 | 2.9393 | met on the schematic |
-| recorded for the datasheet: least input return loss against 100 ohm, 24 to 28 GHz, with the next stage on RFOUT; about 1.7 dB by the level plan | no limit | 1.6199 | dB | tt | 1.5634 | 1.6636 | measured on the schematic (stretch) |
-| recorded for the datasheet: least output return loss against 100 ohm, 24 to 28 GHz, input on the 100 ohm source | no limit | 9.9928 | dB | tt | 6.8415 | 14.737 | measured on the schematic (stretch) |
-| recorded for the datasheet: noise figure at 26 GHz in the reference state, an estimate from .noise with the next stage's own noise counted in | no limit | 20.246 | dB | tt | 19.392 | 21.211 | measured on the schematic (stretch) |
-| recorded for the datasheet: output 1 dB compression point at 26 GHz against 100 ohm, reference state, from three transient drive levels | no limit | -1.1607 | dBm | tt | -1.1607 | -1.1607 | measured on the schematic (stretch) |
-| recorded for the datasheet: input third-order intercept from two tones at 25.5 and 26.5 GHz, -15 dBm each, the lower of the two products | no limit | 4.1717 | dBm | tt | 4.1717 | 4.1717 | measured on the schematic (stretch) |
+| VBC, the DAC cascodes' gate (design review R20, R30) | at most 1.28 | 1.2679 | V | ss_hot | 1.0297 | 1.2679 | met on the schematic |
+| VBC moved by VCC from 2.7 to 3.3 V (design review R20) | at most 20 | 2.0176e-05 | mV | ff_cold | 2.1554e-06 | 2.0176e-05 | met on the schematic |
+| as dac_headroom, at every corner (design review R30) | at most 0.5 | 0.21922 | % | ff_cold | 0.040636 | 0.21922 | met on the schematic |
+| as lv_rule, with each corner's devices at VCC 3.3 V, VDD12 1.32 V, 85 C and IREF 119.32 uA, a crossing of supply and temperature that the corners leave out; the deck prints a Vbe there to show the temperature reached the models (design review R20) | at most 1.32 | 1.32 | V | tt | 1.32 | 1.32 | met on the schematic |
+| VBC at the crossing of lv_rule_crossing (design review R20) | at most 1.28 | 1.2679 | V | ss_cold | 1.0574 | 1.2679 | met on the schematic |
+| as dac_headroom, at the crossing of lv_rule_crossing (design review R20) | at most 0.25 | 0.23611 | % | ff_cold | 0.16111 | 0.23611 | met on the schematic |
+| I DAC full scale (code 63, GT = 31) moved by VDD12 from 1.08 to 1.32 V (design review R21, R28) | at most 1 | 0.86478 | % | tt | 0.86478 | 0.86478 | met on the schematic |
+| I DAC full scale (code 63, GT = 31) moved by VCC from 2.7 to 3.3 V (design review R21, R29) | at most 1 | 0.91826 | % | tt | 0.91826 | 0.91826 | met on the schematic |
+| VDD12's current from a transient, static codes, in the candidates of supply_current (design review R21) | at most 0.2 | 7.5045e-06 | mA | tt | 7.5045e-06 | 7.5045e-06 | met on the schematic |
+| gain of the model built from block simulations minus the transistors', states p = 16 and 48, worst of 24, 26 and 28 GHz (design review R16) | at least -0.5, at most 0.5 | -0.049479 | dB | ss_hot | -0.049479 | -0.029202 | met on the schematic |
+| phase against the reference state, model built from block simulations minus the transistors', states p = 16 and 48, worst of 24, 26 and 28 GHz: within half a phase step (design review R16) | at least -1.4, at most 1.4 | 1.3486 | deg | ss_hot | 0.81798 | 1.3486 | met on the schematic |
+| highest base-collector forward bias of any npn13G2 meant to stay forward-active, codes 0, 32, 63 and both signs. In the kit's model one Nx=1 device at 0.5 mA loses 1% of its collector current, and gains 10% of base current, at Vbc 0.64 V at ss_hot and 0.72 V at tt (hbt_vbc bench, signoff sim at tt and ss_hot outside CI on commit d5d0385); 0.4 V keeps the junction's injection some three decades under that at 85 C, and still admits the input pairs' +0.2 V when cold | at most 0.4 | 0.27108 | V | ss_hot | 0.0076886 | 0.27108 | met on the schematic |
+| least real part of the differential output impedance at RFOUT, 1 to 200 GHz, reference state, input on the 100 ohm source | at least 0 | 36.211 | ohm | ff_cold | 36.211 | 49.343 | met on the schematic |
+| least Edwards-Sinsky mu of the macro as a two-port, 1 to 100 GHz, reference state; the bench also prints Rollett K and \|Delta\| and checks its method on a resistive divider | at least 1 | 2.1328 |  | ff_cold | 2.1328 | 2.9393 | met on the schematic |
+| recorded for the datasheet: least input return loss against 100 ohm, 24 to 28 GHz, with the next stage on RFOUT; about 1.7 dB by the level plan | no limit | 1.62 | dB | tt | 1.5632 | 1.6639 | measured on the schematic (stretch) |
+| recorded for the datasheet: least output return loss against 100 ohm, 24 to 28 GHz, input on the 100 ohm source | no limit | 9.9927 | dB | tt | 6.8402 | 14.744 | measured on the schematic (stretch) |
+| recorded for the datasheet: noise figure at 26 GHz in the reference state, an estimate from .noise with the next stage's own noise counted in | no limit | 20.398 | dB | tt | 18.629 | 21.903 | measured on the schematic (stretch) |
+| recorded for the datasheet: output 1 dB compression point at 26 GHz against 100 ohm, reference state, from three transient drive levels | no limit | -1.1802 | dBm | tt | -1.1802 | -1.1802 | measured on the schematic (stretch) |
+| recorded for the datasheet: input third-order intercept from two tones at 25.5 and 26.5 GHz, -15 dBm each, the lower of the two products | no limit | 4.1797 | dBm | tt | 4.1797 | 4.1797 | measured on the schematic (stretch) |
 | recorded for the datasheet: time from a code change (p = 0 to 32) until the output stays within 1 deg and 0.1 dB of the new state, in a run that ends 2.3 ns after the change; the bench prints gain_settled_in_run = 0 where the gain had not settled by then | no limit | 2276.9 | ps | tt | 2276.9 | 2276.9 | measured on the schematic (stretch) |
 
-Of the 20 mA supply current at tt, VDD12 draws 0.50 mA static (idd bench, same run).
+Of the 19.8 mA supply current at tt, VDD12 draws 7.5 nA static (idd bench, same run).
 
 ## Port figures
 
-These come from the ports, noise, p1db and iip3 benches of the same CI run (commit 8b469af,
+These come from the ports, noise, p1db and iip3 benches of the same CI run (commit 81807d6,
 extracted vm_slice, other blocks as schematics), in the reference state.
 
 | Figure | tt | Four corners | Unit | Condition |
 |---|---|---|---|---|
 | Input return loss | 1.62 | 1.56 to 1.66 | dB | least over 24 to 28 GHz, against 100 ohm, next stage on RFOUT |
 | Output return loss | 9.99 | 6.84 to 14.7 | dB | least over 24 to 28 GHz, against 100 ohm, input on the 100 ohm source |
-| Noise figure | 20.2 | 19.4 to 21.2 | dB | 26 GHz, an estimate from .noise that counts the next stage's own noise |
+| Noise figure | 20.4 | 18.6 to 21.9 | dB | 26 GHz, an estimate from .noise that counts the next stage's own noise, source at 290 K |
 | Output P1dB | -1.2 | tt only | dBm | 26 GHz, against 100 ohm, from three transient drive levels |
 | IIP3 | +4.2 | tt only | dBm | two tones at 25.5 and 26.5 GHz, -15 dBm each, the lower of the two products |
 
@@ -243,7 +253,7 @@ method. The network lies outside the drawn core, so the plan can be revised with
 The settle bench of the same CI run steps the code from p = 0 to p = 32 at tt and follows the
 output for 2.3 ns. The phase was within 1 deg of the new state 392 ps after the change. The gain
 was still 0.114 dB away from its final value at the end of the run, on a self-heating tail with a
-time constant of about 5 ns (the bench printed gain_settled_in_run = 0 and gain_tail_tau_ns). The
+time constant of about 5.7 ns (the bench printed gain_settled_in_run = 0 and gain_tail_tau_ns). The
 2277 ps in the table above is therefore the end of the run, not a settling time, and the time to
 settle within 0.1 dB has not been measured.
 
@@ -278,7 +288,8 @@ behavioural model (doc/model.md), whose parameters the model bench takes afresh 
 mismatch sample from simulations of the blocks and of the whole macro on the extracted core. The
 electrical characteristics above give its figures from the CI run. The transistor-level sweep
 (make sweep, run K of doc/sweep.md, nominal models, drawn core in both stages, the encoder table
-from the model) gives these figures on transistors alone, after the trim procedure set its codes:
+from the model) gives these figures on transistors alone, after the trim procedure set its codes.
+It ran on the bias before commit d5d0385 and was not repeated on the present one:
 
 | Corner | RMS phase error (deg) | RMS amplitude error (dB) | Least step (deg) | Largest step (deg) | AM-PM of p = 0 (deg) | AM-PM of p = 48 (deg) |
 |---|---|---|---|---|---|---|
@@ -304,16 +315,15 @@ ideal 0.5 dB steps. The worst phase error is -2.79 deg, at a = 15.
 
 The plots below are made by doc/plots.py from the behavioural model's states (model_states.csv,
 after trim). They come from the model, not from transistors, with the model's parameters taken from
-simulations of the extracted vm_slice and the other blocks' schematics. They were made by
+simulations of the extracted vm_slice and the other blocks' schematics. They were made from the
+model folders of the CI run of commit 81807d6 by
 
-    signoff sim signoff/noon_vector.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 4 --out build/model_corners
-    python3 doc/plots.py build/model_corners/spec/model
+    python3 doc/plots.py build/signoff/noon_vector/spec/model
 
-on the circuit and table of commit 42a98bf. In that run the RMS phase error after trim was 0.82 deg
-(tt), 1.36 deg (ss_cold), 2.02 deg (ss_hot) and 1.26 deg (ff_cold), each at its worst frequency. In
-the tt constellation the five states before each axis (p = 27 to 31 and their turns by 90 deg) lie
-0.3 to 0.6 dB below the axis state, because at a = 0 the I code cannot rise above 63 to hold their
-amplitude.
+In that run the RMS phase error after trim was 0.84 deg (tt), 1.50 deg (ss_cold), 1.72 deg
+(ss_hot) and 0.90 deg (ff_cold), each at its worst frequency. In the tt constellation the states
+just before each axis lie below the circle, by up to about 0.6 dB as read from the plot, because at
+a = 0 the I code cannot rise above 63 to hold their amplitude.
 
 ![Gain of the principal states](img/gain_principal.png)
 
@@ -336,22 +346,22 @@ states.*
 
 Every item below is listed in signoff/pending, which CI prints.
 
-- The encoder does not meet setup timing at the job bench's 1.2 ns clock in the stock flow
-  (-1.81 ns at the slow corner). It closes at 3.2 ns (see "Control word and timing").
-- The mean GT step is 0.113 dB (ss_cold) to 0.123 dB (ss_hot), over the project's 0.11 dB. Five
-  GT bits cannot give both this step and a span of at least 1.6 dB each way at every corner.
+- The mean GT step is 0.107 dB (ss_cold) to 0.119 dB (ff_cold), over the project's 0.11 dB, with
+  GT's span up at least 1.62 dB at every corner. The units are now one device and the largest step
+  is at most 1.08 times the mean, but the span spreads over the corners by 10 %, three times the
+  window that both aims together allow. The row stands with its three recorded attempts.
 - AM-PM over the amplitude states misses the project's 4 deg target at ss_hot (-7.14 deg at
   p = 48), at ff_cold (+5.20 deg) and at ss_cold (-4.76 deg at p = 48), at a = 13 to 15 after
-  trim (make sweep, run K of doc/sweep.md).
-- RMS phase error after trim misses the specification's stretch row of 2 deg at ss_hot, by
-  2.02 deg at 28 GHz (CI run of commit 8b469af) on the model and 2.11 deg on transistors (run K). The specification's 3 deg is met.
-- At two crossed corners outside sign-off (make crossed), the QT span from code 8 to 14 is
-  -7.99 deg (ff_hot_lv) and -7.97 deg (ssdev_bcspass), just short of -8 deg.
-- The macro draws 20.0 mA at tt against its design budget of 19.6 mA, and VDD12 draws
-  0.50 mA static against 0.2 mA. The specification's 24 mA is met.
-- VBC follows VCC through its feed resistor, by 137 mV from 2.7 to 3.3 V at tt, which moves the
-  DAC cascodes' sources by 117 mV (oppoint bench, circuit of commit e0f79d6). It stays within the
-  devices' room at every corner.
+  trim (make sweep, run K of doc/sweep.md, on the bias before commit d5d0385).
+- At crossed corners outside sign-off (make crossed, doc/crossed_corners.md), the QT span from
+  code 8 to 14 is -7.99 deg (ff_hot_lv) and -7.98 deg (ssdev_bcspass), just short of -8 deg. TAIL
+  reaches 0.959 V at 3.3 V, 85 C with typical devices, over its 0.95 V window, and the full scale
+  moves 1.05 to 1.27 % over one supply at the two slow, cold crossed corners.
+- The macro draws 19.8 mA at tt against its design budget of 19.6 mA. The specification's 24 mA
+  is met.
+- RMS phase error after trim is within the specification's stretch row of 2 deg on the model at
+  every corner (1.72 deg at ss_hot), but its transistor figure at ss_hot, 2.11 deg, comes from a
+  sweep on the bias before commit d5d0385 that has not been run again.
 
 The gain has not been shown to settle within 0.1 dB after a code change (see "Settling after a
 code change"). This is recorded as a figure, not as a limit.

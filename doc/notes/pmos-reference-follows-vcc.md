@@ -21,6 +21,6 @@ current. A second fault showed at 3.3 V: the second cascodes, gated from the sam
 
 **Fix.** Attempt 2, with the second cascodes 3/8 as wide as the mirror devices so that VCC's range
 splits between the two cascodes. The full scale at tt moves 0.92 % over VCC and 0.86 % over VDD12,
-every PMOS terminal pair stays within 1.27 V at the corners and at 3.3 V, 85 C, and the npn's
+every PMOS terminal pair stays within 1.26 V at the corners and 1.28 V at 3.3 V, 85 C (CI run of commit 81807d6), and the npn's
 forward base-collector bias is at most 0.27 V (ss_hot), inside the 0.4 V of hbt_vbc_forward
 (headroom and rules benches, `signoff sim` at the four corners outside CI on commit d5d0385).
