@@ -22,7 +22,9 @@ off; SIGNOFF OPEN, PARTIAL or FAIL is not. What is not met or not built yet is l
 configuration, `signoff/vm_slice.toml`, ended in SIGNOFF PASS, and `signoff/noon_vector.toml` in
 SIGNOFF OPEN. Its one open row is the project's gt_step (the mean step of the I/Q gain trim, 0.107
 to 0.119 dB against 0.11 dB), which stands with its three recorded attempts as `out_of_reach` and
-is on that list with its figures, so the macro is not signed off. RELEASE_SENTENCE
+is on that list with its figures, so the macro is not signed off. `signoff run signoff/noon_vector.toml --release`, run once on
+commit 81807d6 in the same clean clone after CI, ended the same way: SIGNOFF OPEN, with gt_step the
+only open item and nothing failed (its exit status was not recorded).
 
 ```
             QT[3:0]                           GT[4:0]  IREF
