@@ -40,11 +40,11 @@ set num_threads=1
 * keep the nominal figures in the const plot, which every analysis sees
 setplot const
 let fs_nom = 0
-let vbc_nom = 0
-let vcc_nom = 0
 let v12_nom = 0
 let fs_sweep = unitvec(4)
 let vbc_sweep = unitvec(2)
+let ci_read = unitvec(5)
+let gt_read = unitvec(5)
 echo "headroom: operating point, then TAIL 100 mV lower"
 dc vstep 0 -0.1 -0.1
 let idac = abs(i(vstep))*1e3
@@ -72,8 +72,6 @@ let vcal = vca[1]
 echo "vds_cascode_low_v = $&vcal"
 echo "droop_pct = $&droop"
 let const.fs_nom = i0
-let const.vbc_nom = v(vbc)[0]
-let const.vcc_nom = v(vcc)[0]
 let const.v12_nom = v(vdd12)[0]
 let vbe = v(i_p)[0] - v(ei_p)[0]
 let vbcn = v(vbc)[0]
@@ -86,10 +84,14 @@ alterparam vdd12 = 1.08
 reset
 op
 let const.fs_sweep[0] = abs(i(vstep))*1e3
+let const.ci_read[0] = v(ci_code)
+let const.gt_read[0] = v(gt_code)
 alterparam vdd12 = 1.32
 reset
 op
 let const.fs_sweep[1] = abs(i(vstep))*1e3
+let const.ci_read[1] = v(ci_code)
+let const.gt_read[1] = v(gt_code)
 let v12 = const.v12_nom
 alterparam vdd12 = $&v12
 
@@ -98,11 +100,15 @@ alterparam vdd = 2.7
 reset
 op
 let const.fs_sweep[2] = abs(i(vstep))*1e3
+let const.ci_read[2] = v(ci_code)
+let const.gt_read[2] = v(gt_code)
 let const.vbc_sweep[0] = v(vbc)
 alterparam vdd = 3.3
 reset
 op
 let const.fs_sweep[3] = abs(i(vstep))*1e3
+let const.ci_read[3] = v(ci_code)
+let const.gt_read[3] = v(gt_code)
 let const.vbc_sweep[1] = v(vbc)
 let fs = const.fs_sweep
 let nom = const.fs_nom
@@ -139,6 +145,24 @@ let droopx = 100*(ix0 - ix1)/ix0
 let vbex = v(i_p)[0] - v(ei_p)[0]
 let vbcx = v(vbc)[0]
 let vtx = v(tail_i)[0]
+let const.ci_read[4] = v(ci_code)[0]
+let const.gt_read[4] = v(gt_code)[0]
+
+* stop if any pass found other codes on the pins
+let cr = const.ci_read
+let gr = const.gt_read
+if vecmin(cr) < 62.5
+  echo "headroom: the I code read back as $&cr in the supply and crossing passes, not 63"
+  quit 1
+end
+if vecmax(cr) > 63.5
+  echo "headroom: the I code read back as $&cr in the supply and crossing passes, not 63"
+  quit 1
+end
+if vecmin(gr) < 30.5
+  echo "headroom: GT read back as $&gr in the supply and crossing passes, not 31"
+  quit 1
+end
 echo "i_fullscale_cross_ma = $&ix0"
 echo "tail_op_cross_v = $&vtx"
 echo "vbc_cross_v = $&vbcx"

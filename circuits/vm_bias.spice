@@ -21,15 +21,17 @@ xcbc VBC VSS cap_cmim w=18u l=18u
 * Two PMOS diodes from VCC, then an npn cascode whose Vce takes up VCC's range (0.46 V at ss_hot
 * to 1.42 V at ff_cold), so its emitter ec stays put: ec holds the sink's drain and the second
 * cascodes' gates. Its base is a tap on the VB_IN multiplier, which does not follow VCC.
+* two units: 50 uA at 27 C through the diodes, 5 um of PMOS finger for each 16.7 uA
 xmpf ec nref VSS VSS sg13_lv_nmos w=6.4u l=1u ng=2
 xqrc pc xtap ec VSS npn13G2 Nx=1
 xmcd pc pc pf pf sg13_lv_pmos w=15u l=1u ng=3
 xmpd pf pf VCC VCC sg13_lv_pmos w=15u l=1u ng=3
 
 * DAC references
-* A mirror device and two cascodes an output, each in its own well. pc holds the first cascodes,
-* so every mirror device sees the diode's own Vsd. The second cascodes, 3/8 as wide, sit on ec and
-* split what is left, so no PMOS pair sees more than 1.28 V at 3.3 V (rules bench).
+* Each output is a mirror device and two cascodes, each in its own well: 8 of the diode's 5 um
+* fingers for 133 uA into each VBN replica. pc holds the first cascodes, so every mirror device sees
+* the diode's own Vsd. The second cascodes, 3/8 as wide, sit on ec and split what is left, so no
+* PMOS pair sees more than 1.28 V at 3.3 V (rules bench).
 xmpi pi1 pf VCC VCC sg13_lv_pmos w=40u l=1u ng=8
 xmci1 pi2 pc pi1 pi1 sg13_lv_pmos w=40u l=1u ng=8
 xmci2 VBN_I ec pi2 pi2 sg13_lv_pmos w=15u l=1u ng=3
@@ -38,11 +40,11 @@ xmcq1 pq2 pc pq1 pq1 sg13_lv_pmos w=40u l=1u ng=8
 xmcq2 VBN_Q ec pq2 pq2 sg13_lv_pmos w=15u l=1u ng=3
 
 * unit-source replicas
-* The on-switch replica, gate on VDD12, moves the replica's Vds as the DAC's switch moves the unit
-* sources', so the full scale holds within 0.9 % over VDD12 (headroom bench at tt). 1.85 units wide
-* for 3.29, 4.11 and 4.89 mA at GT = 0, 16 and 31 (tt, oppoint bench). The trim sinks take
-* (31 - GT) units from VBN_I and GT units from VBN_Q, plus one fixed unit from VBN_I, so the two
-* currents are equal at GT = 16.
+* Each diode has an on-switch replica in series, gate on VDD12, about 2.5 um a unit as the DAC's
+* switches are, so the replica's Vds moves with VDD12 as the unit sources' does and the full scale
+* holds within 0.9 % over VDD12 (headroom bench at tt). 1.85 units wide for 3.29, 4.11 and 4.89 mA
+* at GT = 0, 16 and 31 (tt, oppoint bench). The trim sinks take (31 - GT) units from VBN_I and GT
+* units from VBN_Q, plus one fixed unit from VBN_I, so the two currents are equal at GT = 16.
 xmri VBN_I VDD12 ri VSS sg13_lv_nmos w=4.75u l=0.13u ng=2
 xmdi ri VBN_I VSS VSS sg13_lv_nmos w=7.4u l=0.5u ng=2
 xmrq VBN_Q VDD12 rq VSS sg13_lv_nmos w=4.75u l=0.13u ng=2

@@ -64,7 +64,7 @@ errors, an LVS match and its DAC headroom row met.*
 | VCC | supply | 2.7 to 3.3 V | analog supply |
 | VDD12 | supply | 1.08 to 1.32 V | logic, DAC switch drivers, the switch replicas' gates and the trim inverters; no static current beyond leakage |
 | VSS | ground | 0 V | ground |
-| IREF | input | 100 uA at 27 C into the pin, PTAT; the pin sits at 1.03 to 1.27 V | reference current from the transceiver's bias generator, which must drive the pin up to 1.3 V |
+| IREF | input | 100 uA at 27 C into the pin, PTAT; the pin sits at VBC, 1.03 to 1.27 V (row vbc_limit, CI run of commit 81807d6) | reference current from the transceiver's bias generator, which must drive the pin up to 1.3 V |
 | CLK | input | VDD12 CMOS, at most 250 MHz | clock of the control register |
 | RST_N | input | VDD12 CMOS, active low | asynchronous reset of the control register to the reference state |
 | LOAD | input | VDD12 CMOS, active high | when asserted at a rising CLK edge, the word on PH and AMP is applied |

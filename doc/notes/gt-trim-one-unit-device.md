@@ -15,7 +15,7 @@ four corners outside CI on the same circuit) with the Q DAC taken to fall as the
 runs simulate the extracted core, whose spans are about 5 % wider than the schematic's.
 
 With 34 diode units fed 50 uA the span up is 1.62 dB at ss_cold and 1.78 dB at ff_cold, and the
-mean step 0.107 to 0.119 dB (gtrange bench, `signoff sim` at the four corners outside CI on the
+mean step 0.107 to 0.119 dB (gtrange bench, CI run of commit 81807d6,
 extracted core). A mean step of at most 0.11 dB with at least 1.6 dB up at every corner needs the
 span within 1.60 to 1.65 dB everywhere, a 3 % window against this 10 % spread. gt_step therefore
 stays unmet after this third recorded attempt, with its best figure in signoff/pending.
