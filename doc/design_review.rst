@@ -149,7 +149,7 @@ the row names.
      - high
      - VBC is the top of a replica stack that IREF itself runs through (R30), so it has no path from VCC; a row holds its move over VCC to 20 mV. The rules and headroom decks repeat their operating point at the 3.3 V, 85 C crossing with each corner's devices, ff_cold's among them, and project rows judge the lv terminals, VBC and the droop there. tt and ff at the crossing are in corners/crossed.toml.
      - rules and headroom benches at the 3.3 V, 85 C crossing (rows lv_rule_crossing, vbc_crossing, dac_headroom_crossing, vbc_vcc); make crossed
-     - CI run of commit 81807d6: at the crossing with each corner's devices the highest lv pair is 1.32 V (VDD12 itself), VBC 1.06 to 1.27 V and the droop 0.16 to 0.24 % (limit 0.25); VBC moves under 0.1 uV over VCC: met. make crossed on commit d5d0385 (doc/crossed_corners.md): TAIL 0.959 V at tt_hot_hv, over its 0.95 V window, listed in signoff/pending
+     - CI run of commit 81807d6: at the crossing with each corner's devices the highest lv pair is 1.32 V (VDD12 itself), VBC 1.06 to 1.27 V and the droop 0.16 to 0.24 % (limit 0.25); VBC moves under 0.1 uV over VCC: met. make crossed on commit d5d0385 (doc/crossed_corners.md): TAIL 0.959 V at tt_hot_hv, over its 0.95 V window, listed in signoff/pending. The rules deck's crossing pass does not read the codes back, as its nominal pass and the headroom deck do; its figures rest on the same instances and pins
    * - R21
      - At tt the DAC's full scale is 4.62, 4.92 and 5.14 mA at VDD12 1.08, 1.2 and 1.32 V, and the gain moves 0.57 dB over that range, because the references' PMOS mirror runs from VDD12. The encoder's switching then modulates the RF gain, and VDD12 draws 0.5 mA static.
      - medium
