@@ -197,4 +197,4 @@ the row names.
      - medium
      - The budget is counted from 25 minutes, and each bench's minutes go in the README. The job bench was to step at 2 ps, but at tt 2 ps moved every window's phase by 0.34 to 0.38 deg and was no faster (22.1 against 19.5 minutes on a quiet machine), so it stays at 1 ps; the check is recorded in its deck. The gtrange bench steps GT across its carries and ends only, and the IREF stack's fix also made the operating points converge faster.
      - the README's minutes of each CI run
-     - CI run of commit 8b469af: 25 minutes, the job bench's longest run 7.9 minutes. CI run of commit 81807d6: 30 minutes, the job bench's longest run 13.4 minutes and the model bench's 7.9: met, with no room left
+     - CI run of commit 8b469af: 25 minutes, the job bench's longest run 7.9 minutes. CI run of commit 81807d6: 30 minutes, the job bench's longest run 13.4 minutes and the model bench's 7.9: met, with no room left; the CI run of commit e6d6328, the same benches, took 33 minutes (ci-time in signoff/pending)
