@@ -21,17 +21,24 @@ x112 vcc vdd12 sp sn outp112 outn112 vm_dut si={st112_0_si} sq={st112_0_sq} ci={
 .control
 set num_threads=1
 
+* find each state's least gain, 24 to 28 GHz in 0.5 GHz steps
+* Skip the plain Newton attempt (noopiter), which fails before gmin stepping at every corner.
+option keepopinfo noopiter
+ac lin 9 24e9 28e9
+set acplot = $curplot
+
 * print the codes found on the pins
-op
+* Read them from the operating point that ac keeps, to avoid solving it a second time.
+setplot previous
 foreach p 0 16 32 48 64 80 96 112
   foreach c si sq ci cq
     let code = v(x{$p}.{$c}_code)
     echo "code_p{$p}_{$c} = $&code"
   end
 end
+setplot $acplot
 
-* find each state's least gain, 24 to 28 GHz in 0.5 GHz steps
-ac lin 9 24e9 28e9
+* take the least of every state
 let gmin = 1000
 foreach p 0 16 32 48 64 80 96 112
   let g = db(2*(v(outp$p) - v(outn$p)))

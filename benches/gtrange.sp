@@ -37,11 +37,17 @@ let quad31 = 0
 foreach g 0 1 2 3 4 7 8 15 16 30 31
   alterparam gtsw = $g
   reset
+  * keep ac's operating point and skip the plain Newton attempt, again after every reset
+  * The plain attempt fails before gmin stepping at every corner, and reset clears both options.
+  option keepopinfo noopiter
+  ac lin 1 26e9 26e9
+  set acplot = $curplot
 
-  * read the pins back at the ends and the middle; ac solves its own operating point elsewhere
+  * read the pins back at the ends and the middle
+  * Read them from the operating point that ac keeps, to avoid solving it a second time.
   let check = ($g eq 0) + ($g eq 16) + ($g eq 31)
   if check > 0
-    op
+    setplot previous
     let cgi = v(xi.gt_code)
     let cgq = v(xq.gt_code)
     if cgi <> $g
@@ -52,8 +58,10 @@ foreach g 0 1 2 3 4 7 8 15 16 30 31
       echo "gtrange: GT pins of the Q state read $&cgq, not $g"
       quit 1
     end
+    setplot $acplot
   end
-  ac lin 1 26e9 26e9
+
+  * take the I/Q imbalance and quadrature
   let vi = v(oip) - v(oin)
   let vq = v(oqp) - v(oqn)
   let imb = db(vi) - db(vq)
@@ -85,7 +93,8 @@ foreach g 0 1 2 3 4 7 8 15 16 30 31
   end
 end
 
-* print the codes of the states
+* print the codes of the states, from the last operating point
+setplot previous
 foreach x i q
   foreach c si sq ci cq
     let code = v(x{$x}.{$c}_code)

@@ -9,12 +9,13 @@
 .param vs_pk=0.02
 vcc vcc 0 {vdd}
 vdd12 vdd12 0 {vdd12}
+ven en 0 {vdd12}
 iiref 0 iref {iref}
 vsp sp 0 sin(0 {vs_pk/2} 26e9)
 vsn sn 0 sin(0 {-vs_pk/2} 26e9)
 xsrc sp sn rfin_p rfin_n rfsrc
 xtop rfin_p rfin_n outp outn si sq ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0
-+ qt3 qt2 qt1 qt0 gt4 gt3 gt2 gt1 gt0 iref vcc vdd12 0 vm_top
++ qt3 qt2 qt1 qt0 gt4 gt3 gt2 gt1 gt0 en iref vcc vdd12 0 vm_top
 xload outp outn nextstage
 xtrim qt3 qt2 qt1 qt0 gt4 gt3 gt2 gt1 gt0 trimbits qt=8 gt=16
 xpci ci_code ci5 ci4 ci3 ci2 ci1 ci0 codeprobe
@@ -23,6 +24,8 @@ xpsi si_code 0 0 0 0 0 si codeprobe
 xpsq sq_code 0 0 0 0 0 sq codeprobe
 .control
 set num_threads=1
+* keep only the vectors the windows read
+save outp outn si_code sq_code ci_code cq_code
 * Keep 1 ps steps. At tt, outside CI, with the circuits of commit 3d8f815, 2 ps moved the worst
 * phase error by 0.03 deg and the attenuation by 0.0003 dB against 1 ps, but every window's phase
 * by 0.34 to 0.38 deg. Nor was it shorter: 17 minutes against 14 there, and 22.1 against 19.5 on

@@ -16,8 +16,16 @@ x16 vcc vdd12 sp sn outp16 outn16 vm_dut si={st16_0_si} sq={st16_0_sq} ci={st16_
 .control
 set num_threads=1
 
+* take the small-signal gain from AC
+option keepopinfo
+ac lin 1 26e9 26e9
+let gss0 = db(2*mag(v(outp0) - v(outn0)))
+let gss16 = db(2*mag(v(outp16) - v(outn16)))
+set acplot = $curplot
+
 * print the codes found on the pins
-op
+* Read them from the operating point that ac keeps, to avoid solving it a second time.
+setplot previous
 foreach p 0 16
   foreach c si sq ci cq
     let code = v(x{$p}.{$c}_code)
@@ -25,15 +33,10 @@ foreach p 0 16
   end
 end
 
-* take the small-signal gain from AC
-ac lin 1 26e9 26e9
-let gss0 = db(2*mag(v(outp0) - v(outn0)))
-let gss16 = db(2*mag(v(outp16) - v(outn16)))
-set acplot = $curplot
-
-* take the fundamental over 0.5 to 1.0 ns, 13 whole periods
+* take the fundamental over 0.25 to 0.75 ns, 13 whole periods
 * 0.5 ps steps: 1 ps moved the job bench's gains by under 0.02 dB against 0.5 ps
-tran 0.5p 1.0n 0.5n 0.5p
+* Starting at 0.25 ns rather than 0.5 ns moved the gains at tt by about 0.0001 dB.
+tran 0.5p 0.75n 0.25n 0.5p
 linearize v(outp0) v(outn0) v(outp16) v(outn16)
 let w = 2*pi*26e9
 let c = cos(w*time)

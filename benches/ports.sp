@@ -5,12 +5,13 @@
 .include ../build/codes/principal.inc
 vcc vcc 0 {vdd}
 vdd12 vdd12 0 {vdd12}
+ven en 0 {vdd12}
 
 * macro with its pins set and no load
 * The 1 Gohm resistors only give the AC-coupled inputs a DC path.
 .subckt vm_bare vcc vdd12 inp inn outp outn si=0 sq=0 ci=0 cq=0 qt=8 gt=16
 xtop inp inn outp outn si sq ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0
-+ qt3 qt2 qt1 qt0 gt4 gt3 gt2 gt1 gt0 iref vcc vdd12 0 vm_top
++ qt3 qt2 qt1 qt0 gt4 gt3 gt2 gt1 gt0 en iref vcc vdd12 0 vm_top
 iiref 0 iref {iref}
 rdcp inp 0 1g
 rdcn inn 0 1g
@@ -34,14 +35,23 @@ izo zo_n zo_p dc 0 ac 1
 
 .control
 set num_threads=1
-op
+
+* reflections against 100 ohm differential
+* Skip the plain Newton attempt (noopiter), which fails before gmin stepping at every corner.
+option keepopinfo noopiter
+ac lin 9 24e9 28e9
+set acplot = $curplot
+
+* print the codes found on the pins
+* Read them from the operating point that ac keeps, to avoid solving it a second time.
+setplot previous
 foreach c si sq ci cq
   let code = v(xzi.{$c}_code)
   echo "code_{$c} = $&code"
 end
+setplot $acplot
 
-* reflections against 100 ohm differential
-ac lin 9 24e9 28e9
+* impedances and return losses
 let zin = v(zi_p) - v(zi_n)
 let zout = v(zo_p) - v(zo_n)
 let s11 = db((zin - 100)/(zin + 100))

@@ -18,18 +18,25 @@ xi14 vcc vdd12 sp sn oi14p oi14n vm_dut si={st0_0_si} sq={st0_0_sq} ci={st0_0_ci
 xq14 vcc vdd12 sp sn oq14p oq14n vm_dut si={st32_0_si} sq={st32_0_sq} ci={st32_0_ci} cq={st32_0_cq} qt=14
 .control
 set num_threads=1
-op
+
+* solve at 26 GHz
+* Skip the plain Newton attempt (noopiter), which fails before gmin stepping at every corner.
+option keepopinfo noopiter
+ac lin 1 26e9 26e9
+set acplot = $curplot
 
 * codes found on the pins
+* Read them from the operating point that ac keeps, to avoid solving it a second time.
+setplot previous
 foreach x i1 q1 i8 q8 i14 q14
   foreach c si sq ci cq qt gt
     let code = v(x{$x}.{$c}_code)
     echo "code_{$x}_{$c} = $&code"
   end
 end
+setplot $acplot
 
 * quadrature error and imbalance at each code
-ac lin 1 26e9 26e9
 foreach k 1 8 14
   let vi = v(oi{$k}p) - v(oi{$k}n)
   let vq = v(oq{$k}p) - v(oq{$k}n)

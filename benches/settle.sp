@@ -7,6 +7,7 @@
 .func bit(n, k) {floor(n/2^k) - 2*floor(n/2^(k+1))}
 vcc vcc 0 {vdd}
 vdd12 vdd12 0 {vdd12}
+ven en 0 {vdd12}
 iiref 0 iref {iref}
 
 * code pins stepping from state A to state B at tsw
@@ -37,7 +38,7 @@ vsp sp 0 dc 0 ac 0.5 sin(0 0.0447 {f0})
 vsn sn 0 dc 0 ac 0.5 180 sin(0 -0.0447 {f0})
 xsrc sp sn rfin_p rfin_n rfsrc
 xtop rfin_p rfin_n outp outn si sq ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0
-+ qt3 qt2 qt1 qt0 gt4 gt3 gt2 gt1 gt0 iref vcc vdd12 0 vm_top
++ qt3 qt2 qt1 qt0 gt4 gt3 gt2 gt1 gt0 en iref vcc vdd12 0 vm_top
 xload outp outn nextstage
 xcodes si sq ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0 codestep
 + sia={st0_0_si} sqa={st0_0_sq} cia={st0_0_ci} cqa={st0_0_cq}

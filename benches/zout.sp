@@ -5,12 +5,13 @@
 .include ../build/codes/principal.inc
 vcc vcc 0 {vdd}
 vdd12 vdd12 0 {vdd12}
+ven en 0 {vdd12}
 
 * macro with its pins set and no load
 * The 1 Gohm resistors only give the AC-coupled inputs a DC path.
 .subckt vm_bare vcc vdd12 inp inn outp outn si=0 sq=0 ci=0 cq=0 qt=8 gt=16
 xtop inp inn outp outn si sq ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0
-+ qt3 qt2 qt1 qt0 gt4 gt3 gt2 gt1 gt0 iref vcc vdd12 0 vm_top
++ qt3 qt2 qt1 qt0 gt4 gt3 gt2 gt1 gt0 en iref vcc vdd12 0 vm_top
 iiref 0 iref {iref}
 rdcp inp 0 1g
 rdcn inn 0 1g
@@ -56,14 +57,23 @@ ik2 k2o_n k2o_p dc 0 ac 1
 
 .control
 set num_threads=1
-op
+
+* output impedance, 1 to 200 GHz
+* Skip the plain Newton attempt (noopiter), which fails before gmin stepping at every corner.
+option keepopinfo noopiter
+ac dec 40 1e9 200e9
+set acplot = $curplot
+
+* print the codes found on the pins
+* Read them from the operating point that ac keeps, to avoid solving it a second time.
+setplot previous
 foreach c si sq ci cq
   let code = v(xzd.{$c}_code)
   echo "code_{$c} = $&code"
 end
+setplot $acplot
 
-* output impedance, 1 to 200 GHz
-ac dec 40 1e9 200e9
+* least real parts
 let zd = v(zd_p) - v(zd_n)
 let zc = (v(zc_p) + v(zc_n))/2
 let zdre = real(zd)

@@ -1,5 +1,5 @@
 * vm_bias: bias rails and sign drivers from IREF
-.subckt vm_bias IREF GT4 GT3 GT2 GT1 GT0 SI SQ VBN_I VBN_Q VBC VB_IN VQON VCAS
+.subckt vm_bias IREF EN GT4 GT3 GT2 GT1 GT0 SI SQ VBN_I VBN_Q VBC VB_IN VQON VCAS
 + SGN_IP SGN_IN SGN_QP SGN_QN VCC VDD12 VSS
 
 * reference stack
@@ -22,15 +22,63 @@ xcbc VBC VSS cap_cmim w=18u l=18u
 * to 1.42 V at ff_cold), so its emitter ec stays put: ec holds the sink's drain and the second
 * cascodes' gates. Its base is a tap on the VB_IN multiplier, which does not follow VCC.
 * two units: 50 uA at 27 C through the diodes, 5 um of PMOS finger for each 16.7 uA
-xmpf ec nref VSS VSS sg13_lv_nmos w=6.4u l=1u ng=2
-xqrc pc xtap ec VSS npn13G2 Nx=1
-xmcd pc pc pf pf sg13_lv_pmos w=15u l=1u ng=3
 xmpd pf pf VCC VCC sg13_lv_pmos w=15u l=1u ng=3
+xmcd pcr pcr pf pf sg13_lv_pmos w=15u l=1u ng=3
+* Self-heating is off in the bias's npns: each dissipates at most 0.5 mW, and the model's thermal node
+* stalls the solver when one starts from zero current, as in power-down and at wake.
+xqrc pcr xtap ec VSS npn13G2 Nx=1 selft=0
+xmpf er nref VSS VSS sg13_lv_nmos w=6.4u l=1u ng=2
+
+* enable detector
+* Two inverters run from VBC, which IREF sets. The first has a strong pull-up and a weak pull-down,
+* so it trips near VBC less a PMOS threshold, 0.6 to 0.8 V of EN, above the 0.62 V under which
+* the VBN replica switches starve. run is then VBC, or VSS in PD and at VDD12 = 0 V. Each draws
+* only while EN crosses.
+xmdp dn EN VBC VBC sg13_lv_pmos w=4u l=0.13u
+xmdn dn EN VSS VSS sg13_lv_nmos w=0.15u l=10u
+xmrp run dn VBC VBC sg13_lv_pmos w=1u l=0.13u
+xmrn run dn VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* enable
+* The reference runs only through this cascode, gate on run, which holds the sink's drain 0.45
+* to 0.7 V up at any VDD12. In PD it stands ec, a third of VCC.
+xmrr ec run er VSS sg13_lv_nmos w=2.4u l=0.13u
+* start-up: VB_IN and its tap come from the reference, so the npn on VBC starts it; once the
+* tap passes VBC it is off. In PD its emitter sits on a third of VCC, under its base.
+xqst pcr VBC ec VSS npn13G2 Nx=1 selft=0
+* ec's PD level: a third of VCC, so the second cascodes and the devices above them split VCC in
+* PD. Off in operation, where EN is at VDD12 and the tap at most 1.1 V.
+xmpe ec EN third third sg13_lv_pmos w=0.5u l=1u
+
+* VCC in thirds
+* Three equal long diodes, 0.1 to 0.4 uA, on in operation too, so the tap holds only gates and
+* leakage in PD. Each stands a third of VCC.
+xmda twothirds twothirds VCC VCC sg13_lv_pmos w=0.5u l=20u
+xmdb third third twothirds twothirds sg13_lv_pmos w=0.5u l=20u
+xmdc VSS VSS third third sg13_lv_pmos w=0.5u l=20u
+
+* first cascodes' gate
+* A copy of the two diodes at the reference's density while it runs, so pc sits where pcr does.
+* In PD only a quarter of the current stays on, and pc sits 0.95 to 1.3 V under VCC: the mirror
+* devices, held off by pf at VCC, and the first cascodes split what lies between VCC and ec.
+xmb1 pb1 pb1 VCC VCC sg13_lv_pmos w=0.75u l=1u
+xmb2 pc pc pb1 pb1 sg13_lv_pmos w=0.75u l=1u
+* pc follows two thirds of ec's fall as the reference starts, so the first cascodes stand less
+xcpc pc VCC cap_cmim w=30u l=30u
+xcpe pc ec cap_cmim w=42u l=42u
+* npn on the tap while the reference runs, npn on VBC in PD, where it carries under 1 uA and so
+* may stand more than 1.6 V
+xqb1 pc xtap eb VSS npn13G2 Nx=1 selft=0
+xqb2 pc VBC eb VSS npn13G2 Nx=1 selft=0
+* 0.8 uA always and 2.5 uA while the reference runs, at 27 C
+xmbk eb nref VSS VSS sg13_lv_nmos w=0.5u l=5u
+xmbs eb run ebs VSS sg13_lv_nmos w=0.3u l=0.13u
+xmbm ebs nref VSS VSS sg13_lv_nmos w=0.64u l=2u
 
 * DAC references
 * Each output is a mirror device and two cascodes, each in its own well: 8 of the diode's 5 um
-* fingers for 133 uA into each VBN replica. pc holds the first cascodes, so every mirror device sees
-* the diode's own Vsd. The second cascodes, 3/8 as wide, sit on ec and split what is left, so no
+* fingers for 133 uA into each VBN replica. pc holds the first cascodes about where the reference's
+* own second diode sits, so every mirror device sees about the diode's Vsd. The second cascodes, 3/8 as wide, sit on ec and split what is left, so no
 * PMOS pair sees more than 1.28 V at 3.3 V (rules bench).
 xmpi pi1 pf VCC VCC sg13_lv_pmos w=40u l=1u ng=8
 xmci1 pi2 pc pi1 pi1 sg13_lv_pmos w=40u l=1u ng=8
@@ -40,6 +88,10 @@ xmcq1 pq2 pc pq1 pq1 sg13_lv_pmos w=40u l=1u ng=8
 xmcq2 VBN_Q ec pq2 pq2 sg13_lv_pmos w=15u l=1u ng=3
 
 * unit-source replicas
+* In PD the pull-downs, gate on dn, hold VBN at VSS, also with VDD12 at 0 V, where the replica
+* switches are off.
+xmvi VBN_I dn VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xmvq VBN_Q dn VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 * Each diode has an on-switch replica in series, gate on VDD12, about 2.5 um a unit as the DAC's
 * switches are, so the replica's Vds moves with VDD12 as the unit sources' does and the full scale
 * holds within 0.9 % over VDD12 (headroom bench at tt). 1.85 units wide for 3.29, 4.11 and 4.89 mA
@@ -98,13 +150,19 @@ xcbq VBN_Q VSS cap_cmim w=18u l=18u
 * input base rail
 * Vbe multiplier with a PTAT pull on its base: VB_IN = Vbe (1 + R1/R2) + Ip R1, R1/R2 = 0.66 and
 * Ip R1 = 0.32 V at 27 C, so TAIL = VB_IN - Vbe is nearly flat with temperature.
-xrfd VCC VB_IN VSS rppd w=2u l=17.7u
-xqvb vbc2 vbb VSS VSS npn13G2 Nx=1
+* feed: 20 units, 333 uA at 27 C. The last device has its gate on ec and works as a switch while
+* the reference runs; in PD, with VB_IN at VSS, the three split VCC.
+xmpv pv1 pf VCC VCC sg13_lv_pmos w=100u l=1u ng=20
+xmcv1 pv2 pc pv1 pv1 sg13_lv_pmos w=100u l=1u ng=20
+xmcv2 VB_IN ec pv2 pv2 sg13_lv_pmos w=40u l=0.5u ng=8
+xqvb vbc2 vbb VSS VSS npn13G2 Nx=1 selft=0
 * diode in the collector, so Qvb sees about a Vbe and not VB_IN's 1.72 to 1.77 V (oppoint bench)
-xqvd VB_IN VB_IN vbc2 VSS npn13G2 Nx=1
-* R1 is tapped a fifth of the way down for the PMOS reference's npn cascode
+xqvd VB_IN VB_IN vbc2 VSS npn13G2 Nx=1 selft=0
+* R1 is tapped a fifth of the way down for the PMOS reference's npn cascodes, and a third of
+* the way down for the VCAS string's cut
 xr1a VB_IN xtap VSS rppd w=1u l=4.9u
-xr1b xtap vbb VSS rppd w=1u l=19.7u
+xr1b xtap xtap2 VSS rppd w=1u l=3u
+xr1c xtap2 vbb VSS rppd w=1u l=16.7u
 xr2 vbb VSS VSS rppd w=1u l=37.3u
 * Ip = 50 uA, two units
 xmip vbb nref VSS VSS sg13_lv_nmos w=6.4u l=1u ng=2
@@ -115,8 +173,11 @@ xcvb VB_IN VSS cap_cmim w=25u l=25u
 * lower cascodes would keep only VCAS - VB_IN of Vce, which vanishes at 2.7 V. From vb_low the
 * steering drains sit 0.40 to 0.47 V up at every corner (rules bench). Qbl sees vb_low itself,
 * well inside the 1.6 V rule, so it needs no collector diode.
-xrlf VCC vb_low VSS rppd w=1u l=40u
-xqbl vb_low vblb VSS VSS npn13G2 Nx=1
+* feed: 9 units, 150 uA at 27 C, cascoded as the DAC references are
+xmpl pl1 pf VCC VCC sg13_lv_pmos w=45u l=1u ng=9
+xmcl1 pl2 pc pl1 pl1 sg13_lv_pmos w=45u l=1u ng=9
+xmcl2 vb_low ec pl2 pl2 sg13_lv_pmos w=17u l=1u ng=3
+xqbl vb_low vblb VSS VSS npn13G2 Nx=1 selft=0
 xrla vb_low vblb VSS rppd w=1u l=28.3u
 xrlb vblb VSS VSS rppd w=1u l=74.4u
 * Ip = 25 uA, one unit
@@ -124,12 +185,13 @@ xmil vblb nref VSS VSS sg13_lv_nmos w=3.2u l=1u
 xcbl vb_low VSS cap_cmim w=18u l=18u
 
 * quad-on and upper cascode rails
-* A 300 uA string from VCC: 0.15 V to VQON, 0.4 V more to VCAS, then two npn diodes so that the
-* sink's drain stays under 1.32 V and no npn sees more than a Vbe.
+* A 300 uA string from VCC: 0.15 V to VQON, 0.4 V more to VCAS, then an npn diode and an npn
+* cascode on the lower tap, which holds the sink's drain near 0.6 V at any VCC. In PD the tap is at
+* VSS, so the cascode cuts the string and stands VCC.
 xrq1 VCC VQON VSS rppd w=4u l=7.7u
 xrq2 VQON VCAS VSS rppd w=2u l=10.3u
-xqd1 VCAS VCAS qd2 VSS npn13G2 Nx=1
-xqd2 qd2 qd2 qd3 VSS npn13G2 Nx=1
+xqd1 VCAS VCAS qd2 VSS npn13G2 Nx=1 selft=0
+xqcut qd2 xtap2 qd3 VSS npn13G2 Nx=1 selft=0
 xmqs qd3 nref VSS VSS sg13_lv_nmos w=38.4u l=1u ng=8
 xcqon VQON VSS cap_cmim w=25u l=25u
 xccas VCAS VSS cap_cmim w=18u l=18u

@@ -1,6 +1,6 @@
 * vm_top: the analog macro
 .subckt vm_top RFIN_P RFIN_N RFOUT_P RFOUT_N SI SQ CI5 CI4 CI3 CI2 CI1 CI0 CQ5 CQ4 CQ3 CQ2 CQ1 CQ0
-+ QT3 QT2 QT1 QT0 GT4 GT3 GT2 GT1 GT0 IREF VCC VDD12 VSS
++ QT3 QT2 QT1 QT0 GT4 GT3 GT2 GT1 GT0 EN IREF VCC VDD12 VSS
 
 * quadrature network
 xqap RFIN_P RFIN_N i_p i_n q_p q_n vb_in QT3 QT2 QT1 QT0 VDD12 VSS vm_qap
@@ -22,7 +22,7 @@ xldqp edq_p taild_q ind_q12 l=40p
 xldqn edq_n taild_q ind_q12 l=40p
 
 * bias and sign drivers
-xbias IREF GT4 GT3 GT2 GT1 GT0 SI SQ vbn_i vbn_q vbc vb_in vqon vcas sgn_ip sgn_in sgn_qp sgn_qn
+xbias IREF EN GT4 GT3 GT2 GT1 GT0 SI SQ vbn_i vbn_q vbc vb_in vqon vcas sgn_ip sgn_in sgn_qp sgn_qn
 + VCC VDD12 VSS vm_bias
 
 * load and followers

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed three times by reviewers who had no part in it: before any circuit existed
-(R1 to R10), after the first cut had run (R11 to R19, and a case on the mismatch rows), and after
-the whole circuit had run with its drawn core and its model (R20 onward). Each row below gives the
+The plan was reviewed four times by reviewers who had no part in it: before any circuit existed
+(R1 to R10), after the first cut had run (R11 to R19, and a case on the mismatch rows), after
+the whole circuit had run with its drawn core and its model (R20 to R32), and when the power-down
+mode was planned (R33 onward). Each row below gives the
 failing case that was shown, its severity, the fix or the reason for none, and the test or run that
 covers it with its latest result. Severity is *high* where a row of the specification would fail,
 *medium* where a project row, a budget or a measurement was at risk, and *low* where only a margin
@@ -198,3 +199,15 @@ the row names.
      - The budget is counted from 25 minutes, and each bench's minutes go in the README. The job bench was to step at 2 ps, but at tt 2 ps moved every window's phase by 0.34 to 0.38 deg and was no faster (22.1 against 19.5 minutes on a quiet machine), so it stays at 1 ps; the check is recorded in its deck. The gtrange bench steps GT across its carries and ends only, and the IREF stack's fix also made the operating points converge faster.
      - the README's minutes of each CI run
      - CI run of commit 8b469af: 25 minutes, the job bench's longest run 7.9 minutes. CI run of commit 81807d6: 30 minutes, the job bench's longest run 13.4 minutes and the model bench's 7.9: met, with no room left; the CI run of commit e6d6328, the same benches, took 33 minutes (ci-time in signoff/pending)
+   * - R33
+     - With IREF's mirrors stopped VCC still drew 1.01 mA at 3.3 V, because both Vbe multipliers fed themselves through rppd from VCC. Cut at their foot instead, VB_IN, its tap and vb_low rose to VCC and put 2.0 to 2.8 V on lv drains (TAIL, the sign drivers' lp and ln, the VCAS string's sink).
+     - high
+     - A pin EN, VDD12 logic, cuts the bias. VB_IN and vb_low are fed by PMOS mirror outputs, cascoded as the DAC references are, and fall to VSS in power-down; the VCAS string has an npn cascode above its sink on a tap of R1. Every nref mirror is cut in its drain, so IREF keeps its path. In power-down the mirror gates go to VCC, the first cascodes' gate comes from a copy of the reference diodes kept on at a quarter of its current, and the second cascodes' gate from a divider at a third of VCC (doc/notes/pd-pmos-stack-split.md).
+     - supplies bench at every corner: power-down, VDD12 at 0 V and VCC at 0 V, every lv device and npn13G2 of the macro judged by benches/ratings.py
+     - supplies bench outside CI on the work of this commit: largest lv pair 1.2 to 1.32 V (VDD12 itself at ff_cold), most reversed emitter-base 0.90 to 1.10 V at tt, ss_hot and ff_cold: met there; at ss_cold the power-down operating point does not converge, so those rows are pending
+   * - R34
+     - While VDD12 ramps with VCC and IREF up, the VBN replica switches starve under about 0.62 V and VBN runs up to VCC, 3.30 V at VDD12 = 0.40 V (3.3 V, IREF 100 uA).
+     - high
+     - An enable detector powered from VBC passes the reference only while EN is above 0.6 to 0.8 V, and EN is never above VDD12; its output, VBC or VSS, gates the reference's sink cascode, so the full scale does not follow VDD12 through it (doc/notes/enable-cascode-followed-vdd12.md). VBN has a pull-down in power-down.
+     - supplies bench: VDD12 from its level to 0 V, up to 1.32 V at 2.6 V/us and back, EN tied to it, at 2.7 and 3.3 V
+     - supplies bench outside CI on the work of this commit: VBN rises at most 0.052 V over its value at the top of the ramp (rows ramp_vbn_2v7 and ramp_vbn_3v3): met at tt, ss_hot and ff_cold. The largest lv pair while the reference starts is 1.32 to 1.73 V: **unmet** after three recorded attempts (doc/notes/wake-first-cascode-stress.md), pending

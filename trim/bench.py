@@ -33,7 +33,7 @@ PINS_CQ = [f"cq{b}" for b in range(5, -1, -1)]
 PINS_QT = [f"qt{b}" for b in range(3, -1, -1)]
 PINS_GT = [f"gt{b}" for b in range(4, -1, -1)]
 LOGIC_PINS = ["si", "sq"] + PINS_CI + PINS_CQ + PINS_QT + PINS_GT
-VM_TOP_PORTS = (["rfin_p", "rfin_n", "rfout_p", "rfout_n"] + LOGIC_PINS + ["iref", "vcc", "vdd12", "0"])
+VM_TOP_PORTS = (["rfin_p", "rfin_n", "rfout_p", "rfout_n"] + LOGIC_PINS + ["en", "iref", "vcc", "vdd12", "0"])
 
 
 class SetupError(RuntimeError):
@@ -254,6 +254,7 @@ def write_deck(path: Path, header: Path, netlist: list[Path], fixture: Path, vdd
     lines += [f".include {Path(fixture).resolve()}",
               "vcc vcc 0 {vdd}",
               "vvdd12 vdd12 0 {vdd12}",
+              "ven en 0 dc {vdd12}",
               "iiref 0 iref {iref}",
               f"vsp sp 0 dc 0 ac {VS / 2:g}",
               f"vsn sn 0 dc 0 ac {VS / 2:g} 180",

@@ -34,7 +34,29 @@ RFIN_P/N --> [vm_qap] --I_P/N--> [vm_slice I] --+      [vm_bias] --VBN_I/Q, VBC,
             Q=12 L's     E_P/N, ED_P/N --Le--> TAIL, TAILD      L load + EF     (next stage's pair)
                                    SGN_I/Q_P/N from the sign drivers in vm_bias
 CLK RST_N LOAD PH[6:0] AMP[3:0] --> [vm_encoder.sv] --> SI, SQ, CI[5:0], CQ[5:0] (VDD12 logic, CLK at most 250 MHz)
+EN (VDD12 logic, asynchronous) ---> [vm_bias]: high runs the bias, low cuts it
 ```
+
+| Pin | Direction | What |
+|---|---|---|
+| RFIN_P, RFIN_N | in | 100 ohm differential, AC coupled inside |
+| RFOUT_P, RFOUT_N | out | emitter followers to the next stage's pair |
+| VCC, VDD12, VSS | supply | 2.7 to 3.3 V, 1.08 to 1.32 V (logic and DAC switch drivers), ground |
+| IREF | in | 100 uA at 27 C, PTAT |
+| SI, SQ, CI[5:0], CQ[5:0] | in | the encoder's outputs to the analog macro (vm_top), VDD12 logic |
+| QT[3:0], GT[4:0] | in | quadrature and I/Q full-scale trim, VDD12 logic, static |
+| EN | in | VDD12 logic, asynchronous to CLK: high runs the macro, low cuts its bias |
+
+The encoder's pins are CLK, RST_N, LOAD, PH[6:0] and AMP[3:0] (VDD12 logic, CLK at most 250 MHz).
+
+EN cuts the bias, the first half of a power-down mode. An enable detector powered from the IREF
+pin passes the reference only while EN is above 0.6 to 0.8 V, so EN may be tied to VDD12 and the
+supplies may come up in any order: the VBN replicas never have to carry the reference's copies
+with VDD12 too low for their switches. Every mirror on IREF is cut in its drain, so IREF keeps
+flowing, and VB_IN and vb_low, now fed from the PMOS reference, fall to VSS. The quads, the sign
+drivers' loads and the followers still draw in power-down; the second half cuts them. The
+supplies bench checks every lv device and npn13G2 of the macro in power-down, at one supply and
+over a VDD12 ramp (`benches/ratings.py`).
 
 ## Results
 

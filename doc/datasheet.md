@@ -72,6 +72,7 @@ errors, an LVS match and its DAC headroom row met.*
 | AMP[3:0] | input | VDD12 CMOS | amplitude code a |
 | QT[3:0] | input | VDD12 CMOS, static | quadrature trim, wired straight to the network's capacitor bank; mid-scale 8 |
 | GT[4:0] | input | VDD12 CMOS, static | I/Q full-scale trim, wired straight to vm_bias; mid-scale 16 |
+| EN | input | VDD12 CMOS, asynchronous to CLK | high runs the macro; low cuts its bias (power-down, first half: the quads and the followers still draw) |
 
 The figures in this datasheet assume the load that the benches use for the next stage. Each
 RFOUT pin is coupled through 1 pF to the base of an npn13G2 (Nx = 4) of a differential pair with a
@@ -91,6 +92,19 @@ The figures are given at four corners: tt (VCC 3.0 V, VDD12 1.2 V, 27 C), ss_col
 -40 C), ss_hot (2.7 V, 1.08 V, 85 C) and ff_cold (3.3 V, 1.32 V, -40 C). Gain is the differential
 output voltage over half the source's open-circuit voltage, so the input mismatch is counted in
 it. The reference state is p = 0, a = 0.
+
+## Power-up and power-down
+
+The bias runs only while EN is high and VDD12 is high enough for the DAC references' switch
+replicas. A detector powered from the IREF pin trips between 0.6 and 0.8 V of EN, and EN can
+never be above VDD12, so you may tie EN to VDD12 and bring up VCC, VDD12 and IREF in any order.
+With VCC up and VDD12 at 0 V the bias is off. With EN low every mirror is cut in its drain, so
+IREF keeps flowing into the reference stack and a reference shared by several channels does not
+move; the 1 uA VCC divider and the 0.8 uA cascode-gate reference stay on. In this release the
+quad bleeds, the sign drivers' loads and the output followers still draw from VCC in power-down
+(about 5 mA); the second half of the power-down mode cuts them and adds the standby, sleep and
+wake figures. The rows on the device ratings in power-down, at one supply and over a VDD12 ramp
+are listed in the electrical characteristics.
 
 ## Control word and timing
 
