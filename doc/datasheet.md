@@ -97,8 +97,10 @@ it. The reference state is p = 0, a = 0.
 
 The bias runs only while EN is high and VDD12 is high enough for the DAC references' switch
 replicas. A detector powered from the IREF pin trips between 0.6 and 0.8 V of EN, and EN can
-never be above VDD12, so you may tie EN to VDD12 and bring up VCC, VDD12 and IREF in any order.
-With VCC up and VDD12 at 0 V the bias is off. With EN low every mirror is cut in its drain, so
+never be above VDD12, so with EN tied to VDD12 the DAC references stay within 0.06 V of their
+operating level while VDD12 ramps. With VCC up and VDD12 at 0 V the bias is off. When the
+reference starts, the bias's first PMOS cascodes stand more than their rating for a few tens of
+nanoseconds at VCC 3.3 V (see "What is not met yet"). With EN low every mirror is cut in its drain, so
 IREF keeps flowing into the reference stack and a reference shared by several channels does not
 move; the 1 uA VCC divider and the 0.8 uA cascode-gate reference stay on. In this release the
 quad bleeds, the sign drivers' loads and the output followers still draw from VCC in power-down
@@ -373,6 +375,16 @@ Every item below is listed in signoff/pending, which CI prints.
   moves 1.05 to 1.27 % over one supply at the two slow, cold crossed corners.
 - The macro draws 19.8 mA at tt against its design budget of 19.6 mA. The specification's 24 mA
   is met.
+- While VDD12 rises with EN tied to it, the first PMOS cascodes of the bias stand up to 1.49 V
+  (tt) and 1.73 V (ff_cold) at VCC 3.3 V for a few tens of nanoseconds as the reference starts,
+  over the 1.32 V rating of the lv devices (supplies bench; three recorded attempts). The same
+  start-up follows every rising edge of EN, so it is open for the power-down mode as a whole.
+- At ss_cold the supplies bench's power-down operating point does not converge, so the
+  power-down rows have no figure there; at tt, ss_hot and ff_cold they are met.
+- The DAC's droop at 3.3 V and 85 C with fast devices is 0.26 % against the project's 0.25 %,
+  now that VB_IN no longer follows VCC.
+- Power-down is half built: with EN low the quads, the sign drivers' loads and the followers still
+  draw from VCC, and the standby, sleep and wake figures are not yet given.
 - RMS phase error after trim is within the specification's stretch row of 2 deg on the model at
   every corner (1.72 deg at ss_hot), but its transistor figure at ss_hot, 2.11 deg, comes from a
   sweep on the bias before commit d5d0385 that has not been run again.
