@@ -15,6 +15,13 @@ holds the DAC cascodes' gate, and a cascoded PMOS mirror from VCC feeds the DAC 
 DAC's full scale follows neither supply. The datasheet, [`doc/datasheet.md`](doc/datasheet.md), is
 the user guide.
 
+**Status of this commit.** The CI run of commit 46339d8, which added EN and the power-down of the
+bias, did not pass: `signoff/noon_vector.toml` ended its spec check in ERROR (44 of 58 items). The
+zout bench's operating point at ff_cold did not converge within its 30 minutes, so the locked rows
+stab_zout_re_min and stab_mu_min have no value there, and the supplies bench's power-down point
+did not converge at ss_cold and ff_cold. The tables below are from the run of commit 81807d6,
+before this change.
+
 **Sign-off.** The project needs the sign-off tool `signoff` (on PATH here; read `signoff help`). CI
 runs `signoff run` on each configuration in `signoff/`. Only a last line of **SIGNOFF PASS** is signed
 off; SIGNOFF OPEN, PARTIAL or FAIL is not. What is not met or not built yet is listed in
