@@ -29,7 +29,7 @@ xldin edi_n taild_i ind_q12 l=40p
 
 * bias, codes and their read-back
 xbias iref en gt4 gt3 gt2 gt1 gt0 si sq vbn_i vbn_q vbc vb_in vqon vcas sgn_ip sgn_in sgn_qp sgn_qn
-+ vcc vdd12 0 vm_bias
++ tail_i taild_i 0 0 vcc vdd12 0 vm_bias
 xcodes si sq ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0 codebits si=0 sq=0 ci=63 cq=0
 xtrim qt3 qt2 qt1 qt0 gt4 gt3 gt2 gt1 gt0 trimbits qt=8 gt=31
 xpci ci_code ci5 ci4 ci3 ci2 ci1 ci0 codeprobe

@@ -13,6 +13,8 @@ x0 vcc vdd12 sp sn outp outn vm_dut si=0 sq=0 ci=63 cq=0
 
 .control
 set num_threads=1
+* where gmin and source stepping fail, a power-up: every source ramps from 0 over 1 us, then holds
+optran 1 1 1 10n 2u 1u
 setplot const
 let v12_nom = 0
 let vcc_nom = 0
@@ -22,8 +24,9 @@ let const.vcc_nom = v(vcc)
 
 * power-down, then VDD12 at 0 V, then VCC at 0 V, each from the last solution. benches/ratings.py
 * judges every device of the macro in each file written here. The code pins stay at their levels.
-* Nodes between devices that PD turns off are held by leakage alone; a gmin of 0.1 nS lets the
-* solver reach them.
+* Nodes between devices that are off are held by leakage alone; a gmin of 0.1 nS stands in for
+* it, so the solver reaches them. With VCC at 0 V most of the macro is such a node, and 10 Gohm
+* from every node to VSS is added there.
 echo "supplies: power-down, VDD12 at 0 V, VCC at 0 V"
 option gmin=1e-10
 alter @e.x0.een[gain] = 0
@@ -38,9 +41,10 @@ write ratings_vdd12_off.raw
 let v12 = const.v12_nom
 alter @vdd12[dc] = $&v12
 alter @vcc[dc] = 0
+option rshunt=1e10
 op
 write ratings_vcc_off.raw
-option gmin=1e-12
+option gmin=1e-12 rshunt=1e30
 
 * VDD12 from its level down to 0 V, up to 1.32 V, held, and down again, EN tied to it, at each end
 * of VCC's range; each run starts from the operating point. 2.6 V/us is a twentieth of the rate at

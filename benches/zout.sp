@@ -5,7 +5,6 @@
 .include ../build/codes/principal.inc
 vcc vcc 0 {vdd}
 vdd12 vdd12 0 {vdd12}
-ven en 0 {vdd12}
 
 * macro with its pins set and no load
 * The 1 Gohm resistors only give the AC-coupled inputs a DC path.
@@ -13,6 +12,7 @@ ven en 0 {vdd12}
 xtop inp inn outp outn si sq ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0
 + qt3 qt2 qt1 qt0 gt4 gt3 gt2 gt1 gt0 en iref vcc vdd12 0 vm_top
 iiref 0 iref {iref}
+ven en 0 {vdd12}
 rdcp inp 0 1g
 rdcn inn 0 1g
 xcodes si sq ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0 codebits si={si} sq={sq} ci={ci} cq={cq}

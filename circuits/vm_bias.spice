@@ -1,6 +1,6 @@
 * vm_bias: bias rails and sign drivers from IREF
 .subckt vm_bias IREF EN GT4 GT3 GT2 GT1 GT0 SI SQ VBN_I VBN_Q VBC VB_IN VQON VCAS
-+ SGN_IP SGN_IN SGN_QP SGN_QN VCC VDD12 VSS
++ SGN_IP SGN_IN SGN_QP SGN_QN TAIL_I TAILD_I TAIL_Q TAILD_Q VCC VDD12 VSS
 
 * reference stack
 * IREF enters at the top of a replica of the DAC's output stack: a cascode at the output cascode's
@@ -15,7 +15,9 @@ xmin nref nref VSS VSS sg13_lv_nmos w=12.8u l=1u ng=4
 * replica's own gate is on the pin: gated from VBC, it starved when a solver's gmin loaded VBC, and
 * an operating point at ss_hot did not converge.
 xrbc IREF VBC VSS rppd w=1u l=7.7u
-xcbc VBC VSS cap_cmim w=18u l=18u
+* 36 um: VBC is kicked up when the reference starts, with the IREF pin; at ss_cold the kick falls
+* from 0.14 V with 18 um to 0.11 V (supplies bench)
+xcbc VBC VSS cap_cmim w=36u l=36u
 
 * PMOS reference
 * Two PMOS diodes from VCC, then an npn cascode whose Vce takes up VCC's range (0.46 V at ss_hot
@@ -31,24 +33,33 @@ xmpf er nref VSS VSS sg13_lv_nmos w=6.4u l=1u ng=2
 
 * enable detector
 * Two inverters run from VBC, which IREF sets. The first has a strong pull-up and a weak pull-down,
-* so it trips near VBC less a PMOS threshold, 0.6 to 0.8 V of EN, above the 0.62 V under which
-* the VBN replica switches starve. run is then VBC, or VSS in PD and at VDD12 = 0 V. Each draws
-* only while EN crosses.
+* so it trips near VBC less a PMOS threshold: 0.67 to 0.89 V of EN (enable bench), above the
+* 0.62 V under which the VBN replica switches starve. run is then VBC, or VSS in PD and at
+* VDD12 = 0 V. Each draws only while EN crosses.
 xmdp dn EN VBC VBC sg13_lv_pmos w=4u l=0.13u
 xmdn dn EN VSS VSS sg13_lv_nmos w=0.15u l=10u
-xmrp run dn VBC VBC sg13_lv_pmos w=1u l=0.13u
-xmrn run dn VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* second inverter: weak, because VBC feeds it from the IREF pin. While dn crosses it draws a few
+* uA, so the pin moves under 6 mV as EN sweeps (enable bench). Drawn at 0.13 um it drew so much
+* that with VBC high (the IREF diode too narrow) the loop through the pin found no operating
+* point. It drives only the gates of xmrr and xmbs, about 5 fF. Each stands at most VBC.
+xmrp run dn VBC VBC sg13_lv_pmos w=0.3u l=1u
+xmrn run dn VSS VSS sg13_lv_nmos w=0.15u l=2u
 
 * enable
 * The reference runs only through this cascode, gate on run, which holds the sink's drain 0.45
 * to 0.7 V up at any VDD12. In PD it stands ec, a third of VCC.
 xmrr ec run er VSS sg13_lv_nmos w=2.4u l=0.13u
 * start-up: VB_IN and its tap come from the reference, so the npn on VBC starts it; once the
-* tap passes VBC it is off. In PD its emitter sits on a third of VCC, under its base.
-xqst pcr VBC ec VSS npn13G2 Nx=1 selft=0
+* tap passes VBC it is off. Its switch, gate on run, opens in PD, so the npn cannot feed the
+* reference there whatever VBC is; the npn's emitter then sits under VBC on its own junction,
+* and the switch stands at most VBC. 1 um at minimum length passes the start current, which
+* flows only while the tap is low and run is at VBC.
+xqst pcr VBC es VSS npn13G2 Nx=1 selft=0
+xmss es run ec VSS sg13_lv_nmos w=1u l=0.13u
 * ec's PD level: a third of VCC, so the second cascodes and the devices above them split VCC in
-* PD. Off in operation, where EN is at VDD12 and the tap at most 1.1 V.
-xmpe ec EN third third sg13_lv_pmos w=0.5u l=1u
+* PD. Its gate is run, so it holds ec whenever the detector cuts, also with EN high and VDD12 low;
+* in operation run is VBC, at or above the tap but at ff_cold, where it sits 0.1 V under it.
+xmpe ec run third third sg13_lv_pmos w=0.5u l=1u
 
 * VCC in thirds
 * Three equal long diodes, 0.1 to 0.4 uA, on in operation too, so the tap holds only gates and
@@ -70,7 +81,9 @@ xcpe pc ec cap_cmim w=42u l=42u
 * may stand more than 1.6 V
 xqb1 pc xtap eb VSS npn13G2 Nx=1 selft=0
 xqb2 pc VBC eb VSS npn13G2 Nx=1 selft=0
-* 0.8 uA always and 2.5 uA while the reference runs, at 27 C
+* 0.8 uA always (the unit at a 32nd of its W/L), far above the leakage of the gates on pc at 85 C,
+* and 2.5 uA more (a tenth) while the reference runs. IREF still flows in PD, so nref holds and
+* xmbk keeps the copy on, while the switch xmbs, gate on run, drops the rest.
 xmbk eb nref VSS VSS sg13_lv_nmos w=0.5u l=5u
 xmbs eb run ebs VSS sg13_lv_nmos w=0.3u l=0.13u
 xmbm ebs nref VSS VSS sg13_lv_nmos w=0.64u l=2u
@@ -90,8 +103,17 @@ xmcq2 VBN_Q ec pq2 pq2 sg13_lv_pmos w=15u l=1u ng=3
 * unit-source replicas
 * In PD the pull-downs, gate on dn, hold VBN at VSS, also with VDD12 at 0 V, where the replica
 * switches are off.
+* Small and at L = 0.5 um, so that off in operation each leaks nothing that moves VBN and loads
+* it with under 2 fF; in PD the replica diode's leakage is all it sinks. Off, each stands VBN.
 xmvi VBN_I dn VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xmvq VBN_Q dn VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+* The slices' tails, the DAC's drains and source nodes behind them: in PD their unit sources and
+* input pairs are off, and these hold them at VSS, so no node there is left to leakage. Off in
+* operation, each adds about 1 fF to its tail and stands TAIL, 0.84 to 0.94 V.
+xmti TAIL_I dn VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xmtdi TAILD_I dn VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xmtq TAIL_Q dn VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xmtdq TAILD_Q dn VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 * Each diode has an on-switch replica in series, gate on VDD12, about 2.5 um a unit as the DAC's
 * switches are, so the replica's Vds moves with VDD12 as the unit sources' does and the full scale
 * holds within 0.9 % over VDD12 (headroom bench at tt). 1.85 units wide for 3.29, 4.11 and 4.89 mA
@@ -176,6 +198,7 @@ xcvb VB_IN VSS cap_cmim w=25u l=25u
 * feed: 9 units, 150 uA at 27 C, cascoded as the DAC references are
 xmpl pl1 pf VCC VCC sg13_lv_pmos w=45u l=1u ng=9
 xmcl1 pl2 pc pl1 pl1 sg13_lv_pmos w=45u l=1u ng=9
+* second cascode 3/8 as wide, as in the DAC references, so it splits what is left of VCC alike
 xmcl2 vb_low ec pl2 pl2 sg13_lv_pmos w=17u l=1u ng=3
 xqbl vb_low vblb VSS VSS npn13G2 Nx=1 selft=0
 xrla vb_low vblb VSS rppd w=1u l=28.3u
@@ -213,12 +236,15 @@ xran VCC SGN VSS rppd w=2u l=5.4u
 
 * cascodes
 * Two in series, so that no npn sees more than 1.6 V at 3.3 V and the lv drains stay low.
+* Self-heating off, as in the bias: each carries at most the keep-alive and the steering tail,
+* about 0.86 mA, at under 1.6 V, so it sets a level a few mV off; in PD each goes to zero
+* current, where the model's thermal node stalls the solver.
 * upper: base on VCAS, which follows the steered side's level down
-xqup SGP VCAS up VSS npn13G2 Nx=1
-xqun SGN VCAS un VSS npn13G2 Nx=1
+xqup SGP VCAS up VSS npn13G2 Nx=1 selft=0
+xqun SGN VCAS un VSS npn13G2 Nx=1 selft=0
 * lower: base on vb_low, which does not follow VCC
-xqlp up VBL lp VSS npn13G2 Nx=1
-xqln un VBL ln VSS npn13G2 Nx=1
+xqlp up VBL lp VSS npn13G2 Nx=1 selft=0
+xqln un VBL ln VSS npn13G2 Nx=1 selft=0
 
 * keep-alives, 214 uA each
 xmkp lp NREF VSS VSS sg13_lv_nmos w=27.4u l=1u ng=6

@@ -27,7 +27,7 @@ xldqn edq_n taild_q ind_q12 l=40p
 
 * bias and sign drivers
 xbias IREF EN GT4 GT3 GT2 GT1 GT0 SI SQ vbn_i vbn_q vbc vb_in vqon vcas sgn_ip sgn_in sgn_qp sgn_qn
-+ VCC VDD12 VSS vm_bias
++ tail_i taild_i tail_q taild_q VCC VDD12 VSS vm_bias
 
 * wire loads
 cwi_p i_p VSS 6.4f

@@ -57,11 +57,12 @@ EN (VDD12 logic, asynchronous) ---> [vm_bias]: high runs the bias, low cuts it
 The encoder's pins are CLK, RST_N, LOAD, PH[6:0] and AMP[3:0] (VDD12 logic, CLK at most 250 MHz).
 
 EN cuts the bias, the first half of a power-down mode. An enable detector powered from the IREF
-pin passes the reference only while EN is above 0.6 to 0.8 V, and EN may be tied to VDD12: the VBN
-replicas never have to carry the reference's copies with VDD12 too low for their switches. While
-the reference starts, its first PMOS cascodes still stand up to 1.73 V for some tens of
-nanoseconds at VCC 3.3 V (listed in `signoff/pending`). Every mirror on IREF is cut in its drain, so IREF keeps
-flowing, and VB_IN and vb_low, now fed from the PMOS reference, fall to VSS. The quads, the sign
+pin passes the reference only while EN is above 0.67 to 0.89 V (the enable bench), and EN may be
+tied to VDD12: the VBN replicas never have to carry the reference's copies with VDD12 too low for
+their switches. While the reference starts, its first PMOS cascodes still stand up to 1.72 V for
+some tens of nanoseconds at VCC 3.3 V, and the IREF pin rises up to about 70 mV (listed in
+`signoff/pending`). Every mirror on IREF is cut in its drain, so IREF keeps flowing, VB_IN and
+vb_low, now fed from the PMOS reference, fall to VSS, and the slices' tails are held at VSS. The quads, the sign
 drivers' loads and the followers still draw in power-down; the second half cuts them. The
 supplies bench checks every lv device and npn13G2 of the macro in power-down, at one supply and
 over a VDD12 ramp (`benches/ratings.py`).

@@ -96,11 +96,13 @@ it. The reference state is p = 0, a = 0.
 ## Power-up and power-down
 
 The bias runs only while EN is high and VDD12 is high enough for the DAC references' switch
-replicas. A detector powered from the IREF pin trips between 0.6 and 0.8 V of EN, and EN can
-never be above VDD12, so with EN tied to VDD12 the DAC references stay within 0.06 V of their
+replicas. A detector powered from the IREF pin trips between 0.67 V (ff_cold) and 0.89 V
+(ss_hot) of EN, and moves the pin by under 6 mV as EN crosses (enable bench, VDD12 held). EN can
+never be above VDD12, so with EN tied to VDD12 the DAC references stay within 0.08 V of their
 operating level while VDD12 ramps. With VCC up and VDD12 at 0 V the bias is off. When the
 reference starts, the bias's first PMOS cascodes stand more than their rating for a few tens of
-nanoseconds at VCC 3.3 V (see "What is not met yet"). With EN low every mirror is cut in its drain, so
+nanoseconds, and the IREF pin rises by up to about 70 mV for a similar time (see "What is not met
+yet"). In power-down the slices' tails are held at VSS. With EN low every mirror is cut in its drain, so
 IREF keeps flowing into the reference stack and a reference shared by several channels does not
 move; the 1 uA VCC divider and the 0.8 uA cascode-gate reference stay on. In this release the
 quad bleeds, the sign drivers' loads and the output followers still draw from VCC in power-down
@@ -379,8 +381,9 @@ Every item below is listed in signoff/pending, which CI prints.
   (tt) and 1.73 V (ff_cold) at VCC 3.3 V for a few tens of nanoseconds as the reference starts,
   over the 1.32 V rating of the lv devices (supplies bench; three recorded attempts). The same
   start-up follows every rising edge of EN, so it is open for the power-down mode as a whole.
-- At ss_cold the supplies bench's power-down operating point does not converge, so the
-  power-down rows have no figure there; at tt, ss_hot and ff_cold they are met.
+- While the reference starts, the IREF pin rises by 53 to 69 mV and VBC by up to 0.14 V for a few
+  tens of nanoseconds (supplies bench, outside CI); a reference shared by several channels sees
+  that kick.
 - The DAC's droop at 3.3 V and 85 C with fast devices is 0.26 % against the project's 0.25 %,
   now that VB_IN no longer follows VCC.
 - Power-down is half built: with EN low the quads, the sign drivers' loads and the followers still

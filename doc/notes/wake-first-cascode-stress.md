@@ -9,7 +9,12 @@ to 3.04 V, and the VB_IN feed's first cascode stood 2.64 V at tt and 3.3 V (rule
 CI). 2. pc held to VCC by 1.35 pF, and the enable detector's pull-down made weaker so it trips
 about 0.1 V later: 2.12 V at tt and 3.3 V. 3. pc also coupled to ec by 2.7 pF, so it follows two
 thirds of ec's fall: 1.32 V at tt and 2.7 V, 1.49 V at tt and 3.3 V, and at 3.3 V 1.73 V at
-ff_cold and 1.42 V at ss_hot (supplies bench, outside CI, on the work of this commit).
+ff_cold and 1.42 V at ss_hot (supplies bench, outside CI, on the work of commit 46339d8).
+4. VBC's decoupling four times as large (36 um square): the detector's second inverter, which
+stands VBC, no longer sets the 2.7 V figure at ss_cold as much, 1.37 V down to 1.34 V, while at
+3.3 V the VB_IN feed's first cascode still stands 1.41 V at ss_cold and 1.46 V at tt, and at tt
+and 2.7 V a VDD12-level gate of the network's trim sits 10 uV over 1.32 V at the ramp's top
+(supplies bench, outside CI, on the work that followed commit 94f8858).
 
 **Cause.** During start-up the second cascodes' gate ec is set by the start-up npn, far below both
 its operating level (0.75 V) and its PD level (a third of VCC), while pc stays near VCC less
