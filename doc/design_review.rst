@@ -202,12 +202,12 @@ the row names.
    * - R33
      - With IREF's mirrors stopped VCC still drew 1.01 mA at 3.3 V, because both Vbe multipliers fed themselves through rppd from VCC. Cut at their foot instead, VB_IN, its tap and vb_low rose to VCC and put 2.0 to 2.8 V on lv drains (TAIL, the sign drivers' lp and ln, the VCAS string's sink).
      - high
-     - A pin EN, VDD12 logic, cuts the bias. VB_IN and vb_low are fed by PMOS mirror outputs, cascoded as the DAC references are, and fall to VSS in power-down; the VCAS string has an npn cascode above its sink on a tap of R1. Every nref mirror is cut in its drain, so IREF keeps its path. In power-down the mirror gates go to VCC, the first cascodes' gate comes from a copy of the reference diodes kept on at a quarter of its current, and the second cascodes' gate from a divider at a third of VCC (doc/notes/pd-pmos-stack-split.md).
-     - supplies bench at every corner: power-down, VDD12 at 0 V and VCC at 0 V, every lv device and npn13G2 of the macro judged by benches/ratings.py
-     - supplies bench outside CI on the work of this commit: largest lv pair 1.2 to 1.32 V (VDD12 itself at ff_cold), most reversed emitter-base 0.90 to 1.10 V at tt, ss_hot and ff_cold: met there; at ss_cold the power-down operating point does not converge, so those rows are pending
+     - A pin EN, VDD12 logic, cuts the bias. VB_IN and vb_low are fed by PMOS mirror outputs, cascoded as the DAC references are, and fall to VSS in power-down; the VCAS string has an npn cascode above its sink on a tap of R1. Every nref mirror is cut in its drain, so IREF keeps its path. In power-down the mirror gates go to VCC, the first cascodes' gate comes from a copy of the reference diodes kept on at a quarter of its current, and the second cascodes' gate from a divider at a third of VCC (doc/notes/pd-pmos-stack-split.md). Four small NMOS hold the slices' tails at VSS in power-down, which left the DAC's nodes to leakage and the operating point unsolved at ss_cold (doc/notes/pd-tails-left-to-leakage.md).
+     - supplies bench at every corner: power-down, VDD12 at 0 V and VCC at 0 V, every lv device and npn13G2 of the macro judged by benches/ratings.py (rows pd_lv_rule, pd_eb_reverse, vdd12_off_lv_rule, vdd12_off_eb_reverse, vcc_off_lv_rule, vcc_off_eb_reverse)
+     - CI run of commit e8a06eb (slices extracted, the bias its schematic): in power-down and with VDD12 at 0 V the largest lv pair is 1.2 (tt) to 1.32 V (ff_cold, VDD12 itself), with VCC at 0 V 1.16 to 1.32 V, and the most reversed emitter-base 0.90 to 1.10 V, all met at every corner
    * - R34
      - While VDD12 ramps with VCC and IREF up, the VBN replica switches starve under about 0.62 V and VBN runs up to VCC, 3.30 V at VDD12 = 0.40 V (3.3 V, IREF 100 uA).
      - high
-     - An enable detector powered from VBC passes the reference only while EN is above 0.6 to 0.8 V, and EN is never above VDD12; its output, VBC or VSS, gates the reference's sink cascode, so the full scale does not follow VDD12 through it (doc/notes/enable-cascode-followed-vdd12.md). VBN has a pull-down in power-down.
-     - supplies bench: VDD12 from its level to 0 V, up to 1.32 V at 2.6 V/us and back, EN tied to it, at 2.7 and 3.3 V
-     - supplies bench outside CI on the work of this commit: VBN rises at most 0.052 V over its value at the top of the ramp (rows ramp_vbn_2v7 and ramp_vbn_3v3): met at tt, ss_hot and ff_cold. The largest lv pair while the reference starts is 1.32 to 1.73 V: **unmet** after three recorded attempts (doc/notes/wake-first-cascode-stress.md), pending
+     - An enable detector powered from VBC passes the reference only while EN is above 0.67 to 0.89 V (enable bench), and EN is never above VDD12; its output, VBC or VSS, gates the reference's sink cascode, so the full scale does not follow VDD12 through it (doc/notes/enable-cascode-followed-vdd12.md). VBN has a pull-down in power-down. The detector's second inverter is weak, so it moves the IREF pin by a few mV as EN crosses, and the start-up npn has a switch on the detector's output (doc/notes/enable-detector-loads-iref.md).
+     - supplies bench: VDD12 from its level to 0 V, up to 1.32 V at 2.6 V/us and back, EN tied to it, at 2.7 and 3.3 V (rows ramp_vbn_2v7, ramp_vbn_3v3, ramp_lv_rule_2v7, ramp_lv_rule_3v3); enable bench: EN swept with VDD12 held (rows en_trip, en_iref_move)
+     - CI run of commit e8a06eb: VBN rises at most 0.077 V over its value at the top of the ramp (ss_cold), met at every corner; the detector trips at 0.67 (ff_cold) to 0.89 V (ss_hot) of EN and moves the IREF pin at most 5.3 mV: met. The largest lv pair while the reference starts is 1.32001 (tt) to 1.41 V at 2.7 V and 1.41 to 1.72 V at 3.3 V: **unmet** after four recorded attempts (doc/notes/wake-first-cascode-stress.md), pending

@@ -52,7 +52,7 @@ other blocks are simulated as their schematics.
 *The drawn core vm_slice, 122 x 106 um, as layout/vm_slice.py draws it (make layout). The HBT
 rows of the input pair, quad and replica pair are at the top, and the DAC's unit sources sit in a
 common-centroid array with a ring of dummies at the lower left, beside the switches and cascodes.
-In the CI run of commit 81807d6 its configuration, signoff/vm_slice.toml, passed with zero DRC
+In the CI run of commit e8a06eb its configuration, signoff/vm_slice.toml, passed with zero DRC
 errors, an LVS match and its DAC headroom row met.*
 
 ## Pins
@@ -64,7 +64,7 @@ errors, an LVS match and its DAC headroom row met.*
 | VCC | supply | 2.7 to 3.3 V | analog supply |
 | VDD12 | supply | 1.08 to 1.32 V | logic, DAC switch drivers, the switch replicas' gates and the trim inverters; no static current beyond leakage |
 | VSS | ground | 0 V | ground |
-| IREF | input | 100 uA at 27 C into the pin, PTAT; the pin sits at VBC, 1.03 to 1.27 V (row vbc_limit, CI run of commit 81807d6) | reference current from the transceiver's bias generator, which must drive the pin up to 1.3 V |
+| IREF | input | 100 uA at 27 C into the pin, PTAT; the pin sits at VBC, 1.03 to 1.27 V (row vbc_limit, CI run of commit e8a06eb) | reference current from the transceiver's bias generator, which must drive the pin up to 1.3 V |
 | CLK | input | VDD12 CMOS, at most 250 MHz | clock of the control register |
 | RST_N | input | VDD12 CMOS, active low | asynchronous reset of the control register to the reference state |
 | LOAD | input | VDD12 CMOS, active high | when asserted at a rising CLK edge, the word on PH and AMP is applied |
@@ -131,7 +131,7 @@ CLK may run at up to 250 MHz (4 ns). The job bench and the encoder's own logic b
 exactly that, and change the word at the falling CLK edge before each loading edge. In the kit's
 stock OpenROAD flow (flow/run.tcl: slow and fast corners, 5% derate, input and output delays of
 a quarter of the period, 1.0 ns) the encoder routes with no violation, with +0.137 ns of setup
-slack at the slow corner and +0.113 ns of hold slack (CI run of commit 81807d6).
+slack at the slow corner and +0.113 ns of hold slack (CI run of commit e8a06eb).
 
 ## Trim procedure
 
@@ -167,17 +167,17 @@ trim_failed = 1 and the reason for a failed part. The usable codes are therefore
 QT 1 to 14. The procedure does not judge the imbalance itself. It prints it, and the
 specification holds it within +/-0.25 dB at 26 GHz.
 
-In the CI run of commit 81807d6, the trim on ten fixed-seed mismatch samples at ss_cold (2.7 V,
--40 C), on the extracted core, left an imbalance of -0.045 to +0.035 dB, with no code at the end of
-its range. Over the four corners, GT moves the I/Q gain from mid-scale by +1.62 to +1.78 dB at
-code 31 and by -1.70 to -1.90 dB at code 0, in steps of 0.107 to 0.119 dB on average and at most
+In the CI run of commit e8a06eb, the trim on ten fixed-seed mismatch samples at ss_cold (2.7 V,
+-40 C), on the extracted core, left an imbalance of -0.035 to +0.057 dB, with no code at the end of
+its range. Over the four corners, GT moves the I/Q gain from mid-scale by +1.69 to +1.86 dB at
+code 31 and by -1.78 to -1.99 dB at code 0, in steps of 0.112 to 0.124 dB on average and at most
 1.08 times that. QT moves the quadrature from mid-scale by +11.2 to +12.3 deg at code 1 and by
--8.20 to -9.17 deg at code 14.
+-8.19 to -9.16 deg at code 14.
 
 ## Electrical characteristics
 
 The table below is the sign-off table of signoff/noon_vector.toml from the CI run `bash .ci/run`
-of commit 81807d6, on a clean clone. In that run vm_slice is its extracted netlist in both stages
+of commit e8a06eb, on a clean clone. In that run vm_slice is its extracted netlist in both stages
 and every other block is its schematic, which is why the status column says "schematic". The
 rows of RMS phase and amplitude error, the phase steps and model_gain are judged on the
 behavioural model, which the model bench builds afresh at each corner and mismatch sample from
@@ -186,77 +186,89 @@ specification's, and the rows after the specification's own are the project's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| least gain of the eight principal states, 24 to 28 GHz | at least -8 | -2.8716 | dB | ss_hot | -2.8716 | -1.1023 | met on the schematic |
-| gain at -12 dBm available input minus small-signal gain, 26 GHz, reference and 45-degree states | at least -1, at most 1 | -0.14183 | dB | ff_cold | -0.14183 | 0.032005 | met on the schematic |
-| gain of the 0-degree state minus the 90-degree state at 26 GHz, after the trim procedure sets its codes | at least -0.25, at most 0.25 | -0.044727 | dB | ss_cold sample 7 | -0.044727 | 0.034826 | met on the schematic |
-| RMS phase error of the 128 states after trim, worst frequency of 24 to 28 GHz | at most 3 | 1.7165 | deg | ss_hot | 0.84247 | 1.7165 | met on the schematic |
-| as rms_phase, on each mismatch sample | at most 3 | 1.9819 | deg | ss_cold sample 8 | 1.3505 | 1.9819 | met on the schematic |
-| RMS amplitude error of the 128 phase states after trim, worst frequency of 24 to 28 GHz | at most 1 | 0.35496 | dB | ss_hot | 0.21018 | 0.35496 | met on the schematic |
-| as rms_amplitude, on each mismatch sample | at most 1 | 0.35551 | dB | ss_cold sample 6 | 0.31759 | 0.35551 | met on the schematic |
-| least adjacent phase step at 26 GHz over all 128 steps; at least 1.0 also means monotonic | at least 1 | 1.721 | deg | ss_hot | 1.721 | 2.275 | met on the schematic |
-| greatest adjacent phase step at 26 GHz over all 128 steps | at most 4.6 | 3.8796 | deg | ss_hot | 3.6715 | 3.8796 | met on the schematic |
-| step_min_mc | at least 1 | 2.2428 | deg | ss_cold sample 5 | 2.2428 | 2.315 | met on the schematic |
-| step_max_mc | at most 4.6 | 3.9028 | deg | ss_cold sample 7 | 3.7452 | 3.9028 | met on the schematic |
-| VCC and VDD12 together, from a transient, in the state and trim codes that draw the most | at most 24 | 19.83 | mA | tt | 19.83 | 19.83 | met on the schematic |
-| model gain minus transistor gain in the reference state, worst of 24, 26 and 28 GHz | at least -0.5, at most 0.5 | 0.025569 | dB | ss_hot | -0.02247 | 0.025569 | met on the schematic |
-| fall of the I DAC's full-scale output current, at the GT code that draws most, when its output node is lowered 100 mV below its operating point | at most 0.5 | 0.040636 | % | ss_cold | 0.040636 | 0.040636 | met on the schematic |
-| the whole circuit with its logic acting: worst phase error of the eight principal states, each in its own octant | at most 22.5 | 2.4649 | deg | ss_hot | 0.8323 | 2.4649 | met on the schematic |
-| the whole circuit with its logic acting: attenuation of amplitude code 15 against code 0 at 0 degrees, 26 GHz | at least 6.5, at most 8.5 | 7.1502 | dB | ss_cold | 7.1502 | 7.6682 | met on the schematic |
-| emitter-follower buffer on its load: ringing 1 to 1.5 ns after a kick over ringing in the first 0.5 ns | at most 0.1 | 7.2701e-06 |  | ff_cold | 2.2167e-07 | 7.2701e-06 | met on the schematic |
+| least gain of the eight principal states, 24 to 28 GHz | at least -8 | -3.1831 | dB | ss_hot | -3.1831 | -1.629 | met on the schematic |
+| gain at -12 dBm available input minus small-signal gain, 26 GHz, reference and 45-degree states | at least -1, at most 1 | -0.16557 | dB | ff_cold | -0.16557 | 0.024995 | met on the schematic |
+| gain of the 0-degree state minus the 90-degree state at 26 GHz, after the trim procedure sets its codes | at least -0.25, at most 0.25 | 0.056842 | dB | ss_cold sample 9 | -0.035439 | 0.056842 | met on the schematic |
+| RMS phase error of the 128 states after trim, worst frequency of 24 to 28 GHz | at most 3 | 1.8435 | deg | ss_hot | 0.6779 | 1.8435 | met on the schematic |
+| as rms_phase, on each mismatch sample | at most 3 | 1.9223 | deg | ss_cold sample 6 | 1.2784 | 1.9223 | met on the schematic |
+| RMS amplitude error of the 128 phase states after trim, worst frequency of 24 to 28 GHz | at most 1 | 0.35664 | dB | ss_hot | 0.18568 | 0.35664 | met on the schematic |
+| as rms_amplitude, on each mismatch sample | at most 1 | 0.35782 | dB | ss_cold sample 6 | 0.3153 | 0.35782 | met on the schematic |
+| least adjacent phase step at 26 GHz over all 128 steps; at least 1.0 also means monotonic | at least 1 | 1.5866 | deg | ss_hot | 1.5866 | 2.2604 | met on the schematic |
+| greatest adjacent phase step at 26 GHz over all 128 steps | at most 4.6 | 3.8525 | deg | ss_hot | 3.5828 | 3.8525 | met on the schematic |
+| step_min_mc | at least 1 | 2.1527 | deg | ss_cold sample 8 | 2.1527 | 2.3017 | met on the schematic |
+| step_max_mc | at most 4.6 | 3.8522 | deg | ss_cold sample 10 | 3.7291 | 3.8522 | met on the schematic |
+| VCC and VDD12 together, from a transient, in the state and trim codes that draw the most | at most 24 | 18.983 | mA | tt | 18.983 | 18.983 | met on the schematic |
+| model gain minus transistor gain in the reference state, worst of 24, 26 and 28 GHz | at least -0.5, at most 0.5 | 0.0254 | dB | ss_hot | -0.020428 | 0.0254 | met on the schematic |
+| fall of the I DAC's full-scale output current, at the GT code that draws most, when its output node is lowered 100 mV below its operating point | at most 0.5 | 0.041109 | % | ss_cold | 0.041109 | 0.041109 | met on the schematic |
+| the whole circuit with its logic acting: worst phase error of the eight principal states, each in its own octant | at most 22.5 | 2.5435 | deg | ss_hot | 0.78367 | 2.5435 | met on the schematic |
+| the whole circuit with its logic acting: attenuation of amplitude code 15 against code 0 at 0 degrees, 26 GHz | at least 6.5, at most 8.5 | 7.8285 | dB | ss_hot | 7.3562 | 7.8285 | met on the schematic |
+| emitter-follower buffer on its load: ringing 1 to 1.5 ns after a kick over ringing in the first 0.5 ns | at most 0.1 | 7.2066e-06 |  | ff_cold | 2.0824e-07 | 7.2066e-06 | met on the schematic |
 | failed checks of the encoder's self-checking bench in ngspice through d_cosim around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | violations left after detailed routing in the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 0.13718 | ns | tt | 0.13718 | 0.13718 | met |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1129 | ns | tt | 0.1129 | 0.1129 | met |
-| rms_phase_stretch | at most 2 | 1.7165 | deg | ss_hot | 0.84247 | 1.7165 | met on the schematic (stretch) |
-| RMS phase error with the trim pins at mid-scale | at most 6 | 2.4556 | deg | ss_hot | 1.428 | 2.4556 | met on the schematic (stretch) |
+| rms_phase_stretch | at most 2 | 1.8435 | deg | ss_hot | 0.6779 | 1.8435 | met on the schematic (stretch) |
+| RMS phase error with the trim pins at mid-scale | at most 6 | 2.5217 | deg | ss_hot | 1.4074 | 2.5217 | met on the schematic (stretch) |
 | highest voltage between two terminals of any sg13_lv device (nMOS nodes against VSS, every PMOS pair in its own well), codes 0, 32, 63 (design review R3) | at most 1.32 | 1.32 | V | ff_cold | 1.2 | 1.32 | met on the schematic |
-| highest Vce of any npn13G2 kind, codes 0, 32, 63: the model's vce_max is 1.6 V | at most 1.6 | 1.4566 | V | ff_cold | 1.3 | 1.4566 | met on the schematic |
-| TAIL at the operating codes 32 and 63 (design review R6) | at least 0.75 | 0.87108 | V | ss_cold | 0.87108 | 0.89394 | met on the schematic |
-| TAIL at the operating codes 32 and 63 (design review R6) | at most 0.95 | 0.91975 | V | tt | 0.89287 | 0.91975 | met on the schematic |
-| the all-pass network's I/Q phase moved by the DAC code, 0 to 63 (design review R5) | at most 1 | 0.68261 | deg | ss_hot | 0.23285 | 0.68261 | met on the schematic |
-| I/Q gain moved by GT from 16 to 31 (design review R1) | at least 1.6 | 1.6201 | dB | ss_cold | 1.6201 | 1.7837 | met on the schematic |
-| I/Q gain moved by GT from 16 to 0 (design review R1) | at most -1.6 | -1.7034 | dB | ss_cold | -1.9007 | -1.7034 | met on the schematic |
-| mean I/Q gain step of GT (design review R1) | at most 0.11 | 0.11885 | dB | ff_cold | 0.10721 | 0.11885 | missed on the schematic |
-| largest of GT's steps at both ends and across every carry (0 to 4, 7 to 8, 15 to 16, 30 to 31) over the mean step (design review R31) | at most 1.5 | 1.0786 |  | ss_cold | 1.0482 | 1.0786 | met on the schematic |
-| quadrature moved by QT from mid-scale 8 to code 1, the lowest code a trimmed sample may end on | at least 8 | 11.216 | deg | ss_hot | 11.216 | 12.335 | met on the schematic |
-| quadrature moved by QT from mid-scale 8 to code 14, the highest code a trimmed sample may end on | at most -8 | -8.1973 | deg | ss_hot | -9.1725 | -8.1973 | met on the schematic |
+| highest Vce of any npn13G2 kind, codes 0, 32, 63: the model's vce_max is 1.6 V | at most 1.6 | 1.5837 | V | ff_cold | 1.2719 | 1.5837 | met on the schematic |
+| TAIL at the operating codes 32 and 63 (design review R6) | at least 0.75 | 0.78308 | V | ff_cold | 0.78308 | 0.892 | met on the schematic |
+| TAIL at the operating codes 32 and 63 (design review R6) | at most 0.95 | 0.92814 | V | ss_hot | 0.80045 | 0.92814 | met on the schematic |
+| the all-pass network's I/Q phase moved by the DAC code, 0 to 63 (design review R5) | at most 1 | 0.66287 | deg | ss_hot | 0.22453 | 0.66287 | met on the schematic |
+| I/Q gain moved by GT from 16 to 31 (design review R1) | at least 1.6 | 1.6911 | dB | ss_cold | 1.6911 | 1.864 | met on the schematic |
+| I/Q gain moved by GT from 16 to 0 (design review R1) | at most -1.6 | -1.7785 | dB | ss_cold | -1.9868 | -1.7785 | met on the schematic |
+| mean I/Q gain step of GT (design review R1) | at most 0.11 | 0.12422 | dB | ff_cold | 0.11192 | 0.12422 | missed on the schematic |
+| largest of GT's steps at both ends and across every carry (0 to 4, 7 to 8, 15 to 16, 30 to 31) over the mean step (design review R31) | at most 1.5 | 1.0772 |  | ss_cold | 1.0463 | 1.0772 | met on the schematic |
+| quadrature moved by QT from mid-scale 8 to code 1, the lowest code a trimmed sample may end on | at least 8 | 11.211 | deg | ss_hot | 11.211 | 12.321 | met on the schematic |
+| quadrature moved by QT from mid-scale 8 to code 14, the highest code a trimmed sample may end on | at most -8 | -8.1942 | deg | ss_hot | -9.1629 | -8.1942 | met on the schematic |
 | a trim code ending at either end of its range fails the sample, even inside +/-0.25 dB (design review R1) | at most 0 | 0 |  | ss_cold sample 1 | 0 | 0 | met on the schematic |
-| VBC, the DAC cascodes' gate (design review R20, R30) | at most 1.28 | 1.2679 | V | ss_hot | 1.0297 | 1.2679 | met on the schematic |
-| VBC moved by VCC from 2.7 to 3.3 V (design review R20) | at most 20 | 2.0176e-05 | mV | ff_cold | 2.1554e-06 | 2.0176e-05 | met on the schematic |
-| as dac_headroom, at every corner (design review R30) | at most 0.5 | 0.21922 | % | ff_cold | 0.040636 | 0.21922 | met on the schematic |
+| VBC, the DAC cascodes' gate (design review R20, R30) | at most 1.28 | 1.2678 | V | ss_hot | 1.0297 | 1.2678 | met on the schematic |
+| VBC moved by VCC from 2.7 to 3.3 V (design review R20) | at most 20 | 2.5338e-05 | mV | ss_hot | 1.1363e-05 | 2.5338e-05 | met on the schematic |
+| as dac_headroom, at every corner (design review R30) | at most 0.5 | 0.2479 | % | ff_cold | 0.041109 | 0.2479 | met on the schematic |
 | as lv_rule, with each corner's devices at VCC 3.3 V, VDD12 1.32 V, 85 C and IREF 119.32 uA, a crossing of supply and temperature that the corners leave out; the deck prints a Vbe there to show the temperature reached the models (design review R20) | at most 1.32 | 1.32 | V | tt | 1.32 | 1.32 | met on the schematic |
+| largest terminal pair of any sg13_lv device of the macro with EN low at this corner's supplies (design review R33) | at most 1.32 | 1.32 | V | ff_cold | 1.2 | 1.32 | met on the schematic |
+| most reversed emitter-base junction of any npn13G2 of the macro with EN low (design review R33) | at most 1.6 | 1.0997 | V | ff_cold | 0.8996 | 1.0997 | met on the schematic |
+| as pd_lv_rule, with VCC up and VDD12, EN and every logic pin at 0 V (design review R34) | at most 1.32 | 1.32 | V | ff_cold | 1.2 | 1.32 | met on the schematic |
+| as pd_eb_reverse, with VCC up and VDD12 at 0 V (design review R34) | at most 1.6 | 1.0997 | V | ff_cold | 0.8996 | 1.0997 | met on the schematic |
+| as pd_lv_rule, with VDD12 and EN up and VCC at 0 V, IREF still flowing | at most 1.32 | 1.32 | V | ff_cold | 1.1598 | 1.32 | met on the schematic |
+| as pd_eb_reverse, with VDD12 and EN up and VCC at 0 V | at most 1.6 | 0.27786 | V | ss_hot | 0.15905 | 0.27786 | met on the schematic |
+| largest terminal pair of any sg13_lv device over a transient at VCC 2.7 V in which VDD12 falls from its level to 0 V, rises to 1.32 V at 2.6 V/us, holds and falls back to 0 V, EN tied to VDD12 (design review R34) | at most 1.32 | 1.4093 | V | ss_hot | 1.32 | 1.4093 | missed on the schematic |
+| as ramp_lv_rule_2v7, at VCC 3.3 V (design review R34) | at most 1.32 | 1.7208 | V | ff_cold | 1.4149 | 1.7208 | missed on the schematic |
+| highest VBN_I or VBN_Q over the VDD12 ramp of ramp_lv_rule_2v7 from its first fall on, less its value at the top of the ramp (design review R34) | at most 0.1 | 0.077245 | V | ss_cold | 0.050771 | 0.077245 | met on the schematic |
+| as ramp_vbn_2v7, at VCC 3.3 V (design review R34) | at most 0.1 | 0.077052 | V | ss_cold | 0.052936 | 0.077052 | met on the schematic |
+| EN at which the bias's enable detector switches, VDD12 held: above the 0.62 V under which the VBN replicas starve, below VDD12's least 1.08 V by 0.13 V (design review R34) | at least 0.65, at most 0.95 | 0.67308 | V | ff_cold | 0.67308 | 0.89275 | met on the schematic |
+| largest move of the IREF pin as EN sweeps from 0 to VDD12, from its on-state voltage | at most 50 | 5.325 | mV | ff_cold | 3.4011 | 5.325 | met on the schematic |
 | VBC at the crossing of lv_rule_crossing (design review R20) | at most 1.28 | 1.2679 | V | ss_cold | 1.0574 | 1.2679 | met on the schematic |
-| as dac_headroom, at the crossing of lv_rule_crossing (design review R20) | at most 0.25 | 0.23611 | % | ff_cold | 0.16111 | 0.23611 | met on the schematic |
-| I DAC full scale (code 63, GT = 31) moved by VDD12 from 1.08 to 1.32 V (design review R21, R28) | at most 1 | 0.86478 | % | tt | 0.86478 | 0.86478 | met on the schematic |
-| I DAC full scale (code 63, GT = 31) moved by VCC from 2.7 to 3.3 V (design review R21, R29) | at most 1 | 0.91826 | % | tt | 0.91826 | 0.91826 | met on the schematic |
-| VDD12's current from a transient, static codes, in the candidates of supply_current (design review R21) | at most 0.2 | 7.5045e-06 | mA | tt | 7.5045e-06 | 7.5045e-06 | met on the schematic |
-| gain of the model built from block simulations minus the transistors', states p = 16 and 48, worst of 24, 26 and 28 GHz (design review R16) | at least -0.5, at most 0.5 | -0.049479 | dB | ss_hot | -0.049479 | -0.029202 | met on the schematic |
-| phase against the reference state, model built from block simulations minus the transistors', states p = 16 and 48, worst of 24, 26 and 28 GHz: within half a phase step (design review R16) | at least -1.4, at most 1.4 | 1.3486 | deg | ss_hot | 0.81798 | 1.3486 | met on the schematic |
-| highest base-collector forward bias of any npn13G2 meant to stay forward-active, codes 0, 32, 63 and both signs. In the kit's model one Nx=1 device at 0.5 mA loses 1% of its collector current, and gains 10% of base current, at Vbc 0.64 V at ss_hot and 0.72 V at tt (hbt_vbc bench, signoff sim at tt and ss_hot outside CI on commit d5d0385); 0.4 V keeps the junction's injection some three decades under that at 85 C, and still admits the input pairs' +0.2 V when cold | at most 0.4 | 0.27108 | V | ss_hot | 0.0076886 | 0.27108 | met on the schematic |
-| least real part of the differential output impedance at RFOUT, 1 to 200 GHz, reference state, input on the 100 ohm source | at least 0 | 36.211 | ohm | ff_cold | 36.211 | 49.343 | met on the schematic |
-| least Edwards-Sinsky mu of the macro as a two-port, 1 to 100 GHz, reference state; the bench also prints Rollett K and \|Delta\| and checks its method on a resistive divider | at least 1 | 2.1328 |  | ff_cold | 2.1328 | 2.9393 | met on the schematic |
-| recorded for the datasheet: least input return loss against 100 ohm, 24 to 28 GHz, with the next stage on RFOUT; about 1.7 dB by the level plan | no limit | 1.62 | dB | tt | 1.5632 | 1.6639 | measured on the schematic (stretch) |
-| recorded for the datasheet: least output return loss against 100 ohm, 24 to 28 GHz, input on the 100 ohm source | no limit | 9.9927 | dB | tt | 6.8402 | 14.744 | measured on the schematic (stretch) |
-| recorded for the datasheet: noise figure at 26 GHz in the reference state, an estimate from .noise with the next stage's own noise counted in | no limit | 20.398 | dB | tt | 18.629 | 21.903 | measured on the schematic (stretch) |
-| recorded for the datasheet: output 1 dB compression point at 26 GHz against 100 ohm, reference state, from three transient drive levels | no limit | -1.1802 | dBm | tt | -1.1802 | -1.1802 | measured on the schematic (stretch) |
-| recorded for the datasheet: input third-order intercept from two tones at 25.5 and 26.5 GHz, -15 dBm each, the lower of the two products | no limit | 4.1797 | dBm | tt | 4.1797 | 4.1797 | measured on the schematic (stretch) |
+| as dac_headroom, at the crossing of lv_rule_crossing (design review R20) | at most 0.25 | 0.25678 | % | ff_cold | 0.17277 | 0.25678 | missed on the schematic |
+| I DAC full scale (code 63, GT = 31) moved by VDD12 from 1.08 to 1.32 V (design review R21, R28) | at most 1 | 0.63626 | % | tt | 0.63626 | 0.63626 | met on the schematic |
+| I DAC full scale (code 63, GT = 31) moved by VCC from 2.7 to 3.3 V (design review R21, R29) | at most 1 | 0.043219 | % | tt | 0.043219 | 0.043219 | met on the schematic |
+| VDD12's current from a transient, static codes, in the candidates of supply_current (design review R21) | at most 0.2 | 7.5022e-06 | mA | tt | 7.5022e-06 | 7.5022e-06 | met on the schematic |
+| gain of the model built from block simulations minus the transistors', states p = 16 and 48, worst of 24, 26 and 28 GHz (design review R16) | at least -0.5, at most 0.5 | -0.050067 | dB | ss_hot | -0.050067 | -0.026716 | met on the schematic |
+| phase against the reference state, model built from block simulations minus the transistors', states p = 16 and 48, worst of 24, 26 and 28 GHz: within half a phase step (design review R16) | at least -1.4, at most 1.4 | 1.3039 | deg | ss_hot | 0.73201 | 1.3039 | met on the schematic |
+| highest base-collector forward bias of any npn13G2 meant to stay forward-active, codes 0, 32, 63 and both signs. In the kit's model one Nx=1 device at 0.5 mA loses 1% of its collector current, and gains 10% of base current, at Vbc 0.64 V at ss_hot and 0.72 V at tt (hbt_vbc bench, signoff sim at tt and ss_hot outside CI on commit d5d0385); 0.4 V keeps the junction's injection some three decades under that at 85 C, and still admits the input pairs' +0.2 V when cold | at most 0.4 | 0.35472 | V | ss_hot | 0.021848 | 0.35472 | met on the schematic |
+| least real part of the differential output impedance at RFOUT, 1 to 200 GHz, reference state, input on the 100 ohm source | at least 0 | 36.206 | ohm | ff_cold | 36.206 | 49.336 | met on the schematic |
+| least Edwards-Sinsky mu of the macro as a two-port, 1 to 100 GHz, reference state; the bench also prints Rollett K and \|Delta\| and checks its method on a resistive divider | at least 1 | 2.1326 |  | ff_cold | 2.1326 | 2.9388 | met on the schematic |
+| recorded for the datasheet: least input return loss against 100 ohm, 24 to 28 GHz, with the next stage on RFOUT; about 1.7 dB by the level plan | no limit | 1.6202 | dB | tt | 1.5634 | 1.6641 | measured on the schematic (stretch) |
+| recorded for the datasheet: least output return loss against 100 ohm, 24 to 28 GHz, input on the 100 ohm source | no limit | 9.9911 | dB | tt | 6.8394 | 14.74 | measured on the schematic (stretch) |
+| recorded for the datasheet: noise figure at 26 GHz in the reference state, an estimate from .noise with the next stage's own noise counted in | no limit | 20.528 | dB | tt | 18.799 | 21.995 | measured on the schematic (stretch) |
+| recorded for the datasheet: output 1 dB compression point at 26 GHz against 100 ohm, reference state, from three transient drive levels | no limit | -1.8474 | dBm | tt | -1.8474 | -1.8474 | measured on the schematic (stretch) |
+| recorded for the datasheet: input third-order intercept from two tones at 25.5 and 26.5 GHz, -15 dBm each, the lower of the two products | no limit | 4.3871 | dBm | tt | 4.3871 | 4.3871 | measured on the schematic (stretch) |
 | recorded for the datasheet: time from a code change (p = 0 to 32) until the output stays within 1 deg and 0.1 dB of the new state, in a run that ends 2.3 ns after the change; the bench prints gain_settled_in_run = 0 where the gain had not settled by then | no limit | 2276.9 | ps | tt | 2276.9 | 2276.9 | measured on the schematic (stretch) |
 
-Of the 19.8 mA supply current at tt, VDD12 draws 7.5 nA static (idd bench, same run).
+Of the 19.0 mA supply current at tt, VDD12 draws 7.5 nA static (idd bench, same run).
 
 ## Port figures
 
-These come from the ports, noise, p1db and iip3 benches of the same CI run (commit 81807d6,
+These come from the ports, noise, p1db and iip3 benches of the same CI run (commit e8a06eb,
 extracted vm_slice, other blocks as schematics), in the reference state.
 
 | Figure | tt | Four corners | Unit | Condition |
 |---|---|---|---|---|
 | Input return loss | 1.62 | 1.56 to 1.66 | dB | least over 24 to 28 GHz, against 100 ohm, next stage on RFOUT |
 | Output return loss | 9.99 | 6.84 to 14.7 | dB | least over 24 to 28 GHz, against 100 ohm, input on the 100 ohm source |
-| Noise figure | 20.4 | 18.6 to 21.9 | dB | 26 GHz, an estimate from .noise that counts the next stage's own noise, source at 290 K |
-| Output P1dB | -1.2 | tt only | dBm | 26 GHz, against 100 ohm, from three transient drive levels |
-| IIP3 | +4.2 | tt only | dBm | two tones at 25.5 and 26.5 GHz, -15 dBm each, the lower of the two products |
+| Noise figure | 20.5 | 18.8 to 22.0 | dB | 26 GHz, an estimate from .noise that counts the next stage's own noise, source at 290 K |
+| Output P1dB | -1.8 | tt only | dBm | 26 GHz, against 100 ohm, from three transient drive levels |
+| IIP3 | +4.4 | tt only | dBm | two tones at 25.5 and 26.5 GHz, -15 dBm each, the lower of the two products |
 
 The input return loss and the noise figure are set by the level plan, not by a fault. The network
 terminates the input in far less than 100 ohm, so that each input pair sees at most 26 mV peak at
@@ -364,8 +376,8 @@ states.*
 
 Every item below is listed in signoff/pending, which CI prints.
 
-- The mean GT step is 0.107 dB (ss_cold) to 0.119 dB (ff_cold), over the project's 0.11 dB, with
-  GT's span up at least 1.62 dB at every corner. The units are now one device and the largest step
+- The mean GT step is 0.112 dB (ss_cold) to 0.124 dB (ff_cold), over the project's 0.11 dB, with
+  GT's span up at least 1.69 dB at every corner (CI run of commit e8a06eb). The units are now one device and the largest step
   is at most 1.08 times the mean, but the span spreads over the corners by 10 %, three times the
   window that both aims together allow. The row stands with its three recorded attempts.
 - AM-PM over the amplitude states misses the project's 4 deg target at ss_hot (-7.14 deg at
@@ -375,21 +387,20 @@ Every item below is listed in signoff/pending, which CI prints.
   code 8 to 14 is -7.99 deg (ff_hot_lv) and -7.98 deg (ssdev_bcspass), just short of -8 deg. TAIL
   reaches 0.959 V at 3.3 V, 85 C with typical devices, over its 0.95 V window, and the full scale
   moves 1.05 to 1.27 % over one supply at the two slow, cold crossed corners.
-- The macro draws 19.8 mA at tt against its design budget of 19.6 mA. The specification's 24 mA
-  is met.
 - While VDD12 rises with EN tied to it, the first PMOS cascodes of the bias stand up to 1.49 V
-  (tt) and 1.73 V (ff_cold) at VCC 3.3 V for a few tens of nanoseconds as the reference starts,
-  over the 1.32 V rating of the lv devices (supplies bench; three recorded attempts). The same
+  (tt) and 1.72 V (ff_cold) at VCC 3.3 V for a few tens of nanoseconds as the reference starts,
+  over the 1.32 V rating of the lv devices (supplies bench, CI run of commit e8a06eb; four
+  recorded attempts). The same
   start-up follows every rising edge of EN, so it is open for the power-down mode as a whole.
 - While the reference starts, the IREF pin rises by 53 to 69 mV and VBC by up to 0.14 V for a few
-  tens of nanoseconds (supplies bench, outside CI); a reference shared by several channels sees
-  that kick.
-- The DAC's droop at 3.3 V and 85 C with fast devices is 0.26 % against the project's 0.25 %,
-  now that VB_IN no longer follows VCC.
+  tens of nanoseconds (the supplies bench's waveforms in the CI run of commit e8a06eb, read outside
+  CI); a reference shared by several channels sees that kick.
+- The DAC's droop at 3.3 V and 85 C with fast devices is 0.257 % against the project's 0.25 %,
+  now that VB_IN no longer follows VCC (CI run of commit e8a06eb).
 - Power-down is half built: with EN low the quads, the sign drivers' loads and the followers still
   draw from VCC, and the standby, sleep and wake figures are not yet given.
 - RMS phase error after trim is within the specification's stretch row of 2 deg on the model at
-  every corner (1.72 deg at ss_hot), but its transistor figure at ss_hot, 2.11 deg, comes from a
+  every corner (1.84 deg at ss_hot in the CI run of commit e8a06eb), but its transistor figure at ss_hot, 2.11 deg, comes from a
   sweep on the bias before commit d5d0385 that has not been run again.
 
 The gain has not been shown to settle within 0.1 dB after a code change (see "Settling after a

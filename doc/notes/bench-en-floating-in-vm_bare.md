@@ -13,4 +13,5 @@ solution depended on the solver's path. The ports deck had the same fault.
 
 **Fix.** The EN source sits inside vm_bare, at VDD12, in both decks. zout at ff_cold then
 converged with its first attempt and met both rows: least real part 36.2 ohm, mu 2.13 (zout bench,
-schematic run outside CI on the work of this change, 1.4 minutes).
+schematic run outside CI on the work of this change, 1.4 minutes; the same figures in the CI run
+of commit e8a06eb).

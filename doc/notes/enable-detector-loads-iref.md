@@ -25,4 +25,5 @@ fault puts the macro in power-down, and at the rules deck's crossing pass (3.3 V
 stepping or by a power-up transient in 10 ns steps within 5 minutes. The planted fault now draws
 the replica two thirds as wide, which a layout slip could as well: VBC rises to about 1.34 V at
 ss_hot, the detector stays on, and the same row, vbc_limit, is the one that must fail. The rules
-deck's last resort for an operating point is now a power-up over 1 us.
+deck's last resort for an operating point is now a power-up over 1 us. In the CI run of commit
+e8a06eb the fault was caught: vbc_limit failed at ss_hot and ss_cold.
