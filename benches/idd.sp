@@ -32,6 +32,11 @@ set num_threads=1
 * take the current from a transient
 * A failed operating point falls back to a transient one without a word, so no figure here comes
 * from .op.
+* save only what is read: the supplies' currents and the codes on the pins
+foreach k 1 2 3 4 5 6
+  save vc{$k}#branch vl{$k}#branch
+  save x{$k}.si_code x{$k}.sq_code x{$k}.ci_code x{$k}.cq_code x{$k}.qt_code x{$k}.gt_code
+end
 tran 2p 0.4n
 let imax = 0
 let i12max = 0

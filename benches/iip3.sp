@@ -25,6 +25,7 @@ foreach c si sq ci cq
 end
 
 * tones and third-order products over 0.4 to 2.4 ns
+save outp outn
 tran 1p 2.4n 0.4n 1p
 linearize v(outp) v(outn)
 let vd = v(outp) - v(outn)

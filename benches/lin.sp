@@ -36,6 +36,7 @@ end
 * take the fundamental over 0.25 to 0.75 ns, 13 whole periods
 * 0.5 ps steps: 1 ps moved the job bench's gains by under 0.02 dB against 0.5 ps
 * Starting at 0.25 ns rather than 0.5 ns moved the gains at tt by about 0.0001 dB.
+save outp0 outn0 outp16 outn16
 tran 0.5p 0.75n 0.25n 0.5p
 linearize v(outp0) v(outn0) v(outp16) v(outn16)
 let w = 2*pi*26e9

@@ -20,6 +20,7 @@ foreach c si sq ci cq
   let code = v(x0.{$c}_code)
   echo "code_{$c} = $&code"
 end
+save outp outn
 tran 0.5p 1.7n
 let vd = v(outp) - v(outn)
 meas tran pp_early pp vd from=0.1n to=0.6n
