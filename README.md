@@ -15,12 +15,12 @@ holds the DAC cascodes' gate, and a cascoded PMOS mirror from VCC feeds the DAC 
 DAC's full scale follows neither supply. The datasheet, [`doc/datasheet.md`](doc/datasheet.md), is
 the user guide.
 
-**Status of this commit.** The CI run of commit e8a06eb, which completed the first half of the
-power-down mode (EN and the bias cut), passed: `signoff/noon_vector.toml` ended in SIGNOFF OPEN
-with its spec check at 56 of 60 items and its three faults caught, and `signoff/vm_slice.toml` in
-SIGNOFF PASS. The four open rows are the project's gt_step, ramp_lv_rule_2v7, ramp_lv_rule_3v3
-and dac_headroom_crossing, each in `signoff/pending` with its figures. The tables below are from
-that run.
+**Status of this commit.** The CI runs of commit e8a06eb, which completed the first half of the
+power-down mode (EN and the bias cut), and of commit 6d77be8 after it both passed:
+`signoff/noon_vector.toml` ended in SIGNOFF OPEN with its spec check at 56 of 60 items and its
+three faults caught, and `signoff/vm_slice.toml` in SIGNOFF PASS. The four open rows are the project's gt_step, ramp_lv_rule_2v7, ramp_lv_rule_3v3
+and dac_headroom_crossing, each in `signoff/pending` with its figures. Both runs printed the same
+sign-off table, the one below.
 
 **Sign-off.** The project needs the sign-off tool `signoff` (on PATH here; read `signoff help`). CI
 runs `signoff run` on each configuration in `signoff/`. Only a last line of **SIGNOFF PASS** is signed
@@ -164,43 +164,45 @@ The drawn core alone, `signoff/vm_slice.toml` (zero DRC errors, LVS match, extra
 
 | configuration | verdict | minutes |
 |---|---|---|
-| `signoff/noon_vector.toml` | SIGNOFF OPEN noon_vector | 71 (its spec check 3728 s, its faults 539 s) |
+| `signoff/noon_vector.toml` | SIGNOFF OPEN noon_vector | 57 (its spec check 2952 s, its faults 471 s) |
 | `signoff/vm_slice.toml` | SIGNOFF PASS vm_slice | under 1 |
 
-The whole CI run (installs, drawing the core, `make test` with 160 tests passed, both `signoff
-run`s) took 72 minutes on 8 cores with nothing else running. Each bench's minutes in that run,
-from its run folders' file times (`python3 tools/bench_minutes.py build/signoff/noon_vector`), are
-wall minutes on the loaded machine:
+The minutes are those of the CI run of commit 6d77be8, which followed and differs only in that the
+lin, idd, iip3 and stab decks save just the vectors they read: it printed the same sign-off table,
+and the whole run (installs, drawing the core, `make test` with 160 tests passed, both `signoff
+run`s) took 58 minutes on 8 cores with nothing else running; that of commit e8a06eb took 72. Each
+bench's minutes in the run of commit 6d77be8, from its run folders' file times (`python3
+tools/bench_minutes.py build/signoff/noon_vector`), are wall minutes on the loaded machine:
 
 | bench | runs | longest run (min) | sum of runs (min) |
 |---|---|---|---|
-| ac | 4 | 2.7 | 9.3 |
+| ac | 4 | 2.3 | 7.9 |
 | enable | 4 | 0.2 | 0.4 |
-| flow | 1 | 8.5 | 8.5 |
-| gtrange | 4 | 5.5 | 17.8 |
-| headroom | 4 | 1.5 | 2.9 |
-| idd | 1 | 4.7 | 4.7 |
-| iip3 | 1 | 1.9 | 1.9 |
-| job | 4 | 32.7 | 124.2 |
-| lin | 4 | 4.1 | 14.5 |
-| logic | 1 | 0.8 | 0.8 |
-| model | 14 | 15.5 | 169.2 |
-| noise | 4 | 0.5 | 1.5 |
+| flow | 1 | 4.9 | 4.9 |
+| gtrange | 4 | 3.7 | 11.9 |
+| headroom | 4 | 1.1 | 2.2 |
+| idd | 1 | 4.1 | 4.1 |
+| iip3 | 1 | 1.8 | 1.8 |
+| job | 4 | 26.1 | 97.7 |
+| lin | 4 | 3.3 | 11.4 |
+| logic | 1 | 0.6 | 0.6 |
+| model | 14 | 12.8 | 134.8 |
+| noise | 4 | 0.4 | 1.4 |
 | p1db | 1 | 1.7 | 1.7 |
-| ports | 4 | 0.3 | 1.1 |
-| qtrange | 4 | 2.1 | 6.2 |
-| rules | 4 | 2.9 | 9.9 |
-| settle | 1 | 1.7 | 1.7 |
-| stab | 4 | 2.5 | 9.4 |
-| supplies | 4 | 2.7 | 9.8 |
-| trim | 10 | 7.4 | 38.7 |
-| zout | 2 | 1.1 | 2.0 |
+| ports | 4 | 0.4 | 1.2 |
+| qtrange | 4 | 1.4 | 4.6 |
+| rules | 4 | 1.9 | 6.4 |
+| settle | 1 | 1.6 | 1.6 |
+| stab | 4 | 1.8 | 6.5 |
+| supplies | 4 | 2.0 | 7.5 |
+| trim | 10 | 4.4 | 26.4 |
+| zout | 2 | 1.0 | 1.7 |
 
-Their sum, about 436 run-minutes, is well over the 184 of the CI run of commit 81807d6 (ci-time in
-`signoff/pending`). The job bench is the longest: the encoder runs at its 250 MHz clock, so each of
+Their sum, about 337 run-minutes (about 436 in the run of commit e8a06eb), is well over the 184 of
+the CI run of commit 81807d6 (ci-time in `signoff/pending`). The job bench is the longest: the encoder runs at its 250 MHz clock, so each of
 its nine states takes a 4 ns window and the transient is 36.4 ns, at 1 ps steps (2 ps was no
-faster). Its longest run, 32.7 minutes, passed the default 30-minute time-out, so the configuration
-sets patience = 2. On its first 8.4 ns at tt, the circuit of this commit took the same 8539 time
+faster). Its longest run, 32.7 minutes in the run of commit e8a06eb, passed the default 30-minute
+time-out, so the configuration sets patience = 2. On its first 8.4 ns at tt, the circuit of this commit took the same 8539 time
 points as that of commit 81807d6 but 27 % more Newton iterations (33234 against 26209; 395 against
 307 s, the two runs side by side outside CI, `rusage all`). The model bench runs its block
 simulations and three sessions of the macro at once, so one of its runs keeps up to four cores
