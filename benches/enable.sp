@@ -17,16 +17,12 @@ set num_threads=1
 op
 let ir = v(iref)
 let h = v(vbc)/2
-let vn = v(vbn_i)
 set irun = $&ir
 set half = $&h
-set vbnon = $&vn
 dc ven 0 $&envdd12 0.005
 meas dc en_trip_v when v(xb.run)=$half
 let irmove = abs(v(iref) - $irun)
 let irmax = vecmax(irmove)*1000
 echo "iref_move_mv = $&irmax"
-let vbnmax = vecmax(v(vbn_i)) - $vbnon
-echo "vbn_over_on_v = $&vbnmax"
 .endc
 .end

@@ -58,11 +58,6 @@ foreach pass 0 1
     if $pass = 1
       option temp=85
     end
-    * Where gmin and source stepping fail, the last resort is a power-up: every source ramps
-    * from 0 over 1 us and holds for 1 us, in 10 ns steps. The default, 10 us in 100 ns steps
-    * with the sources at their values, ran past 30 minutes at ss_hot with the IREF diode's
-    * replica too narrow.
-    optran 1 1 1 10n 2u 1u
     op
     let vce = unitvec(17)
     let lv = unitvec(44)

@@ -13,8 +13,6 @@ x0 vcc vdd12 sp sn outp outn vm_dut si=0 sq=0 ci=63 cq=0
 
 .control
 set num_threads=1
-* where gmin and source stepping fail, a power-up: every source ramps from 0 over 1 us, then holds
-optran 1 1 1 10n 2u 1u
 setplot const
 let v12_nom = 0
 let vcc_nom = 0

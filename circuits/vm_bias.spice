@@ -16,7 +16,7 @@ xmin nref nref VSS VSS sg13_lv_nmos w=12.8u l=1u ng=4
 * an operating point at ss_hot did not converge.
 xrbc IREF VBC VSS rppd w=1u l=7.7u
 * 36 um: VBC is kicked up when the reference starts, with the IREF pin; at ss_cold the kick falls
-* from 0.14 V with 18 um to 0.11 V (supplies bench)
+* from 0.14 V with 18 um to 0.11 V (supplies bench, outside CI)
 xcbc VBC VSS cap_cmim w=36u l=36u
 
 * PMOS reference
@@ -58,7 +58,8 @@ xqst pcr VBC es VSS npn13G2 Nx=1 selft=0
 xmss es run ec VSS sg13_lv_nmos w=1u l=0.13u
 * ec's PD level: a third of VCC, so the second cascodes and the devices above them split VCC in
 * PD. Its gate is run, so it holds ec whenever the detector cuts, also with EN high and VDD12 low;
-* in operation run is VBC, at or above the tap but at ff_cold, where it sits 0.1 V under it.
+* in operation run is VBC, above the tap but at ff_cold, where it sits 0.07 V under it, far from a
+* threshold (enable bench's operating point).
 xmpe ec run third third sg13_lv_pmos w=0.5u l=1u
 
 * VCC in thirds
@@ -109,7 +110,8 @@ xmvi VBN_I dn VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xmvq VBN_Q dn VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 * The slices' tails, the DAC's drains and source nodes behind them: in PD their unit sources and
 * input pairs are off, and these hold them at VSS, so no node there is left to leakage. Off in
-* operation, each adds about 1 fF to its tail and stands TAIL, 0.84 to 0.94 V.
+* operation, each adds a drain of 0.5 um, about 1 fF by estimate, to its tail, and stands TAIL,
+* 0.84 to 0.94 V. How fast they pull in PD is not yet measured.
 xmti TAIL_I dn VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xmtdi TAILD_I dn VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xmtq TAIL_Q dn VSS VSS sg13_lv_nmos w=0.5u l=0.5u

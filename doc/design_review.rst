@@ -202,7 +202,7 @@ the row names.
    * - R33
      - With IREF's mirrors stopped VCC still drew 1.01 mA at 3.3 V, because both Vbe multipliers fed themselves through rppd from VCC. Cut at their foot instead, VB_IN, its tap and vb_low rose to VCC and put 2.0 to 2.8 V on lv drains (TAIL, the sign drivers' lp and ln, the VCAS string's sink).
      - high
-     - A pin EN, VDD12 logic, cuts the bias. VB_IN and vb_low are fed by PMOS mirror outputs, cascoded as the DAC references are, and fall to VSS in power-down; the VCAS string has an npn cascode above its sink on a tap of R1. Every nref mirror is cut in its drain, so IREF keeps its path. In power-down the mirror gates go to VCC, the first cascodes' gate comes from a copy of the reference diodes kept on at a quarter of its current, and the second cascodes' gate from a divider at a third of VCC (doc/notes/pd-pmos-stack-split.md). Four small NMOS hold the slices' tails at VSS in power-down, which left the DAC's nodes to leakage and the operating point unsolved at ss_cold (doc/notes/pd-tails-left-to-leakage.md).
+     - A pin EN, VDD12 logic, cuts the bias. VB_IN and vb_low are fed by PMOS mirror outputs, cascoded as the DAC references are, and fall to VSS in power-down; the VCAS string has an npn cascode above its sink on a tap of R1. Every nref mirror is cut in its drain, so IREF keeps its path. In power-down the mirror gates go to VCC, the first cascodes' gate comes from a copy of the reference diodes kept on at a quarter of its current, and the second cascodes' gate from a divider at a third of VCC (doc/notes/pd-pmos-stack-split.md). Four small NMOS hold the slices' tails at VSS in power-down; without them the DAC's nodes were left to leakage and the operating point went unsolved at ss_cold (doc/notes/pd-tails-left-to-leakage.md).
      - supplies bench at every corner: power-down, VDD12 at 0 V and VCC at 0 V, every lv device and npn13G2 of the macro judged by benches/ratings.py (rows pd_lv_rule, pd_eb_reverse, vdd12_off_lv_rule, vdd12_off_eb_reverse, vcc_off_lv_rule, vcc_off_eb_reverse)
      - CI run of commit e8a06eb (slices extracted, the bias its schematic): in power-down and with VDD12 at 0 V the largest lv pair is 1.2 (tt) to 1.32 V (ff_cold, VDD12 itself), with VCC at 0 V 1.16 to 1.32 V, and the most reversed emitter-base 0.90 to 1.10 V, all met at every corner
    * - R34

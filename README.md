@@ -58,10 +58,12 @@ EN (VDD12 logic, asynchronous) ---> [vm_bias]: high runs the bias, low cuts it
 The encoder's pins are CLK, RST_N, LOAD, PH[6:0] and AMP[3:0] (VDD12 logic, CLK at most 250 MHz).
 
 EN cuts the bias, the first half of a power-down mode. An enable detector powered from the IREF
-pin passes the reference only while EN is above 0.67 to 0.89 V (the enable bench), and EN may be
+pin passes the reference only while EN is above 0.67 to 0.89 V (the enable bench, CI run of commit
+e8a06eb, the bias's schematic alone), and EN may be
 tied to VDD12: the VBN replicas never have to carry the reference's copies with VDD12 too low for
 their switches. While the reference starts, its first PMOS cascodes still stand up to 1.72 V for
-some tens of nanoseconds at VCC 3.3 V, and the IREF pin rises up to about 70 mV (listed in
+some tens of nanoseconds at VCC 3.3 V, and the IREF pin rises up to about 70 mV (supplies bench,
+CI run of commit e8a06eb, extracted slices and the other blocks' schematics; listed in
 `signoff/pending`). Every mirror on IREF is cut in its drain, so IREF keeps flowing, VB_IN and
 vb_low, now fed from the PMOS reference, fall to VSS, and the slices' tails are held at VSS. The quads, the sign
 drivers' loads and the followers still draw in power-down; the second half cuts them. The

@@ -97,9 +97,10 @@ it. The reference state is p = 0, a = 0.
 
 The bias runs only while EN is high and VDD12 is high enough for the DAC references' switch
 replicas. A detector powered from the IREF pin trips between 0.67 V (ff_cold) and 0.89 V
-(ss_hot) of EN, and moves the pin by under 6 mV as EN crosses (enable bench, VDD12 held). EN can
-never be above VDD12, so with EN tied to VDD12 the DAC references stay within 0.08 V of their
-operating level while VDD12 ramps. With VCC up and VDD12 at 0 V the bias is off. When the
+(ss_hot) of EN, and moves the pin by under 6 mV as EN crosses (enable bench, VDD12 held, the
+bias's schematic alone). EN can never be above VDD12, so with EN tied to VDD12 the DAC references
+stay within 0.08 V of their operating level while VDD12 ramps (supplies bench, extracted slices and
+the other blocks' schematics); both in the CI run of commit e8a06eb. With VCC up and VDD12 at 0 V the bias is off. When the
 reference starts, the bias's first PMOS cascodes stand more than their rating for a few tens of
 nanoseconds, and the IREF pin rises by up to about 70 mV for a similar time (see "What is not met
 yet"). In power-down the slices' tails are held at VSS. With EN low every mirror is cut in its drain, so

@@ -11,7 +11,9 @@ source at the top level, on a node named en, while vm_bare passed its own local 
 in each copy EN was connected to nothing. The enable detector's input then had no DC path, so the
 solution depended on the solver's path. The ports deck had the same fault.
 
-**Fix.** The EN source sits inside vm_bare, at VDD12, in both decks. zout at ff_cold then
+**Fix.** The EN source sits inside vm_bare, at VDD12, and vm_bare is one file, benches/bare.sp,
+which both decks include, so the two copies can no longer differ. zout at ff_cold then
 converged with its first attempt and met both rows: least real part 36.2 ohm, mu 2.13 (zout bench,
-schematic run outside CI on the work of this change, 1.4 minutes; the same figures in the CI run
+outside CI on the work of this change, extracted slices and the other blocks' schematics, 1.4
+minutes; the same figures in the CI run
 of commit e8a06eb).

@@ -14,7 +14,7 @@ power-down level was gated by EN, so when the detector cut with EN high nothing 
 
 **Fix.** The second inverter is weak (0.3/1 um PMOS, 0.15/2 um NMOS): over an EN sweep the pin
 moves 3.4 to 5.3 mV and the trip lies at 0.67 V (ff_cold) to 0.89 V (ss_hot) (enable bench, its
-rows en_trip and en_iref_move). ec's power-down level device takes its gate from the detector's
+rows en_trip and en_iref_move; the bias's schematic alone). ec's power-down level device takes its gate from the detector's
 output, and the start-up npn has a switch on the same output, so in power-down it cannot feed the
 reference whatever VBC is. The bias alone with the fault then converges at every EN, in power-down
 with VBC at 1.94 V.
@@ -25,5 +25,7 @@ fault puts the macro in power-down, and at the rules deck's crossing pass (3.3 V
 stepping or by a power-up transient in 10 ns steps within 5 minutes. The planted fault now draws
 the replica two thirds as wide, which a layout slip could as well: VBC rises to about 1.34 V at
 ss_hot, the detector stays on, and the same row, vbc_limit, is the one that must fail. The rules
-deck's last resort for an operating point is now a power-up over 1 us. In the CI run of commit
-e8a06eb the fault was caught: vbc_limit failed at ss_hot and ss_cold.
+deck tried a power-up over 1 us as its last resort for an operating point; with the milder fault
+no operating point needed it (no CI log of commit 6d77be8 shows a transient operating point), so it
+was taken out again. In the CI run of commit e8a06eb the fault was caught: vbc_limit failed at
+ss_hot and ss_cold.

@@ -16,7 +16,8 @@ defined voltage.
 slices at VSS in power-down; in operation they are off and add about 1 fF to each tail. The drawn
 slice is unchanged. The supplies bench's point with VCC at 0 V, where most nodes lie between off
 devices, also puts 10 Gohm from every node to VSS beside its gmin of 0.1 nS. With both, the supplies
-bench converged at ss_cold in 2.4 minutes (outside CI, on the work of this change). Placed at its
+bench converged at ss_cold in 2.4 minutes (outside CI, on the work of this change, extracted slices
+and the other blocks' schematics). Placed at its
 power-down and VDD12-off points as well, the 10 Gohm set the split of a PMOS stack at ff_cold, a
 second cascode 5 mV over 1.32 V, so it stays at the VCC-off point alone. In the CI run of commit
 e8a06eb the supplies bench converged at every corner, 2.7 minutes at most.
