@@ -9,7 +9,7 @@ VDD ?= 2.7
 PRINCIPAL := 0,0 16,0 32,0 48,0 64,0 80,0 96,0 112,0
 RTL := rtl/vm_encoder.sv rtl/vm_encoder_table.svh rtl/tb_codes.sv
 
-.PHONY: all codes typ corners oppoint crossed mc trim card table test signoff layout states flow clean
+.PHONY: all codes typ corners wake oppoint crossed mc trim card table test signoff layout states flow clean
 all: codes
 
 # Static codes for the decks, from an Icarus run of the encoder, and the
@@ -35,6 +35,10 @@ typ: codes $(GDS)
 	signoff sim $(CONFIG) typ --corner tt
 corners: codes $(GDS)
 	signoff sim $(CONFIG) typ --corner tt,ss_cold,ss_hot,ff_cold
+
+# The wake at 26 GHz, tt: gain and phase of the reference state as EN rises from a settled power-down
+wake: codes $(GDS)
+	signoff sim $(CONFIG) wake_rf --corner tt
 
 # The operating points the circuits' comments quote: four corners, and tt at VCC = 2.7 and 3.3 V
 oppoint: codes $(GDS)

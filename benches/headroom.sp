@@ -18,7 +18,7 @@ iiref 0 iref {iref}
 rbp i_p vb_in 2k
 rbn i_n vb_in 2k
 xsi i_p i_n ei_p ei_n edi_p edi_n tail_i taild_i vcc vcc sgn_ip sgn_in ci5 ci4 ci3 ci2 ci1 ci0
-+ vbn_i vbc vqon vcc vdd12 0 vm_slice
++ vbn_i vbc vqon bl_ip bl_in v12low vcc vdd12 0 vm_slice
 
 * step source: V(tail_i) = V(tail_le) + vstep
 vstep tail_i tail_le dc 0
@@ -27,9 +27,9 @@ xlin ei_n tail_le ind_q12 l=40p
 xldip edi_p taild_i ind_q12 l=40p
 xldin edi_n taild_i ind_q12 l=40p
 
-* bias, codes and their read-back
+* bias, codes and their read-back; the Q slice's bleed sinks draw from VCC
 xbias iref en gt4 gt3 gt2 gt1 gt0 si sq vbn_i vbn_q vbc vb_in vqon vcas sgn_ip sgn_in sgn_qp sgn_qn
-+ tail_i taild_i 0 0 vcc vdd12 0 vm_bias
++ tail_i taild_i 0 0 bl_ip bl_in vcc vcc vb_low v12low vcc vdd12 0 vm_bias
 xcodes si sq ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0 codebits si=0 sq=0 ci=63 cq=0
 xtrim qt3 qt2 qt1 qt0 gt4 gt3 gt2 gt1 gt0 trimbits qt=8 gt=31
 xpci ci_code ci5 ci4 ci3 ci2 ci1 ci0 codeprobe

@@ -8,14 +8,16 @@ import sys
 from pathlib import Path
 
 LV_MAX = 1.32        # V, any terminal pair of an sg13_lv device
+IC_ON = 1e-6         # A, collector current above which an npn13G2's Vce is judged
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 NPN = "npn13g2"
+INNER = "qnpn13g2"   # the VBIC device inside the kit's npn13G2 subcircuit
 TOP = "vm_top"
 
-# raw files the rules deck writes, and the prefix of the figures each gives
+# raw files the supplies deck writes, and the prefix of the figures each gives
 RUNS = [("ratings_pd.raw", "pd"), ("ratings_vdd12_off.raw", "vdd12_off"),
-        ("ratings_vcc_off.raw", "vcc_off"), ("ratings_ramp_27.raw", "ramp_27"),
-        ("ratings_ramp_33.raw", "ramp_33")]
+        ("ratings_vcc_off.raw", "vcc_off"), ("ratings_vcc_fall.raw", "vcc_fall"),
+        ("ratings_ramp_27.raw", "ramp_27"), ("ratings_ramp_33.raw", "ramp_33")]
 
 
 class RatingsError(RuntimeError):
@@ -109,11 +111,35 @@ def devices(subckts, top):
     return found
 
 
+def collector(path: str) -> str:
+    """The saved vector of an npn13G2's collector current."""
+    return f"@q.{path}.{INNER}[ic]"
+
+
+def save_list(found) -> list[str]:
+    """Every terminal node of the devices in `found`, then each npn13G2's collector current."""
+    nodes = {n for _, _, terms in found["mos"] for n in terms}
+    nodes |= {n for _, terms in found["npn"] for n in terms}
+    return sorted(nodes - {"0", "gnd"}) + [collector(path) for path, _ in found["npn"]]
+
+
 # ---- raw files ----------------------------------------------------------------------------------
 def read_raw(path: Path) -> dict[str, list[float]]:
-    """Node voltages of an ngspice raw file, binary or ascii, real data."""
+    """Vectors of an ngspice raw file, binary or ascii, real data."""
     if not path.is_file():
         raise RatingsError(f"{path} is missing: the deck did not write it")
+    try:
+        table = parse_raw(path)
+    except (ValueError, IndexError, struct.error) as err:
+        raise RatingsError(f"{path}: garbled ({err})") from err
+    for name, values in table.items():
+        if not all(math.isfinite(v) for v in values):
+            raise RatingsError(f"{path}: {name} holds a value that is not finite")
+    return table
+
+
+def parse_raw(path: Path) -> dict[str, list[float]]:
+    """The header and data of a raw file, read as written."""
     data = path.read_bytes()
     names: list[str] = []
     points = nvars = None
@@ -140,8 +166,8 @@ def read_raw(path: Path) -> dict[str, list[float]]:
         elif key in ("binary", "values"):
             binary = key == "binary"
             break
-    if not names or points is None or len(names) != nvars:
-        raise RatingsError(f"{path}: unreadable header")
+    if not names or not points or len(names) != nvars:
+        raise RatingsError(f"{path}: unreadable header, or no points")
     if binary:
         count = nvars * points
         if len(data) - pos < 8 * count:
@@ -152,15 +178,20 @@ def read_raw(path: Path) -> dict[str, list[float]]:
                 if not re.fullmatch(r"\d+", w)]
         if len(flat) != nvars * points:
             raise RatingsError(f"{path}: {len(flat)} values for {nvars} x {points}")
+    # node voltages under their node's name, device currents under @device[ic]
     table = {}
     for k, name in enumerate(names):
-        table[re.sub(r"^v\((.*)\)$", r"\1", name)] = list(flat[k::nvars])
+        key = re.sub(r"^v\((.*)\)$", r"\1", name)
+        key = re.sub(r"^i\((@.*)\)$", r"\1", key)
+        table[key] = list(flat[k::nvars])
     return table
 
 
 # ---- the figures --------------------------------------------------------------------------------
 def worst(table, found):
-    """Largest lv terminal pair and most reversed emitter-base, over every device and point."""
+    """Largest lv terminal pair, most reversed emitter-base and highest Vce at over 1 uA of
+    collector current, over every device and point. The last is None where the raw file holds no
+    collector currents."""
     points = len(next(iter(table.values())))
 
     def wave(node):
@@ -183,29 +214,77 @@ def worst(table, found):
         value = max(q - p for p, q in zip(wave(b), wave(e)))
         if value > eb[0]:
             eb = (value, path)
-    return lv, eb
+
+    # Vce where the device conducts
+    held = [collector(path) in table for path, _ in found["npn"]]
+    if not any(held):
+        return lv, eb, None
+    if not all(held):
+        missing = next(path for (path, _), there in zip(found["npn"], held) if not there)
+        raise RatingsError(f"{collector(missing)} is not in the raw file")
+    vce = (-math.inf, "")
+    for path, (c, b, e) in found["npn"]:
+        for ic, vc, ve in zip(table[collector(path)], wave(c), wave(e)):
+            if abs(ic) > IC_ON and vc - ve > vce[0]:
+                vce = (vc - ve, path)
+    if vce[0] == -math.inf:
+        raise RatingsError(f"no npn13G2 carries more than {IC_ON * 1e6:g} uA: nothing to judge")
+    return lv, eb, vce
+
+
+def runs_from(names: list[str]) -> list[tuple[str, str]]:
+    """Raw files named on the command line, each ratings_PREFIX.raw, or the supplies deck's."""
+    if not names:
+        return RUNS
+    runs = []
+    for name in names:
+        match = re.fullmatch(r"ratings_(\w+)\.raw", name)
+        if not match:
+            raise RatingsError(f"{name}: a raw file must be named ratings_PREFIX.raw")
+        runs.append((name, match.group(1)))
+    return runs
+
+
+USAGE = """usage: python3 benches/ratings.py INSTANCE [ratings_PREFIX.raw ...]
+       python3 benches/ratings.py --save INSTANCE
+Run in the run folder, or with SIGNOFF_DIR set. The first judges the raw files named, or the
+supplies deck's; the second prints the vectors that a deck must save for them."""
 
 
 def main(argv) -> int:
-    if len(argv) != 2:
-        print("usage: python3 benches/ratings.py INSTANCE (in the run folder, or with SIGNOFF_DIR set)",
-              file=sys.stderr)
+    args = argv[1:]
+    saving = args[:1] == ["--save"]
+    if saving:
+        args = args[1:]
+    if not args or (saving and len(args) != 1):
+        print(USAGE, file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    prefix = argv[1].lower() + "."
+    # progress goes to stderr while the list itself is the output
+    log = sys.stderr if saving else sys.stdout
+    prefix = args[0].lower() + "."
     try:
-        print("ratings: reading the netlist", flush=True)
+        runs = runs_from(args[1:])
+        print("ratings: reading the netlist", file=log, flush=True)
         found = devices(*read_netlist([folder / "run.sp", folder / "cells.spice"]))
         found = {kind: [d for d in items if d[0].startswith(prefix)] for kind, items in found.items()}
         if not found["mos"] or not found["npn"]:
-            raise RatingsError(f"no devices under {argv[1]}")
-        print(f"ratings: {len(found['mos'])} lv devices and {len(found['npn'])} npn13G2 in {argv[1]}",
-              flush=True)
-        for fname, prefix in RUNS:
-            lv, eb = worst(read_raw(folder / fname), found)
+            raise RatingsError(f"no devices under {args[0]}")
+        print(f"ratings: {len(found['mos'])} lv devices and {len(found['npn'])} npn13G2 in {args[0]}",
+              file=log, flush=True)
+        if saving:
+            print(" ".join(save_list(found)))
+            return 0
+        for fname, prefix in runs:
+            lv, eb, vce = worst(read_raw(folder / fname), found)
             print(f"{prefix}_lv_max_v = {lv[0]:.6g}")
             print(f"{prefix}_eb_reverse_max_v = {eb[0]:.6g}")
             print(f"ratings: {prefix}: largest lv pair at {lv[1]}, most reversed emitter-base at {eb[1]}")
+            if vce is None:
+                print(f"ratings: {prefix}: no collector currents saved, Vce not judged")
+                continue
+            print(f"{prefix}_vce_on_max_v = {vce[0]:.6g}")
+            print(f"ratings: {prefix}: highest Vce above {IC_ON * 1e6:g} uA at {vce[1]}")
     except RatingsError as err:
         print(f"ratings: {err}", file=sys.stderr)
         return 1

@@ -59,9 +59,9 @@ foreach pass 0 1
       option temp=85
     end
     op
-    let vce = unitvec(17)
+    let vce = unitvec(19)
     let lv = unitvec(44)
-    let vbc = unitvec(28)
+    let vbc = unitvec(30)
 
       * Vce of each kind of npn, P side
       let vce[0] = v(x0.xtop.xsi.cp) - v(x0.xtop.ei_p)
@@ -79,8 +79,10 @@ foreach pass 0 1
       let vce[12] = v(x0.xtop.xbias.xsdi.up) - v(x0.xtop.xbias.xsdi.lp)
       let vce[13] = v(x0.xtop.xbias.xsdi.un) - v(x0.xtop.xbias.xsdi.ln)
       let vce[14] = v(x0.xtop.xsi.cn) - v(x0.xtop.ei_n)
-      let vce[15] = v(x0.xtop.xbias.vb_low)
+      let vce[15] = v(x0.xtop.vb_low)
       let vce[16] = v(x0.xtop.xbias.pcr) - v(x0.xtop.xbias.ec)
+      let vce[17] = v(x0.xtop.bl_ip) - v(x0.xtop.xbias.ebip)
+      let vce[18] = v(x0.xtop.xout.fsp) - v(x0.xtop.xout.esp)
 
       * nodes that an lv nMOS terminal touches (every lv nMOS bulk is VSS)
       let lv[0] = v(x0.xtop.tail_i)
@@ -161,18 +163,20 @@ foreach pass 0 1
       let vbc[13] = v(x0.xtop.out_p) - v(vcc)
       let vbc[14] = v(x0.xtop.out_n) - v(vcc)
       let vbc[15] = v(x0.xtop.xbias.vbb) - v(x0.xtop.xbias.vbc2)
-      let vbc[16] = v(x0.xtop.xbias.vblb) - v(x0.xtop.xbias.vb_low)
+      let vbc[16] = v(x0.xtop.xbias.vblb) - v(x0.xtop.vb_low)
       let vbc[17] = v(x0.xtop.vcas) - v(x0.xtop.sgn_ip)
       let vbc[18] = v(x0.xtop.vcas) - v(x0.xtop.sgn_in)
       let vbc[19] = v(x0.xtop.vcas) - v(x0.xtop.sgn_qp)
       let vbc[20] = v(x0.xtop.vcas) - v(x0.xtop.sgn_qn)
-      let vbc[21] = v(x0.xtop.xbias.vb_low) - v(x0.xtop.xbias.xsdi.up)
-      let vbc[22] = v(x0.xtop.xbias.vb_low) - v(x0.xtop.xbias.xsdi.un)
-      let vbc[23] = v(x0.xtop.xbias.vb_low) - v(x0.xtop.xbias.xsdq.up)
-      let vbc[24] = v(x0.xtop.xbias.vb_low) - v(x0.xtop.xbias.xsdq.un)
+      let vbc[21] = v(x0.xtop.vb_low) - v(x0.xtop.xbias.xsdi.up)
+      let vbc[22] = v(x0.xtop.vb_low) - v(x0.xtop.xbias.xsdi.un)
+      let vbc[23] = v(x0.xtop.vb_low) - v(x0.xtop.xbias.xsdq.up)
+      let vbc[24] = v(x0.xtop.vb_low) - v(x0.xtop.xbias.xsdq.un)
       let vbc[25] = v(x0.xtop.xbias.xtap) - v(x0.xtop.xbias.pcr)
       let vbc[26] = v(x0.xtop.xbias.xtap) - v(x0.xtop.xbias.pc)
       let vbc[27] = v(x0.xtop.xbias.xtap2) - v(x0.xtop.xbias.qd2)
+      let vbc[28] = v(x0.xtop.vb_low) - v(x0.xtop.bl_ip)
+      let vbc[29] = v(x0.xtop.vb_low) - v(x0.xtop.xout.fsp)
 
 
     * print this code's figures
@@ -187,6 +191,7 @@ foreach pass 0 1
     let bdummy = vecmax(vbc[8,12])
     let bfollow = vecmax(vbc[13,14])
     let bbias = vecmax(vbc[15,16])
+    let bsink = vecmax(vbc[28,29])
     let bref = vecmax(vbc[25,27])
     let bsign = vecmax(vbc[17,24])
     let sdmin = vecmin(lv[9,12])
@@ -205,6 +210,7 @@ foreach pass 0 1
       echo "vbc_follower_c{$tag}_v = $&bfollow"
       echo "vbc_bias_c{$tag}_v = $&bbias"
       echo "vbc_reference_c{$tag}_v = $&bref"
+      echo "vbc_sinks_c{$tag}_v = $&bsink"
       echo "vbc_sign_driver_c{$tag}_v = $&bsign"
       echo "sign_drain_min_c{$tag}_v = $&sdmin"
       echo "sign_drain_max_c{$tag}_v = $&sdmax"

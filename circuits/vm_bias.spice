@@ -1,6 +1,7 @@
 * vm_bias: bias rails and sign drivers from IREF
 .subckt vm_bias IREF EN GT4 GT3 GT2 GT1 GT0 SI SQ VBN_I VBN_Q VBC VB_IN VQON VCAS
-+ SGN_IP SGN_IN SGN_QP SGN_QN TAIL_I TAILD_I TAIL_Q TAILD_Q VCC VDD12 VSS
++ SGN_IP SGN_IN SGN_QP SGN_QN TAIL_I TAILD_I TAIL_Q TAILD_Q BL_IP BL_IN BL_QP BL_QN VB_LOW V12LOW
++ VCC VDD12 VSS
 
 * reference stack
 * IREF enters at the top of a replica of the DAC's output stack: a cascode at the output cascode's
@@ -36,14 +37,25 @@ xmpf er nref VSS VSS sg13_lv_nmos w=6.4u l=1u ng=2
 * so it trips near VBC less a PMOS threshold: 0.67 to 0.89 V of EN (enable bench), above the
 * 0.62 V under which the VBN replica switches starve. run is then VBC, or VSS in PD and at
 * VDD12 = 0 V. Each draws only while EN crosses.
-xmdp dn EN VBC VBC sg13_lv_pmos w=4u l=0.13u
-xmdn dn EN VSS VSS sg13_lv_nmos w=0.15u l=10u
-* second inverter: weak, because VBC feeds it from the IREF pin. While dn crosses it draws a few
+xmdp PD EN VBC VBC sg13_lv_pmos w=4u l=0.13u
+xmdn PD EN VSS VSS sg13_lv_nmos w=0.15u l=10u
+* second inverter: weak, because VBC feeds it from the IREF pin. While PD crosses it draws a few
 * uA, so the pin moves under 6 mV as EN sweeps (enable bench). Drawn at 0.13 um it drew so much
 * that with VBC high (the IREF diode too narrow) the loop through the pin found no operating
-* point. It drives only the gates of xmrr and xmbs, about 5 fF. Each stands at most VBC.
-xmrp run dn VBC VBC sg13_lv_pmos w=0.3u l=1u
-xmrn run dn VSS VSS sg13_lv_nmos w=0.15u l=2u
+* point. It drives only the gates of xmrr, xmss, xmbs and xmpe, about 10 fF. Each stands at most VBC.
+* The PMOS is small for its strength: in triode until PD rises, its gate charge couples PD's edge
+* into run, and at 0.3 x 1 um that lifted run 0.25 V over VBC (wake bench at tt).
+xmrp run PD VBC VBC sg13_lv_pmos w=0.15u l=0.5u
+xmrn run PD VSS VSS sg13_lv_nmos w=0.15u l=2u
+
+* VDD12 detector
+* V12LOW rises to VBC when VDD12 is too low for the DAC's switch drivers, and holds the slices'
+* source nodes at VSS there, where every switch is off. Built as the first enable inverter, with
+* VDD12 for EN, so it is low before the reference starts on a VDD12 ramp: driven from PD, the
+* pull-downs were still on as the reference started and VBN rose 0.100 V over its level against
+* 0.077 V without them (supplies bench at ss_cold).
+xmlp V12LOW VDD12 VBC VBC sg13_lv_pmos w=1u l=0.13u
+xmln V12LOW VDD12 VSS VSS sg13_lv_nmos w=0.15u l=10u
 
 * enable
 * The reference runs only through this cascode, gate on run, which holds the sink's drain 0.45
@@ -61,6 +73,11 @@ xmss es run ec VSS sg13_lv_nmos w=1u l=0.13u
 * in operation run is VBC, above the tap but at ff_cold, where it sits 0.07 V under it, far from a
 * threshold (enable bench's operating point).
 xmpe ec run third third sg13_lv_pmos w=0.5u l=1u
+* twice xcpe on the tap: in PD pc follows VCC and pushes ec, through xmpe, onto the tap, which this
+* holds to a third of the move, where its diodes want it. With the tap alone a VCC ramp at 1 V/us
+* left ec 0.28 V high and a second cascode at 1.53 V (supplies bench at tt). xmpe is off in
+* operation, so ec is free at wake.
+xcth third VSS cap_cmim w=59u l=59u
 
 * VCC in thirds
 * Three equal long diodes, 0.1 to 0.4 uA, on in operation too, so the tap holds only gates and
@@ -102,20 +119,40 @@ xmcq1 pq2 pc pq1 pq1 sg13_lv_pmos w=40u l=1u ng=8
 xmcq2 VBN_Q ec pq2 pq2 sg13_lv_pmos w=15u l=1u ng=3
 
 * unit-source replicas
-* In PD the pull-downs, gate on dn, hold VBN at VSS, also with VDD12 at 0 V, where the replica
+* In PD the pull-downs, gate on PD, hold VBN at VSS, also with VDD12 at 0 V, where the replica
 * switches are off.
 * Small and at L = 0.5 um, so that off in operation each leaks nothing that moves VBN and loads
 * it with under 2 fF; in PD the replica diode's leakage is all it sinks. Off, each stands VBN.
-xmvi VBN_I dn VSS VSS sg13_lv_nmos w=0.5u l=0.5u
-xmvq VBN_Q dn VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xmvi VBN_I PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xmvq VBN_Q PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 * The slices' tails, the DAC's drains and source nodes behind them: in PD their unit sources and
 * input pairs are off, and these hold them at VSS, so no node there is left to leakage. Off in
 * operation, each adds a drain of 0.5 um, about 1 fF by estimate, to its tail, and stands TAIL,
-* 0.84 to 0.94 V. How fast they pull in PD is not yet measured.
-xmti TAIL_I dn VSS VSS sg13_lv_nmos w=0.5u l=0.5u
-xmtdi TAILD_I dn VSS VSS sg13_lv_nmos w=0.5u l=0.5u
-xmtq TAIL_Q dn VSS VSS sg13_lv_nmos w=0.5u l=0.5u
-xmtdq TAILD_Q dn VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+* 0.84 to 0.94 V.
+xmti TAIL_I PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xmtdi TAILD_I PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xmtq TAIL_Q PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xmtdq TAILD_Q PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+
+* quad bleed sinks
+* One npn a pair collector, base on VB_LOW, so each is cut in PD with its base on VSS; off, it
+* stands its collector, at most VCC, within vbc_max. VB_LOW less a Vbe, 0.40 to 0.47 V at every
+* corner, over 820 ohm: about 0.5 mA at any VCC.
+xqbip BL_IP VB_LOW ebip VSS npn13G2 Nx=1 selft=0
+xqbin BL_IN VB_LOW ebin VSS npn13G2 Nx=1 selft=0
+xqbqp BL_QP VB_LOW ebqp VSS npn13G2 Nx=1 selft=0
+xqbqn BL_QN VB_LOW ebqn VSS npn13G2 Nx=1 selft=0
+xrbip ebip VSS VSS rppd w=1u l=2.6u
+xrbin ebin VSS VSS rppd w=1u l=2.6u
+xrbqp ebqp VSS VSS rppd w=1u l=2.6u
+xrbqn ebqn VSS VSS rppd w=1u l=2.6u
+* BL to VCC: in PD no current reaches cp and cn, so each sits on VCC through its bleed resistor with
+* the quads' junctions at zero, and follows it within 10 ns when VCC falls. 98 kohm takes 15 uA of
+* the bleed in operation.
+xrsip BL_IP VCC VSS rppd w=0.5u l=192u
+xrsin BL_IN VCC VSS rppd w=0.5u l=192u
+xrsqp BL_QP VCC VSS rppd w=0.5u l=192u
+xrsqn BL_QN VCC VSS rppd w=0.5u l=192u
 * Each diode has an on-switch replica in series, gate on VDD12, about 2.5 um a unit as the DAC's
 * switches are, so the replica's Vds moves with VDD12 as the unit sources' does and the full scale
 * holds within 0.9 % over VDD12 (headroom bench at tt). 1.85 units wide for 3.29, 4.11 and 4.89 mA
@@ -193,21 +230,21 @@ xmip vbb nref VSS VSS sg13_lv_nmos w=6.4u l=1u ng=2
 xcvb VB_IN VSS cap_cmim w=25u l=25u
 
 * sign drivers' lower cascode rail
-* The VB_IN multiplier scaled by 0.58: vb_low = Vbe (1 + 0.38) + 0.19 V (T/300). On VB_IN the
-* lower cascodes would keep only VCAS - VB_IN of Vce, which vanishes at 2.7 V. From vb_low the
-* steering drains sit 0.40 to 0.47 V up at every corner (rules bench). Qbl sees vb_low itself,
+* The VB_IN multiplier scaled by 0.58: VB_LOW = Vbe (1 + 0.38) + 0.19 V (T/300). On VB_IN the
+* lower cascodes would keep only VCAS - VB_IN of Vce, which vanishes at 2.7 V. From VB_LOW the
+* steering drains sit 0.40 to 0.47 V up at every corner (rules bench). Qbl sees VB_LOW itself,
 * well inside the 1.6 V rule, so it needs no collector diode.
 * feed: 9 units, 150 uA at 27 C, cascoded as the DAC references are
 xmpl pl1 pf VCC VCC sg13_lv_pmos w=45u l=1u ng=9
 xmcl1 pl2 pc pl1 pl1 sg13_lv_pmos w=45u l=1u ng=9
 * second cascode 3/8 as wide, as in the DAC references, so it splits what is left of VCC alike
-xmcl2 vb_low ec pl2 pl2 sg13_lv_pmos w=17u l=1u ng=3
-xqbl vb_low vblb VSS VSS npn13G2 Nx=1 selft=0
-xrla vb_low vblb VSS rppd w=1u l=28.3u
+xmcl2 VB_LOW ec pl2 pl2 sg13_lv_pmos w=17u l=1u ng=3
+xqbl VB_LOW vblb VSS VSS npn13G2 Nx=1 selft=0
+xrla VB_LOW vblb VSS rppd w=1u l=28.3u
 xrlb vblb VSS VSS rppd w=1u l=74.4u
 * Ip = 25 uA, one unit
 xmil vblb nref VSS VSS sg13_lv_nmos w=3.2u l=1u
-xcbl vb_low VSS cap_cmim w=18u l=18u
+xcbl VB_LOW VSS cap_cmim w=18u l=18u
 
 * quad-on and upper cascode rails
 * A 300 uA string from VCC: 0.15 V to VQON, 0.4 V more to VCAS, then an npn diode and an npn
@@ -217,6 +254,8 @@ xrq1 VCC VQON VSS rppd w=4u l=7.7u
 xrq2 VQON VCAS VSS rppd w=2u l=10.3u
 xqd1 VCAS VCAS qd2 VSS npn13G2 Nx=1 selft=0
 xqcut qd2 xtap2 qd3 VSS npn13G2 Nx=1 selft=0
+* qd2 to VCAS: with the string cut in PD qd2 sits on VCAS, and follows it down when VCC falls
+xrsd qd2 VCAS VSS rppd w=0.5u l=192u
 xmqs qd3 nref VSS VSS sg13_lv_nmos w=38.4u l=1u ng=8
 xcqon VQON VSS cap_cmim w=25u l=25u
 xccas VCAS VSS cap_cmim w=18u l=18u
@@ -224,8 +263,8 @@ xccas VCAS VSS cap_cmim w=18u l=18u
 * sign drivers
 * The on side sits at VQON's level, 0.12 to 0.23 V below VCC, and the steered side drops 0.36 V
 * (ff_cold) to 0.59 V (ss_hot) more (oppoint bench).
-xsdi SI SGN_IP SGN_IN VCAS vb_low nref VCC VDD12 VSS vm_sgndrv
-xsdq SQ SGN_QP SGN_QN VCAS vb_low nref VCC VDD12 VSS vm_sgndrv
+xsdi SI SGN_IP SGN_IN VCAS VB_LOW nref VCC VDD12 VSS vm_sgndrv
+xsdq SQ SGN_QP SGN_QN VCAS VB_LOW nref VCC VDD12 VSS vm_sgndrv
 .ends vm_bias
 
 * vm_sgndrv: one sign driver
@@ -244,7 +283,11 @@ xran VCC SGN VSS rppd w=2u l=5.4u
 * upper: base on VCAS, which follows the steered side's level down
 xqup SGP VCAS up VSS npn13G2 Nx=1 selft=0
 xqun SGN VCAS un VSS npn13G2 Nx=1 selft=0
-* lower: base on vb_low, which does not follow VCC
+* shunts across them: in PD up and un sit on the lines at VCC, and follow them down when VCC
+* falls; 98 kohm carries 5 uA of the line's current in operation
+xrsup SGP up VSS rppd w=0.5u l=192u
+xrsun SGN un VSS rppd w=0.5u l=192u
+* lower: base on VB_LOW, which does not follow VCC
 xqlp up VBL lp VSS npn13G2 Nx=1 selft=0
 xqln un VBL ln VSS npn13G2 Nx=1 selft=0
 

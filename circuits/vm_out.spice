@@ -1,5 +1,5 @@
 * vm_out: shared load and emitter followers
-.subckt vm_out OUT_P OUT_N RFOUT_P RFOUT_N VCC VSS
+.subckt vm_out OUT_P OUT_N RFOUT_P RFOUT_N VBL VCC VSS
 
 * load
 * 380 pH resonates about 96 fF on OUT near 26 GHz: both extracted slices' quad collectors and
@@ -20,9 +20,23 @@ xqfna VCC OUT_N RFOUT_N VSS npn13G2 Nx=1
 xqfnb VCC OUT_N RFOUT_N VSS npn13G2 Nx=1
 
 * follower sinks
-* rppd, since RFOUT sits 1.7 to 2.4 V above VSS (no npn above 1.6 V, no lv MOS above 1.32 V).
-* 710 ohm gives 2.9 mA at tt and 2.2 mA at ss_cold, about three times the 0.7 mA peak that the
-* next stage draws at -12 dBm.
-xrep RFOUT_P VSS VSS rppd w=4u l=10.9u
-xren RFOUT_N VSS VSS rppd w=4u l=10.9u
+* Two npn a side, base on VBL (the bias's VB_LOW), so each is cut in PD with its base on VSS and,
+* off, stands at most VCC within vbc_max. VBL less a Vbe, 0.40 to 0.47 V, over 150 ohm: about
+* 2.9 mA a side at any VCC, three times the 0.7 mA peak that the next stage draws at -12 dBm.
+* 200 ohm from RFOUT keeps the collectors above VBL and their Vce under 1.5 V at 3.3 V.
+xrep RFOUT_P fsp VSS rppd w=4u l=2.8u
+xren RFOUT_N fsn VSS rppd w=4u l=2.8u
+xqspa fsp VBL esp VSS npn13G2 Nx=1 selft=0
+xqspb fsp VBL esp VSS npn13G2 Nx=1 selft=0
+xqsna fsn VBL esn VSS npn13G2 Nx=1 selft=0
+xqsnb fsn VBL esn VSS npn13G2 Nx=1 selft=0
+xresp esp VSS VSS rppd w=4u l=1.6u
+xresn esn VSS VSS rppd w=4u l=1.6u
+
+* emitter shunts
+* RFOUT to OUT: in PD no current reaches RFOUT, so it sits on OUT at VCC with the followers'
+* junctions at zero, and when VCC falls it follows within 100 ns (1 pF of the next stage). 98 kohm
+* takes 9 uA in operation.
+xrsp RFOUT_P OUT_P VSS rppd w=0.5u l=192u
+xrsn RFOUT_N OUT_N VSS rppd w=0.5u l=192u
 .ends vm_out

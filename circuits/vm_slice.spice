@@ -1,6 +1,6 @@
 * vm_slice: Gilbert stage with its 6-bit DAC
 .subckt vm_slice IN_P IN_N E_P E_N ED_P ED_N TAIL TAILD OUT_P OUT_N SGN_P SGN_N D5 D4 D3 D2 D1 D0
-+ VBN VBC VQON VCC VDD12 VSS
++ VBN VBC VQON BL_P BL_N PD VCC VDD12 VSS
 
 * input pair
 * Four Nx = 1 instances a side, not m copies, so the kit's 10 % area draw per device averages.
@@ -34,11 +34,12 @@ xq6c OUT_P SGN_N cn VSS npn13G2 Nx=1
 xq6d OUT_P SGN_N cn VSS npn13G2 Nx=1
 
 * quad bleed
-* 4 kohm from each pair collector, 0.41 mA at 2.7 V (cp at 1.65 V) and 0.57 mA at 3.3 V, keeps every
-* on quad device at 0.1 mA or more at code 0, so its fT stays far above the band. A resistor needs no
-* bias pin and adds less capacitance and noise on cp than a source of the same current.
-xrbp cp VSS VSS rppd w=1u l=15u
-xrbn cn VSS VSS rppd w=1u l=15u
+* About 0.5 mA from each pair collector keeps every on quad device at 0.1 mA or more at code 0, so
+* its fT stays far above the band. The sink is the bias's npn at BL, cut in PD, with BL's shunt to
+* VCC; this resistor keeps their capacitance off cp and drops 0.5 V, so the sink's collector sits
+* 0.1 V or more above its base and its Vce stays under 1.5 V at 3.3 V.
+xrbp cp BL_P VSS rppd w=1u l=3.2u
+xrbn cn BL_N VSS rppd w=1u l=3.2u
 
 * replica pair
 * It takes the DAC's complementary current, so the network's load and the supply current do not
@@ -69,6 +70,14 @@ xq10f VCC VQON dcn VSS npn13G2 Nx=1
 xq10g VCC VQON dcn VSS npn13G2 Nx=1
 xq10h VCC VQON dcn VSS npn13G2 Nx=1
 
+* dummy cascode emitter shunts
+* dcp to cp and dcn to cn, 18 kohm: in PD no current reaches either, so each follows its pair
+* collector onto VCC, and down again when VCC falls. In operation the two sit within a Vbe
+* difference, so under 10 uA flows. Tied to VCC, they lifted dcp at code 63, where the dummy pair
+* carries only its keep-alive, and it stood 2.3 V (rules bench at ff_cold).
+xrsdp dcp cp VSS rppd w=0.5u l=36u
+xrsdn dcn cn VSS rppd w=0.5u l=36u
+
 * unit sources
 * A unit is 4 um x 0.5 um, one finger, drawn once for each unit in a common-centroid array:
 * an LSB of 65 uA at tt and 46 uA at ss_cold (IREF is PTAT), VBN 0.50 and 0.53 V. L = 0.5 um for
@@ -79,6 +88,17 @@ xms2 s2 VBN VSS VSS sg13_lv_nmos w=16u l=0.5u ng=4
 xms3 s3 VBN VSS VSS sg13_lv_nmos w=32u l=0.5u ng=8
 xms4 s4 VBN VSS VSS sg13_lv_nmos w=64u l=0.5u ng=16
 xms5 s5 VBN VSS VSS sg13_lv_nmos w=128u l=0.5u ng=32
+
+* source-node pull-downs
+* Gate on PD, which the bias raises while VDD12 is too low for the switch drivers: every switch is
+* then off, and each holds its bit's source node at VSS. Off in operation, each leaks pA onto a node
+* that carries 65 uA or more.
+xmz0 s0 PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xmz1 s1 PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xmz2 s2 PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xmz3 s3 PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xmz4 s4 PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xmz5 s5 PD VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 
 * keep-alive
 * A quarter-width unit, always on, into each cascode source, so an idle TAIL never floats.

@@ -266,6 +266,19 @@ for bit in range(6):
     hwire("Metal4", y + 4.9, a.gate_x, outputs["k"], 0.4)
     label("Metal2", f"s{bit}", 32.5, y + 0.54)
 
+# pull each bit's source node down beside its stack, sources on a VSS spine, gates on one PD line
+PULL_X, SPINE_X = 30.2, 29.6
+for bit in range(6):
+    y = bit * ROW_H - 1.5
+    pull = Mos("nmos", PULL_X, y, 0.5, 0.5, strap=False)
+    hwire("Metal1", y - 0.46, SPINE_X, PULL_X + 0.2, 0.32)
+    rect("Metal1", pull.odd[0] - 0.08, y, 32.65, y + 0.3)
+    vwire("Metal1", 32.5, y, bit * ROW_H + 0.54, 0.3)
+    via(1, pull.gate_x, pull.gate.center().y, True, False)
+vwire("Metal1", SPINE_X, -2.2, 5 * ROW_H - 1.8, 0.4)
+vwire("Metal2", pull.gate_x, -2.2, 5 * ROW_H - 0.4, 0.3)
+label("Metal2", "PD", pull.gate_x, -1.9)
+
 # cascodes: sources on xa and xb, gates joined on VBC
 y = 6 * ROW_H
 ca = Mos("nmos", X_A, y + 1.0, 160, 0.13, 32)
@@ -306,8 +319,9 @@ label("Metal3", "xa", XA_BUS, 4.0)
 label("Metal3", "xb", XB_BUS, 4.0)
 label("Metal2", "VDD12", VDD12_X, 9.0)
 
-# ground: the array's rails, the driver rail and the bleed resistors on one Metal1 loop
+# ground: the array's rails and the driver rail on one Metal1 loop
 hwire("Metal1", -2.0, -2.8, VSS_X + 0.3, 0.4)
+vwire("Metal1", -2.5, -2.2, ROWS * PITCH_Y - 0.3, 0.6)
 label("Metal1", "VSS", 10.0, -2.0)
 
 # ---- HBTs: pair and replica pair, quad, replica cascodes, ABBA in every row
@@ -382,13 +396,33 @@ for net, offset in END.items():
         vias(2, x, TRACK[net], 2, 1)
         vias(3, x, EMITTER[net], 2, 1)
 
-# quad bleed resistors, cp and cn to ground
-for x, net in ((-4.5, "cp"), (-7.0, "cn")):
-    kit_cell("rppd", x, Y_A + 4.6 - 15.28, {"w": 1e-6, "l": 15e-6})
+# quad bleed resistors from cp and cn, feet open downwards as BL_P and BL_N
+for x, net, pin in ((-4.5, "cp", "BL_P"), (-7.0, "cn", "BL_N")):
+    kit_cell("rppd", x, Y_A + 4.6 - 3.48, {"w": 1e-6, "l": 3.2e-6})
     vwire("Metal1", x + 0.5, Y_A + 4.45, TRACK[net] + 0.16, 0.3)
     via(1, x + 0.5, TRACK[net], True, False)
-hwire("Metal1", Y_A + 4.6 - 15.56, -7.0, -2.2, 0.3)
-vwire("Metal1", -2.5, -2.2, Y_A + 4.6 - 15.41, 0.6)
+    foot = Y_A + 4.6 - 3.76
+    rect("Metal1", x + 0.02, foot - 1.2, x + 0.98, foot + 0.15)
+    label("Metal1", pin, x + 0.5, foot - 0.7)
+
+# hang the dummy cascode emitter shunts below the right end of row A
+SHUNT_TOP = 62.5
+SHUNT_X = {"dcp": 112.8, "dcn": 114.2}
+for net, x in SHUNT_X.items():
+    kit_cell("rppd", x - 0.25, SHUNT_TOP - 36.28, {"w": 0.5e-6, "l": 36e-6})
+    stack(x, SHUNT_TOP, 1, 3)
+    # Run each shunt into its replica tie from below: the tie's via pairs leave no room for a third via.
+    vwire("Metal3", x, SHUNT_TOP - 0.2, TRACK[net] - 0.3, 0.4)
+
+# take each shunt's foot left and up to its pair collector, dcn's strap below dcp's
+foot = SHUNT_TOP - 36.56
+FEED = {"dcp": ("cp", 111.6, foot), "dcn": ("cn", 109.8, foot - 0.9)}
+for net, (collector, x, y) in FEED.items():
+    vwire("Metal1", SHUNT_X[net], y - 0.13, foot, 0.26)
+    hwire("Metal1", y, x - 0.16, SHUNT_X[net] + 0.23, 0.26)
+    stack(x, y, 1, 3)
+    vwire("Metal3", x, y - 0.2, TRACK[collector] + 0.2, 0.4)
+    via(2, x, TRACK[collector], False, False)
 
 # ---- write the GDS and the picture
 os.makedirs(os.path.dirname(GDS), exist_ok=True)

@@ -91,8 +91,9 @@ def write(path, entries, words, vvp, osdi, card, model, data, vdd12):
         f".include {card}",
         f".param vdd12={vdd12:g}",
         "",
-        "* supply, source and trim at mid-scale",
+        "* supply, enable, source and trim at mid-scale",
         "vdd12 vdd12 0 {vdd12}",
+        "ven en 0 {vdd12}",
         f"vsp sp 0 sin(0 {VS / 2:g} {TONE:g})",
         f"vsn sn 0 sin(0 {-VS / 2:g} {TONE:g})",
     ]
@@ -136,8 +137,8 @@ def write(path, entries, words, vvp, osdi, card, model, data, vdd12):
     lines += [
         "",
         "* two copies of the model",
-        f"na sp sn outp_a outn_a {pins_a} {trim} vdd12 0 {model}",
-        f"nb sp sn outp_b outn_b {pins_b} {trim} vdd12 0 {model}",
+        f"na sp sn outp_a outn_a {pins_a} {trim} en vdd12 0 {model}",
+        f"nb sp sn outp_b outn_b {pins_b} {trim} en vdd12 0 {model}",
     ]
 
     # Probe copy A's codes and count its pins at mid-supply. The model reads such a pin as 0, so an

@@ -112,8 +112,11 @@ def main_run(a, env, out, err) -> int:
         print(f"model: fit of {k} within {db:.3f} dB, {deg:.2f} deg", file=err, flush=True)
 
     # cards: block knots alone, and the macro's own code curves
-    cards = "" if sample else deck.card("vm_blocks", params.card_params(sh, *params.block_knots(blk, sh)))
-    full = deck.card("vm_macro", params.card_params(sh, *params.curve_knots(tr.curve_i, tr.curve_q, sh)))
+    iso = tr.isolation_db
+    cards = "" if sample else deck.card("vm_blocks",
+                                        params.card_params(sh, *params.block_knots(blk, sh), iso))
+    full = deck.card("vm_macro", params.card_params(sh, *params.curve_knots(tr.curve_i, tr.curve_q, sh),
+                                                    iso))
     (run / "vm_model.mod").write_text(f"* vm_model card: {title}, written by python3 -m model\n"
                                       f"* trim: gt={tr.trim.gt} qt={tr.trim.qt}\n" + full)
 
@@ -180,6 +183,7 @@ def main_run(a, env, out, err) -> int:
         "qt_code": qt,
         "trim_imbalance_db": tr.trim.imbalance_db,
         "model_imbalance_db": model_imb,
+        "pd_isolation_db": iso,
         "sign_blind_part": tr.offset,
         "fit_network_i_deg": sh.residuals["net_i"][1],
         "fit_network_q_deg": sh.residuals["net_q"][1],

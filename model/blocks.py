@@ -38,7 +38,7 @@ def front_deck(path, title, header, netlist, fixture):
     lines += ["vsp sp 0 dc 0 ac 0.5", "vsn sn 0 dc 0 ac 0.5 180",
               "xsrc sp sn rfin_p rfin_n rfsrc",
               "xfront rfin_p rfin_n outi_p outi_n outq_p outq_n " + " ".join(PINS)
-              + " en iref vcc vdd12 0 vm_front",
+              + " en iref vb_low vcc vdd12 0 vm_front",
               "vmip vcc outi_p 0", "vmin vcc outi_n 0", "vmqp vcc outq_p 0", "vmqn vcc outq_n 0"]
     lines += [f"v{p} {p} 0 dc 0" for p in PINS] + [".end"]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -49,8 +49,8 @@ def back_deck(path, title, header, netlist, fixture):
     lines = _head(title, header, netlist, fixture)
     lines += ["vsp sp 0 dc 0", "vsn sn 0 dc 0", "xsrc sp sn rfin_p rfin_n rfsrc",
               "xfront rfin_p rfin_n out_p out_n out_p out_n " + " ".join(PINS)
-              + " en iref vcc vdd12 0 vm_front",
-              "xback out_p out_n rfout_p rfout_n vcc 0 vm_back",
+              + " en iref vb_low vcc vdd12 0 vm_front",
+              "xback out_p out_n rfout_p rfout_n vb_low vcc 0 vm_back",
               "xload rfout_p rfout_n nextstage",
               "iinj out_p out_n dc 0 ac 1"]
     lines += [f"v{p} {p} 0 dc 0" for p in PINS] + [".end"]

@@ -45,10 +45,10 @@ def read_card(path: Path) -> tuple[str, dict]:
 
 
 def pins(code: dict, qt: int, gt: int) -> str:
-    """Pin nodes of one instance: vdd12 for a 1, 0 for a 0."""
+    """Pin nodes of one instance: vdd12 for a 1, 0 for a 0. EN is high unless code["en"] is 0."""
     levels = [code["si"], code["sq"]] + list(bits(code["ci"], PINS_CI).values())
     levels += list(bits(code["cq"], PINS_CQ).values()) + list(bits(qt, PINS_QT).values())
-    levels += list(bits(gt, PINS_GT).values())
+    levels += list(bits(gt, PINS_GT).values()) + [code.get("en", 1)]
     return " ".join("vdd12" if b else "0" for b in levels)
 
 

@@ -4,14 +4,14 @@
 * checks it). Each slice has outputs of its own, so a bench can read each slice's current.
 
 .subckt vm_front RFIN_P RFIN_N OUTI_P OUTI_N OUTQ_P OUTQ_N SI SQ CI5 CI4 CI3 CI2 CI1 CI0
-+ CQ5 CQ4 CQ3 CQ2 CQ1 CQ0 QT3 QT2 QT1 QT0 GT4 GT3 GT2 GT1 GT0 EN IREF VCC VDD12 VSS
++ CQ5 CQ4 CQ3 CQ2 CQ1 CQ0 QT3 QT2 QT1 QT0 GT4 GT3 GT2 GT1 GT0 EN IREF vb_low VCC VDD12 VSS
 
 * quadrature network
 xqap RFIN_P RFIN_N i_p i_n q_p q_n vb_in QT3 QT2 QT1 QT0 VDD12 VSS vm_qap
 
 * I slice
 xsi i_p i_n ei_p ei_n edi_p edi_n tail_i taild_i OUTI_P OUTI_N sgn_ip sgn_in CI5 CI4 CI3 CI2 CI1 CI0
-+ vbn_i vbc vqon VCC VDD12 VSS vm_slice
++ vbn_i vbc vqon bl_ip bl_in v12low VCC VDD12 VSS vm_slice
 xlip ei_p tail_i ind_q12 l=40p
 xlin ei_n tail_i ind_q12 l=40p
 xldip edi_p taild_i ind_q12 l=40p
@@ -19,7 +19,7 @@ xldin edi_n taild_i ind_q12 l=40p
 
 * Q slice
 xsq q_p q_n eq_p eq_n edq_p edq_n tail_q taild_q OUTQ_P OUTQ_N sgn_qp sgn_qn CQ5 CQ4 CQ3 CQ2 CQ1 CQ0
-+ vbn_q vbc vqon VCC VDD12 VSS vm_slice
++ vbn_q vbc vqon bl_qp bl_qn v12low VCC VDD12 VSS vm_slice
 xlqp eq_p tail_q ind_q12 l=40p
 xlqn eq_n tail_q ind_q12 l=40p
 xldqp edq_p taild_q ind_q12 l=40p
@@ -27,7 +27,7 @@ xldqn edq_n taild_q ind_q12 l=40p
 
 * bias and sign drivers
 xbias IREF EN GT4 GT3 GT2 GT1 GT0 SI SQ vbn_i vbn_q vbc vb_in vqon vcas sgn_ip sgn_in sgn_qp sgn_qn
-+ tail_i taild_i tail_q taild_q VCC VDD12 VSS vm_bias
++ tail_i taild_i tail_q taild_q bl_ip bl_in bl_qp bl_qn vb_low v12low VCC VDD12 VSS vm_bias
 
 * wire loads
 cwi_p i_p VSS 6.4f
@@ -54,10 +54,10 @@ cwsq_p sgn_qp VSS 8f
 cwsq_n sgn_qn VSS 8f
 .ends vm_front
 
-.subckt vm_back OUT_P OUT_N RFOUT_P RFOUT_N VCC VSS
+.subckt vm_back OUT_P OUT_N RFOUT_P RFOUT_N vb_low VCC VSS
 
 * load and followers
-xout OUT_P OUT_N RFOUT_P RFOUT_N VCC VSS vm_out
+xout OUT_P OUT_N RFOUT_P RFOUT_N vb_low VCC VSS vm_out
 
 * wire loads
 cwo_p OUT_P VSS 12f

@@ -83,7 +83,7 @@ def curve_knots(curve_i: dict, curve_q: dict, sh: Shapes) -> tuple[dict, dict]:
     return ({c: 2 * curve_i[c] / ci for c in KNOTS}, {c: 2 * curve_q[c] / cq for c in KNOTS})
 
 
-def card_params(sh: Shapes, gi: dict, gq: dict) -> dict:
+def card_params(sh: Shapes, gi: dict, gq: dict, iso_db: float) -> dict:
     p = {"f0": fit.F0}
     for prefix, (num, den) in (("hi", sh.net_i), ("hq", sh.net_q)):
         for n, row in enumerate(num):
@@ -101,4 +101,5 @@ def card_params(sh: Shapes, gi: dict, gq: dict) -> dict:
     p["pb0"], p["pb1"], p["pa1"] = sh.slice_factor
     for k, v in zip(("zb0", "zb1", "zb2", "za1", "za2"), sh.load):
         p[k] = v
+    p["iso_db"] = iso_db
     return p

@@ -4,12 +4,12 @@
 
 module vm_model(inp, inn, outp, outn, si, sq, ci5, ci4, ci3, ci2, ci1, ci0,
                 cq5, cq4, cq3, cq2, cq1, cq0, qt3, qt2, qt1, qt0,
-                gt4, gt3, gt2, gt1, gt0, vdd12, vss);
+                gt4, gt3, gt2, gt1, gt0, en, vdd12, vss);
     input inp, inn, si, sq, ci5, ci4, ci3, ci2, ci1, ci0, cq5, cq4, cq3, cq2, cq1, cq0;
-    input qt3, qt2, qt1, qt0, gt4, gt3, gt2, gt1, gt0, vdd12, vss;
+    input qt3, qt2, qt1, qt0, gt4, gt3, gt2, gt1, gt0, en, vdd12, vss;
     output outp, outn;
     electrical inp, inn, outp, outn, si, sq, ci5, ci4, ci3, ci2, ci1, ci0;
-    electrical cq5, cq4, cq3, cq2, cq1, cq0, qt3, qt2, qt1, qt0, gt4, gt3, gt2, gt1, gt0, vdd12, vss;
+    electrical cq5, cq4, cq3, cq2, cq1, cq0, qt3, qt2, qt1, qt0, gt4, gt3, gt2, gt1, gt0, en, vdd12, vss;
     electrical hi1, hi2, hi3, hiy, hq1, hq2, hq3, hqy, isum, p1, py, z1, z2;
 
     parameter real f0 = 26e9 from (0:inf);
@@ -54,7 +54,10 @@ module vm_model(inp, inn, outp, outn, si, sq, ci5, ci4, ci3, ci2, ci1, ci0,
     // shared load and followers: Z = (zb0 + zb1 s + zb2 s^2)/(1 + za1 s + za2 s^2), ohm
     parameter real zb0 = 0.0, zb1 = 0.0, zb2 = 0.0, za1 = 1.0, za2 = 1.0;
 
-    real w0, vin, th, c, d, e, sgi, sgq;
+    // power-down: isolation at f0, dB, taken as flat over the band
+    parameter real iso_db = 200.0 from [0:inf);
+
+    real w0, vin, th, c, d, e, sgi, sgq, on, vout;
     real gr, gi, mr, mi, kr, ki, ir, ii, qr, qi;
     real b0, b1, b2, b3;
 
@@ -71,9 +74,9 @@ module vm_model(inp, inn, outp, outn, si, sq, ci5, ci4, ci3, ci2, ci1, ci0,
     endfunction
 
     // Vout/(Vs/2) = Z P [sI GI(ci) MI(gt) HI(s,qt) + sQ GQ(cq) MQ(gt) HQ(s,qt)], s normalised
-    // to 2 pi f0. A complex slice gain g = gr + j gi acts as gr v + gi (dv/dt)/w0, exact at f0.
-    // OpenVAF has no Laplace operators, so each filter is ddt on internal nodes held by unit
-    // conductances.
+    // to 2 pi f0, with EN high; 10^(-iso_db/20) with EN low. A complex slice gain g = gr + j gi
+    // acts as gr v + gi (dv/dt)/w0, exact at f0. OpenVAF has no Laplace operators, so each filter
+    // is ddt on internal nodes held by unit conductances.
     analog begin
         w0 = 2*`M_PI*f0;
         vin = V(inp, inn)/2;
@@ -203,7 +206,14 @@ module vm_model(inp, inn, outp, outn, si, sq, ci5, ci4, ci3, ci2, ci1, ci0,
         // load and followers
         I(z1) <+ ddt(V(z1))/w0 - V(z2);
         I(z2) <+ za2*ddt(V(z2))/w0 + za1*V(z2) + V(z1) - V(py);
-        V(outp, vss) <+ 0.5*(zb0*V(z1) + zb1*V(z2) + zb2*(V(py) - za1*V(z2) - V(z1))/za2);
-        V(outn, vss) <+ -0.5*(zb0*V(z1) + zb1*V(z2) + zb2*(V(py) - za1*V(z2) - V(z1))/za2);
+
+        // output, or the isolation in power-down
+        // The filters run on in power-down, so the output returns at once when EN rises; the
+        // macro's own wake is not modelled.
+        on = bit(V(en, vss), th);
+        vout = on*(zb0*V(z1) + zb1*V(z2) + zb2*(V(py) - za1*V(z2) - V(z1))/za2)
+            + (1 - on)*pow(10, -iso_db/20)*vin;
+        V(outp, vss) <+ 0.5*vout;
+        V(outn, vss) <+ -0.5*vout;
     end
 endmodule

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import blocks, deck, fit, params
+from model import blocks, deck, fit, params, transistors
 from model.__main__ import at, worst_signed
 from sweep.figures import FigureError
 
@@ -117,7 +117,7 @@ def test_model_gives_the_macro_curves_back(tmp_path):
     cq = {c: complex(-0.05, 0.3 * c / 63) for c in blocks.KNOTS}
     gi, gq = params.curve_knots(ci, cq, sh)
     osdi = deck.compile_model(tmp_path)
-    cards = deck.card("vm_t", params.card_params(sh, gi, gq))
+    cards = deck.card("vm_t", params.card_params(sh, gi, gq, 200.0))
     states = [dict(si=0, sq=0, ci=63, cq=0), dict(si=1, sq=0, ci=63, cq=0),
               dict(si=0, sq=1, ci=0, cq=63), dict(si=0, sq=0, ci=20, cq=0)]
     inst = [("vm_t", c, 8, 16) for c in states]
@@ -130,3 +130,31 @@ def test_model_gives_the_macro_curves_back(tmp_path):
     # code 20 lies between knots 16 and 24
     expect = ci[16] + (ci[24] - ci[16]) * 4 / 8 + cq[0]
     assert abs(v[3] - expect) < 1e-6
+
+
+def test_power_down_gives_the_card_isolation(tmp_path):
+    """EN low: whatever the codes, the output is the card's isolation, flat over the band and in
+    phase with the source; EN high again gives the macro's curves."""
+    sh = _shapes_unity()
+    ci = {c: complex(0.4 * c / 63, 0.1) for c in blocks.KNOTS}
+    cq = {c: complex(-0.05, 0.3 * c / 63) for c in blocks.KNOTS}
+    osdi = deck.compile_model(tmp_path)
+    cards = deck.card("vm_t", params.card_params(sh, *params.curve_knots(ci, cq, sh), 60.0))
+    states = [dict(si=0, sq=0, ci=63, cq=0, en=0), dict(si=1, sq=1, ci=20, cq=40, en=0),
+              dict(si=0, sq=0, ci=63, cq=0)]
+    inst = [("vm_t", c, 8, 16) for c in states]
+    deck.write(tmp_path / "pd.sp", osdi, cards, inst, (24e9, 28e9, 3))
+    freqs, resp = deck.run(tmp_path / "pd.sp", len(inst))
+    for r in resp[:2]:
+        for v in r:
+            assert abs(v - 0.5e-3) < 1e-9
+    assert abs(resp[2][1] - (ci[63] + cq[0])) < 1e-6
+
+
+def test_isolation_figure_and_its_cap():
+    assert transistors.isolation_db(0.5e-3) == pytest.approx(60.0)
+    assert transistors.isolation_db(-0.5e-3j) == pytest.approx(60.0)
+    assert transistors.isolation_db(0j) == transistors.ISOLATION_MAX_DB
+    assert transistors.isolation_db(1e-19) == transistors.ISOLATION_MAX_DB
+    with pytest.raises(Exception):
+        transistors.isolation_db(complex("nan"))

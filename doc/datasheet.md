@@ -72,7 +72,7 @@ errors, an LVS match and its DAC headroom row met.*
 | AMP[3:0] | input | VDD12 CMOS | amplitude code a |
 | QT[3:0] | input | VDD12 CMOS, static | quadrature trim, wired straight to the network's capacitor bank; mid-scale 8 |
 | GT[4:0] | input | VDD12 CMOS, static | I/Q full-scale trim, wired straight to vm_bias; mid-scale 16 |
-| EN | input | VDD12 CMOS, asynchronous to CLK | high runs the macro; low cuts its bias (power-down, first half: the quads and the followers still draw) |
+| EN | input | VDD12 CMOS, asynchronous to CLK | high runs the macro; low powers it down, keeping the control word, the encoder's registers and the trim |
 
 The figures in this datasheet assume the load that the benches use for the next stage. Each
 RFOUT pin is coupled through 1 pF to the base of an npn13G2 (Nx = 4) of a differential pair with a
@@ -97,19 +97,52 @@ it. The reference state is p = 0, a = 0.
 
 The bias runs only while EN is high and VDD12 is high enough for the DAC references' switch
 replicas. A detector powered from the IREF pin trips between 0.67 V (ff_cold) and 0.89 V
-(ss_hot) of EN, and moves the pin by under 6 mV as EN crosses (enable bench, VDD12 held, the
-bias's schematic alone). EN can never be above VDD12, so with EN tied to VDD12 the DAC references
-stay within 0.08 V of their operating level while VDD12 ramps (supplies bench, extracted slices and
-the other blocks' schematics); both in the CI run of commit e8a06eb. With VCC up and VDD12 at 0 V the bias is off. When the
-reference starts, the bias's first PMOS cascodes stand more than their rating for a few tens of
-nanoseconds, and the IREF pin rises by up to about 70 mV for a similar time (see "What is not met
-yet"). In power-down the slices' tails are held at VSS. With EN low every mirror is cut in its drain, so
-IREF keeps flowing into the reference stack and a reference shared by several channels does not
-move; the 1 uA VCC divider and the 0.8 uA cascode-gate reference stay on. In this release the
-quad bleeds, the sign drivers' loads and the output followers still draw from VCC in power-down
-(about 5 mA); the second half of the power-down mode cuts them and adds the standby, sleep and
-wake figures. The rows on the device ratings in power-down, at one supply and over a VDD12 ramp
-are listed in the electrical characteristics.
+(ss_hot) of EN, and moves the pin by under 6 mV as EN crosses (enable bench, VDD12 held). EN can
+never be above VDD12, so with EN tied to VDD12 the DAC references stay within 0.08 V of their
+operating level while VDD12 ramps (supplies bench). With VCC up and VDD12 at 0 V the macro is
+powered down by construction. You may bring the supplies up in either order, and you may hold EN
+low or tie it to VDD12 while they ramp.
+
+With EN low every current path from VCC is cut:
+
+| Path | Cut by |
+|---|---|
+| PMOS reference and every mirror fed from it (DAC references, VB_IN, VB_LOW, trim) | the detector, in the reference's sink cascode |
+| VQON and VCAS string | its npn cascode, on a tap of VB_IN |
+| sign drivers | their lower cascodes, on VB_LOW |
+| quad bleeds (four, 0.5 mA each) | their npn sinks in the bias, on VB_LOW |
+| follower sinks (2.9 mA a side) | their npn sinks in vm_out, on VB_LOW |
+
+The emitters that power-down leaves without current (cp, cn, the dummy cascodes' emitters, RFOUT,
+the sign drivers' cascode midpoints) are tied to their own base rails or to VCC through rppd, so in
+power-down every one of those junctions sits at zero and follows VCC down when it falls. IREF keeps
+flowing into the reference stack, so a reference shared by several channels does not move.
+
+| Figure (wake bench, EN edges of 1 ns, p = 0, no RF) | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| standby current, VCC plus VDD12, EN low | | 1.9 | 2.1 | uA |
+| sleep: EN falling until the supply current is under 1 % of its on value | | 60 | 86 | ns |
+| wake: EN rising until both DAC full scales are within 1 % of their on values | | over 150 | | ns |
+| IREF pin's largest move over both edges | | 68 | 70 | mV |
+
+The standby figure counts neither the encoder (a few nA of flip-flop leakage in the kit's Liberty)
+nor the 78 to 119 uA that IREF carries into the pin, which keeps flowing. The figures are from runs
+of the wake bench outside CI on the schematic slices; the sleep, wake and IREF figures miss their
+targets of 50 ns, 100 ns and 50 mV (see "What is not met yet").
+
+## Absolute maximum ratings
+
+| Parameter | Max | Unit |
+|---|---|---|
+| VCC | 3.3 | V |
+| VDD12, EN and every logic pin | 1.32 | V |
+| VCC slew, rising or falling, in power-down or in operation | 0.1 | V/us |
+
+VCC must take at least 27 us to fall from 2.7 V (33 us from 3.3 V). In power-down the PMOS stacks'
+midpoints are held by currents under 1 uA, and a faster ramp pushes them past the lv devices'
+1.32 V: at 1 V/us a VB_IN feed mirror stood 1.44 V at ss_hot (supplies bench, outside CI). At
+0.1 V/us no lv pair exceeds 1.32 V and no emitter-base junction is reversed by more than 1.11 V
+(rows vcc_fall_lv_rule and vcc_fall_eb_reverse).
 
 ## Control word and timing
 
@@ -391,15 +424,16 @@ Every item below is listed in signoff/pending, which CI prints.
 - While VDD12 rises with EN tied to it, the first PMOS cascodes of the bias stand up to 1.49 V
   (tt) and 1.72 V (ff_cold) at VCC 3.3 V for a few tens of nanoseconds as the reference starts,
   over the 1.32 V rating of the lv devices (supplies bench, CI run of commit e8a06eb; four
-  recorded attempts). The same
-  start-up follows every rising edge of EN, so it is open for the power-down mode as a whole.
-- While the reference starts, the IREF pin rises by 53 to 69 mV and VBC by up to 0.14 V for a few
-  tens of nanoseconds (the supplies bench's waveforms in the CI run of commit e8a06eb, read outside
-  CI); a reference shared by several channels sees that kick.
+  recorded attempts). The same start-up follows every rising edge of EN (wake bench, 1.70 V at
+  ff_cold), and as EN falls the detector's output is kicked 0.2 to 0.3 V over VBC for under a
+  nanosecond.
+- While the reference starts, the IREF pin rises by 55 to 70 mV for a few tens of nanoseconds; a
+  reference shared by several channels sees that kick.
+- Power-down: the sleep time is 56 to 86 ns against 50 ns, and the DAC full scales are still 1.5
+  to 5.7 % off 150 ns after EN rises, against 1 % at 100 ns. On each EN edge every npn that cuts a
+  current passes through more than 1 uA at a Vce above 1.6 V, the model's vce_max.
 - The DAC's droop at 3.3 V and 85 C with fast devices is 0.257 % against the project's 0.25 %,
   now that VB_IN no longer follows VCC (CI run of commit e8a06eb).
-- Power-down is half built: with EN low the quads, the sign drivers' loads and the followers still
-  draw from VCC, and the standby, sleep and wake figures are not yet given.
 - RMS phase error after trim is within the specification's stretch row of 2 deg on the model at
   every corner (1.84 deg at ss_hot in the CI run of commit e8a06eb), but its transistor figure at ss_hot, 2.11 deg, comes from a
   sweep on the bias before commit d5d0385 that has not been run again.

@@ -25,8 +25,13 @@ With s normalised to 2*pi*26 GHz, the output for an open-circuit source voltage 
 A complex slice gain g acts on its path's voltage v as Re(g) v + Im(g) (dv/dt)/w0, which is exact
 at 26 GHz. The knots at 31/32 and 15/16 keep the DAC's major carries, where mismatch shows. Every
 filter is built from `ddt` and internal nodes held by unit conductances, because OpenVAF has no
-Laplace operators. The code and trim inputs are read as bits against V(vdd12)/2, so the encoder
-can drive the model through d_cosim.
+Laplace operators. The code, trim and EN inputs are read as bits against V(vdd12)/2, so the
+encoder can drive the model through d_cosim.
+
+With EN low the output is the source's open-circuit voltage scaled by the power-down isolation,
+Vout/(Vs/2) = 10^(-iso_db/20), in phase with the source and flat over the band. The filters run on
+while EN is low, so the output is back at once when EN rises. The macro's own wake at RF is not
+modelled. `make wake` measures it on the transistors.
 
 ## Where the parameters come from
 
@@ -46,6 +51,10 @@ At each corner the bench runs three kinds of simulation through `$SIGNOFF_HEADER
    Because each session sources the same deck with the same seed, each draws the same mismatch
    sample. The reference state, run in all three, must agree within 0.01 dB and 0.06 deg, or the
    bench stops.
+   The trim session ends with the reference state at 26 GHz with EN low, which gives iso_db. On
+   nominal devices the balanced macro has no differential path in power-down and its output is
+   rounding noise, so iso_db is capped at 200 dB, the parameter's default. On a mismatch sample it
+   is that sample's own isolation. The power-down operating point takes about a second.
 3. **The model**, twice. The block model takes its knots from the block runs alone. The macro
    model takes its knots from the sessions' curves, divided by the fitted chain Z P H at 26 GHz,
    so that it gives those curves back at mid-scale. This holds each sample's DAC errors and
