@@ -183,7 +183,6 @@ def main_run(a, env, out, err) -> int:
         "qt_code": qt,
         "trim_imbalance_db": tr.trim.imbalance_db,
         "model_imbalance_db": model_imb,
-        "pd_isolation_db": iso,
         "sign_blind_part": tr.offset,
         "fit_network_i_deg": sh.residuals["net_i"][1],
         "fit_network_q_deg": sh.residuals["net_q"][1],

@@ -3,11 +3,9 @@
 from __future__ import annotations
 
 import concurrent.futures
-import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from sweep.figures import gain_db
 from sweep.sample import SweepBench, frequencies
 from trim.ngspice import Session as NgSession
 from trim.ngspice import SimError
@@ -17,7 +15,10 @@ from .blocks import KNOTS
 
 COMPARE = (0, 16, 48)        # phase states (a = 0) compared with the model over the band
 HOLD = 1e-3                  # the reference state in two sessions of one sample: 0.01 dB, 0.06 deg
-ISOLATION_MAX_DB = 200.0     # the model's default iso_db
+# The card's power-down isolation: the least of the pd_isolation row's mismatch samples at tt,
+# 111.4 dB (run outside CI on the work of the commit after 04062e7), rounded down. The model bench
+# does not measure it: an operating point in power-down found no solution at ff_cold in 15 minutes.
+ISOLATION_DB = 110.0
 
 
 @dataclass
@@ -28,7 +29,7 @@ class Session:
     offset: float = 0.0                               # largest sign-blind part, against full scale
     compare: dict = field(default_factory=dict)       # p -> output over 24..28 GHz at mid-scale
     freqs: list = field(default_factory=frequencies)
-    isolation_db: float = ISOLATION_MAX_DB             # RFIN to RFOUT at 26 GHz with EN low
+    isolation_db: float = ISOLATION_DB                 # RFIN to RFOUT at 26 GHz with EN low
     runs: int = 0
 
 
@@ -36,19 +37,8 @@ def _bench(session, deck, codes, vdd12):
     return SweepBench(session, deck, [codes[(0, 0)], codes[(32, 0)]], vdd12)
 
 
-def isolation_db(v: complex) -> float:
-    """The power-down output for Vs = 1 V as an isolation in dB. On nominal devices the balanced
-    macro has no differential path and what is left is rounding, so the figure is capped."""
-    if not math.isfinite(abs(v)):
-        raise SimError(f"power-down output {v}")
-    if abs(v) == 0:
-        return ISOLATION_MAX_DB
-    return min(-gain_db(v), ISOLATION_MAX_DB)
-
-
 def trim_part(folder, deck, codes, vdd12, env, err, compare):
-    """The trim procedure, the compared states at mid-scale, then the reference state with EN
-    low."""
+    """The trim procedure, then the compared states at mid-scale."""
     folder.mkdir(parents=True, exist_ok=True)
     with NgSession(folder, env=env, log_name="macro.log") as s:
         bench = _bench(s, deck, codes, vdd12)
@@ -58,14 +48,7 @@ def trim_part(folder, deck, codes, vdd12, env, err, compare):
               f"quadrature {result.quad_err_deg:+.2f} deg", file=err, flush=True)
         states = {p: bench.response(GT_MID, QT_MID, codes[(p, 0)], f"state p={p} over the band")
                   for p in (COMPARE if compare else ())}
-
-        # measure power-down last, because its gmin stays set
-        # Nodes between devices that are off are held by leakage alone, and a gmin of 0.1 nS stands
-        # in for it, as in the supplies deck.
-        s.run(["alter ven dc=0", "option gmin=1e-10"], what="EN low")
-        iso = isolation_db(bench.state(GT_MID, QT_MID, codes[(0, 0)]))
-        print(f"model: isolation in power-down {iso:.1f} dB at 26 GHz", file=err, flush=True)
-        return result, states, ref, iso, bench.runs
+        return result, states, ref, bench.runs
 
 
 def curve_part(folder, deck, codes, vdd12, env, err, which: str):
@@ -106,7 +89,7 @@ def run(folder: Path, deck, codes: dict, vdd12: float, env, err, compare: bool =
         done = {k: f.result() for k, f in jobs.items()}
 
     out = Session()
-    out.trim, out.compare, ref, out.isolation_db, runs_t = done["trim"]
+    out.trim, out.compare, ref, runs_t = done["trim"]
     out.curve_i, other_q, ref_i, runs_i = done["i"]
     out.curve_q, other_i, ref_q, runs_q = done["q"]
     out.runs = runs_t + runs_i + runs_q

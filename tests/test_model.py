@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import blocks, deck, fit, params, transistors
+from model import blocks, deck, fit, params
 from model.__main__ import at, worst_signed
 from sweep.figures import FigureError
 
@@ -149,12 +149,3 @@ def test_power_down_gives_the_card_isolation(tmp_path):
         for v in r:
             assert abs(v - 0.5e-3) < 1e-9
     assert abs(resp[2][1] - (ci[63] + cq[0])) < 1e-6
-
-
-def test_isolation_figure_and_its_cap():
-    assert transistors.isolation_db(0.5e-3) == pytest.approx(60.0)
-    assert transistors.isolation_db(-0.5e-3j) == pytest.approx(60.0)
-    assert transistors.isolation_db(0j) == transistors.ISOLATION_MAX_DB
-    assert transistors.isolation_db(1e-19) == transistors.ISOLATION_MAX_DB
-    with pytest.raises(Exception):
-        transistors.isolation_db(complex("nan"))

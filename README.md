@@ -42,7 +42,7 @@ RFIN_P/N --> [vm_qap] --I_P/N--> [vm_slice I] --+      [vm_bias] --VBN_I/Q, VBC,
             Q=12 L's     E_P/N, ED_P/N --Le--> TAIL, TAILD      L load + EF     (next stage's pair)
                                    SGN_I/Q_P/N from the sign drivers in vm_bias
 CLK RST_N LOAD PH[6:0] AMP[3:0] --> [vm_encoder.sv] --> SI, SQ, CI[5:0], CQ[5:0] (VDD12 logic, CLK at most 250 MHz)
-EN (VDD12 logic, asynchronous) ---> [vm_bias]: high runs the bias, low cuts it
+EN (VDD12 logic, asynchronous) ---> [vm_bias]: high runs the macro, low powers it down
 ```
 
 | Pin | Direction | What |
@@ -53,22 +53,25 @@ EN (VDD12 logic, asynchronous) ---> [vm_bias]: high runs the bias, low cuts it
 | IREF | in | 100 uA at 27 C, PTAT |
 | SI, SQ, CI[5:0], CQ[5:0] | in | the encoder's outputs to the analog macro (vm_top), VDD12 logic |
 | QT[3:0], GT[4:0] | in | quadrature and I/Q full-scale trim, VDD12 logic, static |
-| EN | in | VDD12 logic, asynchronous to CLK: high runs the macro, low cuts its bias |
+| EN | in | VDD12 logic, asynchronous to CLK: high runs the macro, low powers it down |
 
 The encoder's pins are CLK, RST_N, LOAD, PH[6:0] and AMP[3:0] (VDD12 logic, CLK at most 250 MHz).
 
-EN cuts the bias, the first half of a power-down mode. An enable detector powered from the IREF
-pin passes the reference only while EN is above 0.67 to 0.89 V (the enable bench, CI run of commit
-e8a06eb, the bias's schematic alone), and EN may be
-tied to VDD12: the VBN replicas never have to carry the reference's copies with VDD12 too low for
-their switches. While the reference starts, its first PMOS cascodes still stand up to 1.72 V for
-some tens of nanoseconds at VCC 3.3 V, and the IREF pin rises up to about 70 mV (supplies bench,
-CI run of commit e8a06eb, extracted slices and the other blocks' schematics; listed in
-`signoff/pending`). Every mirror on IREF is cut in its drain, so IREF keeps flowing, VB_IN and
-vb_low, now fed from the PMOS reference, fall to VSS, and the slices' tails are held at VSS. The quads, the sign
-drivers' loads and the followers still draw in power-down; the second half cuts them. The
-supplies bench checks every lv device and npn13G2 of the macro in power-down, at one supply and
-over a VDD12 ramp (`benches/ratings.py`).
+EN low powers the macro down. An enable detector powered from the IREF pin passes the reference
+only while EN is above 0.67 to 0.89 V (the enable bench), and EN may be tied to VDD12: the VBN
+replicas never have to carry the reference's copies with VDD12 too low for their switches. Every
+mirror on IREF is cut in its drain, so IREF keeps flowing; VB_IN and VB_LOW, fed from the PMOS
+reference, fall to VSS, and with VB_LOW go the sign drivers, the quad bleeds' npn sinks (in vm_bias)
+and the followers' npn sinks (in vm_out). The slices' tails are held at VSS, and the DAC's source
+nodes too while VDD12 is low. The emitters left without current (cp, cn, the dummy cascodes',
+RFOUT, the sign drivers' midpoints) are tied through rppd to their base rails or to VCC, so their
+junctions rest at zero and follow VCC when it falls. The supplies bench checks every lv device and
+npn13G2 of the macro in power-down, at one supply, over a VCC fall and rise at 0.1 V/us (the
+datasheet's fastest) and over a VDD12 ramp; the wake bench (`benches/wake.sp`) drives EN down and up
+again and prints the standby current, the sleep and wake times, IREF's move and the ratings over
+both edges (`benches/ratings.py`). The standby current is about 2 uA, but the sleep and wake times,
+IREF's move and the ratings on the edges miss their targets; each is in `signoff/pending` with its
+figures and notes. `make wake` runs the wake at 26 GHz.
 
 ## Results
 
@@ -227,6 +230,7 @@ specification's own are the project's, each holding a finding of the design revi
 |---|---|
 | `make typ STATE=16 AMP=0` | the whole modulator at 26 GHz, tt, one state: its codes (from Icarus), gain and phase |
 | `make corners STATE=16 AMP=0` | the same at the four corners |
+| `make wake` | the wake at 26 GHz, tt: gain and phase of the reference state as EN rises after a settled power-down, until within 0.2 dB and 1 deg of their settled values (outside CI) |
 | `make oppoint` | the operating points that the circuits' comments quote, at the four corners and at tt from 2.7 to 3.3 V |
 | `make mc VDD=2.7` | the trim on the ten fixed-seed mismatch samples at ss_cold |
 | `make trim SAMPLE=7` | the production trim on one mismatch sample at ss_cold, on the extracted core: prints its GT and QT codes and the imbalance after trim |

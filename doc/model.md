@@ -51,10 +51,10 @@ At each corner the bench runs three kinds of simulation through `$SIGNOFF_HEADER
    Because each session sources the same deck with the same seed, each draws the same mismatch
    sample. The reference state, run in all three, must agree within 0.01 dB and 0.06 deg, or the
    bench stops.
-   The trim session ends with the reference state at 26 GHz with EN low, which gives iso_db. On
-   nominal devices the balanced macro has no differential path in power-down and its output is
-   rounding noise, so iso_db is capped at 200 dB, the parameter's default. On a mismatch sample it
-   is that sample's own isolation. The power-down operating point takes about a second.
+   The card's iso_db is not measured here: it is 110 dB, the least isolation of the pd_isolation
+   row's mismatch samples at tt (111.4 dB) rounded down. On nominal devices the balanced macro has
+   no differential path in power-down, and an operating point in power-down found no solution at
+   ff_cold within 15 minutes.
 3. **The model**, twice. The block model takes its knots from the block runs alone. The macro
    model takes its knots from the sessions' curves, divided by the fitted chain Z P H at 26 GHz,
    so that it gives those curves back at mid-scale. This holds each sample's DAC errors and
