@@ -20,6 +20,10 @@ let ir = v(iref)
 let h = v(vbc)/2
 set irun = $&ir
 set half = $&h
+* Nodes between devices that are off in power-down are held by leakage alone; a gmin of 0.1 nS
+* stands in for it, as in the supplies deck. Without it the sweep's first point found no solution
+* at ss_cold.
+option gmin=1e-10
 dc ven 0 $&envdd12 0.005
 meas dc en_trip_v when v(xb.run)=$half
 let irmove = abs(v(iref) - $irun)
