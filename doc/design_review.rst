@@ -216,16 +216,16 @@ the row names.
      - high
      - The quad bleeds and the follower sinks are npn current sinks on VB_LOW, cut in power-down. Every emitter left without current gets a path to a rail that follows VCC: cp and cn through their bleed pins and 98 kohm to VCC, dcp and dcn 18 kohm to their pair collectors, RFOUT 98 kohm to OUT, the sign drivers' midpoints and qd2 98 kohm to their collectors' rails (doc/notes/pd-emitter-shunts.md). The datasheet rates VCC ramps at 0.1 V/us at most: at 1 V/us the tap of the thirds divider and then pc lagged VCC, and a PMOS stack device stood 1.44 to 1.53 V; a 5.2 pF capacitor on the tap holds ec to a third of a VCC move (doc/notes/vcc-ramp-lifts-ec.md).
      - supplies bench at every corner: VCC from its level to 0 V and back at 0.1 V/us from power-down with VDD12 up (rows vcc_fall_eb_reverse, vcc_fall_lv_rule), and the power-down, VDD12-off and VCC-off points, each now the settled end of a transient
-     - outside CI on the schematic slices: most reversed emitter-base 0.90 to 1.11 V, largest lv pair 1.20 to 1.32 V (VDD12 itself at ff_cold), met at every corner
+     - CI run of commit 97bd4db: over the VCC fall and rise the most reversed emitter-base is 0.91 to 1.11 V and the largest lv pair 1.23 to 1.32 V (VDD12 itself at ff_cold), met at every corner; the power-down, VDD12-off and VCC-off rows met as well
    * - R36
      - The CI budget had no room for the power-down checks: a wake bench at four corners, the power-down points and a fourth fault add some 15 run-minutes.
      - medium
      - The wake bench's power-down window is 1.5 us, the shortest whose standby current moves under 5 % over its last tenth at every corner (row standby_settled); its steps are at most 5 ns with no RF. The supplies deck's static points became short transients.
      - the README's minutes of each CI run
-     - wake bench outside CI on the schematic slices: 0.3 minutes a corner, 0.33 at ss_cold
+     - CI run of commit 97bd4db: the wake bench took 3.3 run-minutes over four corners (0.9 at most, at ss_cold 0.33 outside CI), pd_isolation 1.7 and the supplies bench 17.4 against 7.5 before; the whole run summed about 529 run-minutes on a machine loaded by other runs, against 337 (ci-time in signoff/pending)
    * - R37
      - Smaller faults: the wake estimate was about three times short; ten IREF mirrors need cuts of their own, each drawing charge from IREF at wake; a keeper left out changes nothing in SPICE; at VDD12 = 0 V the DAC's source nodes float; the standby row counts neither the encoder nor IREF.
      - medium
      - The wake bench judges the IREF pin over both edges. Six small NMOS in each slice hold its source nodes at VSS while VDD12 is too low for the switch drivers, gated by a VDD12 detector in vm_bias (gated from PD, they raised the VBN excess of a VDD12 ramp at ss_cold from 0.077 to 0.100 V). The planted fault wires the followers' shunts to VSS, a slip that moves the standby current. The datasheet states what the standby figure leaves out.
      - wake bench at every corner (rows standby_current, standby_settled, sleep_time, wake_time, wake_iref_move, wake_lv_rule, wake_eb_reverse, wake_vce_rule); fault vm_out_shunt_to_vss aimed at standby_current
-     - outside CI on the schematic slices: standby 1.4 to 2.1 uA and emitter-base at most 1.05 V, met; sleep 50 to 74 ns against 50 ns, both DACs 1.5 to 4.5 % off 150 ns after EN rises against 1 % at 100 ns, IREF 56 to 70 mV against 50 mV, an lv pair at 1.41 to 1.70 V, and every cut npn above 1.6 V of Vce while it still carries more than 1 uA: **unmet**, pending (doc/notes/pd-sleep-slow-feeds.md, pd-wake-pc-settling.md, pd-cut-devices-vce.md)
+     - CI run of commit 97bd4db: standby 1.44 to 2.09 uA, window drift 1.7 to 3.9 %, emitter-base at most 1.05 V, met; sleep 49.6 to 74 ns against 50 ns, both DACs 1.5 to 4.5 % off 150 ns after EN rises against 1 % at 100 ns, IREF 53 to 67 mV against 50 mV, an lv pair at 1.41 to 1.70 V, and every cut npn at 2.71 to 3.31 V of Vce while it still carries more than 1 uA: **unmet**, pending (doc/notes/pd-sleep-slow-feeds.md, pd-wake-pc-settling.md, pd-cut-devices-vce.md); `make wake` at tt: 129 ns against 200 ns, met
