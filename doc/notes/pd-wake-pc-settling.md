@@ -1,8 +1,9 @@
 # Power-down: pc settles slowly at wake
 
-**Seen.** 150 ns after EN rises, both DAC full scales are still 2.7 % (tt) to 5.7 % (ff_cold) above
-their on values, and 1.0 % above at 400 ns at tt (wake bench, schematic slice, on the work of this
-change). The first cascodes' gate pc sits at 1.91 V at 150 ns against 1.64 V on.
+**Seen.** 150 ns after EN rises, both DAC full scales are still 1.5 % (ss_hot) to 4.5 % (ss_cold)
+above their on values (wake bench, CI run of commit 97bd4db), and 1.0 % above at 400 ns at tt (a
+longer run outside CI). In a run at tt on the schematic slices the first cascodes' gate pc sat at
+1.91 V at 150 ns against 1.64 V on.
 
 **Cause.** In power-down the copy that sets pc keeps 0.8 uA of its 3.3 uA, so pc rests some 0.3 V
 higher, where the mirror devices and the first cascodes share VCC. At wake pc follows two thirds of
