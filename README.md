@@ -25,7 +25,9 @@ run on it. Every other row of that run was judged: the open rows are the project
 ramp_lv_rule_2v7, ramp_lv_rule_3v3, dac_headroom_crossing, and the power-down's sleep_time,
 wake_time, wake_iref_move, wake_lv_rule and wake_vce_rule, each in `signoff/pending` with its
 figures. The least gain of the principal states fell from -3.18 dB (CI run of commit e8a06eb) to
--4.07 dB at ss_hot, still far inside its -8 dB limit; which change took it was not measured.
+-4.07 dB at ss_hot, still far inside its -8 dB limit. With vm_out as it was before the follower
+sinks became npn, the ac bench at ss_hot gives -3.34 dB (signoff sim outside CI, on commit 8b0021a),
+so the new sinks take about 0.7 dB there; why is not yet shown.
 
 **Sign-off.** The project needs the sign-off tool `signoff` (on PATH here; read `signoff help`). CI
 runs `signoff run` on each configuration in `signoff/`. Only a last line of **SIGNOFF PASS** is signed
