@@ -91,16 +91,24 @@ if istandby gt ithr
   let tasleep = tpdend
 end
 let sleep_ns = 1e9*(tasleep - tdown)
-echo "sleep_time_ns = $&sleep_ns"
+
+* print nothing where no point after EN's fall was above the threshold: EN never fell
+if k gt 0
+  echo "sleep_time_ns = $&sleep_ns"
+end
 
 * wake: from EN's midpoint until both full scales stay within 1 % of their on-state values
 * The on state is the one the macro must return to, so the run need not settle to define it. A
 * full scale still outside 1 % at the run's end prints the whole time after EN rises.
 let tup = tpdend + tedge/2
 let wake_ns = 0
+let never = 0
 foreach dac i q
   let err = abs(idac_{$dac}/idac_{$dac}[0] - 1)
   let k = vecmax(index*(err gt 0.01)*(time gt tup))
+  if k eq 0
+    let never = 1
+  end
   let twoke = tend
   if k lt n - 1
     let twoke = time[k] + (time[k+1] - time[k])*(err[k] - 0.01)/(err[k] - err[k+1])
@@ -111,7 +119,10 @@ foreach dac i q
     let wake_ns = 1e9*(twoke - tup)
   end
 end
-echo "wake_time_ns = $&wake_ns"
+* print nothing where a DAC never left its band after EN rose: EN never fell
+if never eq 0
+  echo "wake_time_ns = $&wake_ns"
+end
 
 * IREF against its on-state voltage, over both transitions and the window
 let iref_mv = 1e3*vecmax(abs(v(iref) - v(iref)[0]))

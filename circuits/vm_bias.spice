@@ -53,7 +53,8 @@ xmrn run PD VSS VSS sg13_lv_nmos w=0.15u l=2u
 * source nodes at VSS there, where every switch is off. Built as the first enable inverter, with
 * VDD12 for EN, so it is low before the reference starts on a VDD12 ramp: driven from PD, the
 * pull-downs were still on as the reference started and VBN rose 0.100 V over its level against
-* 0.077 V without them (supplies bench at ss_cold).
+* 0.077 V without them (supplies bench at ss_cold). Its PMOS is a quarter of xmdp, so it trips at
+* a lower VDD12 than the enable detector does at EN; the trip itself has no row of its own.
 xmlp V12LOW VDD12 VBC VBC sg13_lv_pmos w=1u l=0.13u
 xmln V12LOW VDD12 VSS VSS sg13_lv_nmos w=0.15u l=10u
 

@@ -36,8 +36,9 @@ xq6d OUT_P SGN_N cn VSS npn13G2 Nx=1
 * quad bleed
 * About 0.5 mA from each pair collector keeps every on quad device at 0.1 mA or more at code 0, so
 * its fT stays far above the band. The sink is the bias's npn at BL, cut in PD, with BL's shunt to
-* VCC; this resistor keeps their capacitance off cp and drops 0.5 V, so the sink's collector sits
-* 0.1 V or more above its base and its Vce stays under 1.5 V at 3.3 V.
+* VCC; this resistor keeps their capacitance off cp and drops 0.5 V, so the sink's base-collector
+* is forward by 0.17 V at most (ss_hot) and its Vce stays under 1.5 V at 3.3 V (rules bench, CI run
+* of commit 97bd4db).
 xrbp cp BL_P VSS rppd w=1u l=3.2u
 xrbn cn BL_N VSS rppd w=1u l=3.2u
 
@@ -73,7 +74,7 @@ xq10h VCC VQON dcn VSS npn13G2 Nx=1
 * dummy cascode emitter shunts
 * dcp to cp and dcn to cn, 18 kohm: in PD no current reaches either, so each follows its pair
 * collector onto VCC, and down again when VCC falls. In operation the two sit within a Vbe
-* difference, so under 10 uA flows. Tied to VCC, they lifted dcp at code 63, where the dummy pair
+* difference, so by estimate under 10 uA flows. Tied to VCC, they lifted dcp at code 63, where the dummy pair
 * carries only its keep-alive, and it stood 2.3 V (rules bench at ff_cold).
 xrsdp dcp cp VSS rppd w=0.5u l=36u
 xrsdn dcn cn VSS rppd w=0.5u l=36u

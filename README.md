@@ -59,7 +59,8 @@ EN (VDD12 logic, asynchronous) ---> [vm_bias]: high runs the macro, low powers i
 The encoder's pins are CLK, RST_N, LOAD, PH[6:0] and AMP[3:0] (VDD12 logic, CLK at most 250 MHz).
 
 EN low powers the macro down. An enable detector powered from the IREF pin passes the reference
-only while EN is above 0.67 to 0.89 V (the enable bench), and EN may be tied to VDD12: the VBN
+only while EN is above 0.67 to 0.89 V (the enable bench at four corners, signoff sim outside CI on
+commit 7bd9dd1, the bias's schematic alone), and EN may be tied to VDD12: the VBN
 replicas never have to carry the reference's copies with VDD12 too low for their switches. Every
 mirror on IREF is cut in its drain, so IREF keeps flowing; VB_IN and VB_LOW, fed from the PMOS
 reference, fall to VSS, and with VB_LOW go the sign drivers, the quad bleeds' npn sinks (in vm_bias)
@@ -70,7 +71,8 @@ junctions rest at zero and follow VCC when it falls. The supplies bench checks e
 npn13G2 of the macro in power-down, at one supply, over a VCC fall and rise at 0.1 V/us (the
 datasheet's fastest) and over a VDD12 ramp; the wake bench (`benches/wake.sp`) drives EN down and up
 again and prints the standby current, the sleep and wake times, IREF's move and the ratings over
-both edges (`benches/ratings.py`). The standby current is about 2 uA, but the sleep and wake times,
+both edges (`benches/ratings.py`). The standby current is 1.4 to 2.1 uA (wake bench, CI run of
+commit 97bd4db, extracted slices and the other blocks' schematics), but the sleep and wake times,
 IREF's move and the ratings on the edges miss their targets; each is in `signoff/pending` with its
 figures and notes. `make wake` runs the wake at 26 GHz: at tt the reference state is within
 0.2 dB and 1 deg of its settled gain and phase 129 ns after EN rises (run on commit 167b7c3, against

@@ -97,9 +97,11 @@ it. The reference state is p = 0, a = 0.
 
 The bias runs only while EN is high and VDD12 is high enough for the DAC references' switch
 replicas. A detector powered from the IREF pin trips between 0.67 V (ff_cold) and 0.89 V
-(ss_hot) of EN, and moves the pin by under 6 mV as EN crosses (enable bench, VDD12 held). EN can
-never be above VDD12, so with EN tied to VDD12 the DAC references stay within 0.08 V of their
-operating level while VDD12 ramps (supplies bench). With VCC up and VDD12 at 0 V the macro is
+(ss_hot) of EN, and moves the pin by under 6 mV as EN crosses (enable bench, VDD12 held, the
+bias's schematic alone, signoff sim outside CI on commit 7bd9dd1). EN can never be above VDD12, so
+with EN tied to VDD12 the DAC references stay within 0.08 V of their operating level while VDD12
+ramps (supplies bench, CI run of commit 97bd4db, extracted slices and the other blocks'
+schematics). With VCC up and VDD12 at 0 V the macro is
 powered down by construction. You may bring the supplies up in either order, and you may hold EN
 low or tie it to VDD12 while they ramp.
 
@@ -144,13 +146,15 @@ nor the 78 to 119 uA that IREF carries into the pin, which keeps flowing.
 |---|---|---|
 | VCC | 3.3 | V |
 | VDD12, EN and every logic pin | 1.32 | V |
-| VCC slew, rising or falling, in power-down or in operation | 0.1 | V/us |
+| VCC slew, rising or falling | 0.1 | V/us |
 
 VCC must take at least 27 us to fall from 2.7 V (33 us from 3.3 V). In power-down the PMOS stacks'
 midpoints are held by currents under 1 uA, and a faster ramp pushes them past the lv devices'
-1.32 V: at 1 V/us a VB_IN feed mirror stood 1.44 V at ss_hot (supplies bench, outside CI). At
+1.32 V: at 1 V/us a VB_IN feed mirror stood 1.44 V at ss_hot (supplies bench, outside CI, on the
+schematic slices before commit 167b7c3). At
 0.1 V/us no lv pair exceeds 1.32 V and no emitter-base junction is reversed by more than 1.11 V
-(rows vcc_fall_lv_rule and vcc_fall_eb_reverse).
+(rows vcc_fall_lv_rule and vcc_fall_eb_reverse, CI run of commit 97bd4db). That is checked with
+the macro in power-down only; a VCC ramp with EN high has not been simulated.
 
 ## Control word and timing
 
