@@ -208,7 +208,7 @@ the row names.
    * - R34
      - While VDD12 ramps with VCC and IREF up, the VBN replica switches starve under about 0.62 V and VBN runs up to VCC, 3.30 V at VDD12 = 0.40 V (3.3 V, IREF 100 uA).
      - high
-     - An enable detector powered from VBC passes the reference only while EN is above 0.67 to 0.89 V (enable bench), and EN is never above VDD12; its output, VBC or VSS, gates the reference's sink cascode, so the full scale does not follow VDD12 through it (doc/notes/enable-cascode-followed-vdd12.md). VBN has a pull-down in power-down. The detector's second inverter is weak, so it moves the IREF pin by a few mV as EN crosses, and the start-up npn has a switch on the detector's output (doc/notes/enable-detector-loads-iref.md).
+     - An enable detector powered from VBC passes the reference only while EN is above 0.67 to 0.89 V (enable bench), and EN is never above VDD12; its output, VBC or VSS, gates the reference's sink cascode, so the full scale does not follow VDD12 through it (doc/notes/enable-cascode-followed-vdd12.md). VBN has a pull-down in power-down. The detector's second inverter is weak, so it moves the IREF pin by a few mV at DC on either side of its trip, while the crossing itself kicks the pin as a wake does, and the start-up npn has a switch on the detector's output (doc/notes/enable-detector-loads-iref.md).
      - supplies bench: VDD12 from its level to 0 V, up to 1.32 V at 2.6 V/us and back, EN tied to it, at 2.7 and 3.3 V (rows ramp_vbn_2v7, ramp_vbn_3v3, ramp_lv_rule_2v7, ramp_lv_rule_3v3); enable bench: EN swept with VDD12 held (rows en_trip, en_iref_move)
      - CI run of commit e8a06eb: VBN rises at most 0.077 V over its value at the top of the ramp (ss_cold), met at every corner; the detector trips at 0.67 (ff_cold) to 0.89 V (ss_hot) of EN and moves the IREF pin at most 5.3 mV: met. The largest lv pair while the reference starts is 1.32001 (tt) to 1.41 V at 2.7 V and 1.41 to 1.72 V at 3.3 V: **unmet** after four recorded attempts (doc/notes/wake-first-cascode-stress.md), pending
    * - R35
@@ -229,3 +229,9 @@ the row names.
      - The wake bench judges the IREF pin over both edges. Six small NMOS in each slice hold its source nodes at VSS while VDD12 is too low for the switch drivers, gated by a VDD12 detector in vm_bias (gated from PD, they raised the VBN excess of a VDD12 ramp at ss_cold from 0.077 to 0.100 V). The planted fault wires the followers' shunts to VSS, a slip that moves the standby current. The datasheet states what the standby figure leaves out.
      - wake bench at every corner (rows standby_current, standby_settled, sleep_time, wake_time, wake_iref_move, wake_lv_rule, wake_eb_reverse, wake_vce_rule); fault vm_out_shunt_to_vss aimed at standby_current
      - CI run of commit 97bd4db: standby 1.44 to 2.09 uA, window drift 1.7 to 3.9 %, emitter-base at most 1.05 V, met; sleep 49.6 to 74 ns against 50 ns, both DACs 1.5 to 4.5 % off 150 ns after EN rises against 1 % at 100 ns, IREF 53 to 67 mV against 50 mV, an lv pair at 1.41 to 1.70 V, and every cut npn at 2.71 to 3.31 V of Vce while it still carries more than 1 uA: **unmet**, pending (doc/notes/pd-sleep-slow-feeds.md, pd-wake-pc-settling.md, pd-cut-devices-vce.md); `make wake` at tt: 129 ns against 200 ns, met
+   * - R38
+     - Found after the build: at VCC 3.3 V and 85 C, typical or fast devices, EN falling leaves VB_LOW up and its npn sinks drawing milliamperes.
+     - medium
+     - None yet; the documents state it.
+     - no project bench
+     - failing, pending (pd-hot-3v3)

@@ -97,15 +97,20 @@ it. The reference state is p = 0, a = 0.
 
 The bias runs only while EN is high and VDD12 is high enough for the DAC references' switch
 replicas. A detector powered from the IREF pin trips between 0.67 V (ff_cold) and 0.89 V
-(ss_hot) of EN, and moves the pin by under 6 mV as EN crosses (enable bench, VDD12 held, the
-bias's schematic alone, signoff sim outside CI on commit 7bd9dd1). EN can never be above VDD12, so
-with EN tied to VDD12 the DAC references stay within 0.08 V of their operating level while VDD12
-ramps (supplies bench, CI run of commit 97bd4db, extracted slices and the other blocks'
-schematics). With VCC up and VDD12 at 0 V the macro is
-powered down by construction. You may bring the supplies up in either order, and you may hold EN
-low or tie it to VDD12 while they ramp.
+(ss_hot) of EN, and moves the pin by under 6 mV at DC on either side of its trip (enable bench,
+VDD12 held, the bias's schematic alone, signoff sim outside CI on commit 7bd9dd1), while the
+crossing itself kicks the pin as a wake does (the IREF row of the table below). The detector has
+no hysteresis, so EN must not be held near its trip, where it stops and restarts the reference
+again and again. EN can never be above VDD12, so with EN tied to VDD12 the DAC references stay
+within 0.08 V of their operating level while VDD12 ramps (supplies bench, CI run of commit 97bd4db,
+extracted slices and the other blocks' schematics). With VCC up and VDD12 at 0 V the macro is
+powered down by construction. You may bring the supplies up in either order, and you may hold EN low
+or tie it to VDD12 while they ramp.
 
-With EN low every current path from VCC is cut:
+With EN low every current path from VCC is cut, except at VCC 3.3 V and 85 C with typical or fast
+devices: there EN falling leaves VB_LOW up, and the macro keeps drawing milliamperes through the
+npn sinks on VB_LOW at a Vce over their vce_max of 1.6 V (see "What is not met yet"). The paths,
+and what cuts them:
 
 | Path | Cut by |
 |---|---|
@@ -128,8 +133,9 @@ flowing into the reference stack, so a reference shared by several channels does
 | IREF pin's largest move over both edges | | 65 | 67 | mV |
 
 Typical is tt, and the maximum is over the four corners, from the wake bench in the CI run of
-commit 97bd4db. The sleep, wake and IREF figures miss their targets of 50 ns, 100 ns and 50 mV
-(see "What is not met yet").
+commit 97bd4db. These figures hold at the four corners only: at VCC 3.3 V and 85 C with typical or
+fast devices the macro does not power down. The sleep, wake and IREF figures miss their targets
+of 50 ns, 100 ns and 50 mV (see "What is not met yet").
 
 At RF the reference state is back within 0.2 dB and 1 deg of its settled gain and phase 129 ns
 after EN rises (phase alone in 90 ns), at tt, 26 GHz, from a settled power-down (`make wake`, run
@@ -455,6 +461,10 @@ Every item below is listed in signoff/pending, which CI prints.
 - Power-down: the sleep time is 56 to 86 ns against 50 ns, and the DAC full scales are still 1.5
   to 5.7 % off 150 ns after EN rises, against 1 % at 100 ns. On each EN edge every npn that cuts a
   current passes through more than 1 uA at a Vce above 1.6 V, the model's vce_max.
+- Power-down fails at VCC 3.3 V and 85 C with typical or fast devices: EN falling does not power
+  the macro down. VB_LOW stays up, and the npn sinks on it (the quad bleed sinks, the follower
+  sinks, the sign drivers' lower cascodes) keep drawing milliamperes at a Vce over their vce_max of
+  1.6 V. No bench of the project runs power-down at that crossing.
 - The DAC's droop at 3.3 V and 85 C with fast devices is 0.257 % against the project's 0.25 %,
   now that VB_IN no longer follows VCC (CI run of commit e8a06eb).
 - RMS phase error after trim is within the specification's stretch row of 2 deg on the model at
