@@ -133,9 +133,8 @@ flowing into the reference stack, so a reference shared by several channels does
 | IREF pin's largest move over both edges | | 65 | 67 | mV |
 
 Typical is tt, and the maximum is over the four corners, from the wake bench in the CI run of
-commit 97bd4db. These figures hold at the four corners only: at VCC 3.3 V and 85 C with typical or
-fast devices the macro does not power down. The sleep, wake and IREF figures miss their targets
-of 50 ns, 100 ns and 50 mV (see "What is not met yet").
+commit 97bd4db. These figures hold at the four corners only. The sleep, wake and IREF figures miss
+their targets of 50 ns, 100 ns and 50 mV (see "What is not met yet").
 
 At RF the reference state is back within 0.2 dB and 1 deg of its settled gain and phase 129 ns
 after EN rises (phase alone in 90 ns), at tt, 26 GHz, from a settled power-down (`make wake`, run
