@@ -230,8 +230,8 @@ the row names.
      - wake bench at every corner (rows standby_current, standby_settled, sleep_time, wake_time, wake_iref_move, wake_lv_rule, wake_eb_reverse, wake_vce_rule); fault vm_out_shunt_to_vss aimed at standby_current
      - CI run of commit 97bd4db: standby 1.44 to 2.09 uA, window drift 1.7 to 3.9 %, emitter-base at most 1.05 V, met; sleep 49.6 to 74 ns against 50 ns, both DACs 1.5 to 4.5 % off 150 ns after EN rises against 1 % at 100 ns, IREF 53 to 67 mV against 50 mV, an lv pair at 1.41 to 1.70 V, and every cut npn at 2.71 to 3.31 V of Vce while it still carries more than 1 uA: **unmet**, pending (doc/notes/pd-sleep-slow-feeds.md, pd-wake-pc-settling.md, pd-cut-devices-vce.md); `make wake` at tt: 129 ns against 200 ns, met
    * - R38
-     - Found after the build: at VCC 3.3 V and 85 C, typical or fast devices, EN falling leaves VB_LOW up and its npn sinks drawing milliamperes.
+     - After the build: warm, near VCC's top (3.3 V from 55 C ff, 70 C tt; 3.2 V, 85 C ff), EN falling leaves VB_LOW's npn sinks drawing milliamperes.
      - medium
-     - None yet; the documents state it.
+     - None yet; documented.
      - no project bench
      - failing, pending (pd-hot-3v3)

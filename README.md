@@ -17,8 +17,9 @@ the user guide.
 
 **Status of this commit.** The power-down mode is built in full: EN cuts the bias, the quad
 bleeds, the sign drivers and the follower sinks, and every emitter left without current follows VCC.
-At VCC 3.3 V and 85 C with typical or fast devices it fails: EN falling leaves the npn sinks on
-VB_LOW drawing milliamperes, at a Vce over their vce_max (in `signoff/pending`).
+Near the top of the supply range when warm, with typical or fast devices, it fails: EN falling
+leaves the npn sinks on VB_LOW drawing milliamperes, at a Vce over their vce_max (in
+`signoff/pending`).
 The CI run of commit 97bd4db, which built it, did not pass: its spec check ended in ERROR because
 the enable bench found no operating point at the power-down end of its EN sweep at ss_cold. The
 next commit, 7bd9dd1, gives that sweep the supplies deck's gmin of 0.1 nS, and the enable bench
@@ -74,9 +75,11 @@ npn13G2 of the macro in power-down, at one supply, over a VCC fall and rise at 0
 datasheet's fastest) and over a VDD12 ramp; the wake bench (`benches/wake.sp`) drives EN down and up
 again and prints the standby current, the sleep and wake times, IREF's move and the ratings over
 both edges (`benches/ratings.py`). The standby current is 1.4 to 2.1 uA at the four corners (wake
-bench, CI run of commit 97bd4db, extracted slices and the other blocks' schematics); at VCC 3.3 V
-and 85 C with typical or fast devices EN falling does not power the macro down, and it keeps
-drawing milliamperes. The sleep and wake times, IREF's move and the ratings on the edges miss
+bench, CI run of commit 97bd4db, extracted slices and the other blocks' schematics); near the top
+of the supply range when warm, with typical or fast devices (VCC 3.3 V from 55 C up with fast
+devices, from 70 C up with typical ones, and 3.2 V and 85 C with fast ones), EN falling does not
+power the macro down, and it keeps drawing milliamperes; no run of the project's maps where that
+begins. The sleep and wake times, IREF's move and the ratings on the edges miss
 their targets; each is in `signoff/pending` with its figures and notes. `make wake` runs the wake
 at 26 GHz: at tt the reference state is within 0.2 dB and 1 deg of its settled gain and phase
 129 ns after EN rises (run on commit 167b7c3, against 200 ns).

@@ -107,10 +107,13 @@ extracted slices and the other blocks' schematics). With VCC up and VDD12 at 0 V
 powered down by construction. You may bring the supplies up in either order, and you may hold EN low
 or tie it to VDD12 while they ramp.
 
-With EN low every current path from VCC is cut, except at VCC 3.3 V and 85 C with typical or fast
-devices: there EN falling leaves VB_LOW up, and the macro keeps drawing milliamperes through the
-npn sinks on VB_LOW at a Vce over their vce_max of 1.6 V (see "What is not met yet"). The paths,
-and what cuts them:
+With EN low every current path from VCC is cut, except near the top of the supply range when
+warm, with typical or fast devices: EN falling fails to power the macro down at VCC 3.3 V from 55 C
+up with fast devices and from 70 C up with typical devices, at VCC 3.2 V and 85 C with fast devices,
+and at VCC 3.25 V and 85 C with typical devices. No run of the project's maps where the failure
+begins. There VB_LOW stays up after EN falls, and the macro keeps drawing milliamperes through
+the npn sinks on VB_LOW at a Vce over their vce_max of 1.6 V (see "What is not met yet"). The
+paths, and what cuts them:
 
 | Path | Cut by |
 |---|---|
@@ -460,10 +463,13 @@ Every item below is listed in signoff/pending, which CI prints.
 - Power-down: the sleep time is 56 to 86 ns against 50 ns, and the DAC full scales are still 1.5
   to 5.7 % off 150 ns after EN rises, against 1 % at 100 ns. On each EN edge every npn that cuts a
   current passes through more than 1 uA at a Vce above 1.6 V, the model's vce_max.
-- Power-down fails at VCC 3.3 V and 85 C with typical or fast devices: EN falling does not power
-  the macro down. VB_LOW stays up, and the npn sinks on it (the quad bleed sinks, the follower
+- Power-down fails near the top of the supply range when warm, with typical or fast devices: EN
+  falling does not power the macro down at VCC 3.3 V from 55 C up with fast devices and from 70 C
+  up with typical devices, at VCC 3.2 V and 85 C with fast devices, and at VCC 3.25 V and 85 C with
+  typical devices. VB_LOW stays up, and the npn sinks on it (the quad bleed sinks, the follower
   sinks, the sign drivers' lower cascodes) keep drawing milliamperes at a Vce over their vce_max of
-  1.6 V. No bench of the project runs power-down at that crossing.
+  1.6 V. No bench of the project runs power-down there, so no run of the project's maps where the
+  failure begins.
 - The DAC's droop at 3.3 V and 85 C with fast devices is 0.257 % against the project's 0.25 %,
   now that VB_IN no longer follows VCC (CI run of commit e8a06eb).
 - RMS phase error after trim is within the specification's stretch row of 2 deg on the model at
