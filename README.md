@@ -77,10 +77,10 @@ again and prints the standby current, the sleep and wake times, IREF's move and 
 both edges (`benches/ratings.py`). The standby current is 1.4 to 2.1 uA at the four corners (wake
 bench, CI run of commit 97bd4db, extracted slices and the other blocks' schematics); near the top
 of the supply range when warm, with typical or fast devices (VCC 3.3 V from 55 C up with fast
-devices, from 70 C up with typical ones, and 3.2 V and 85 C with fast ones), EN falling does not
-power the macro down, and it keeps drawing milliamperes; no run of the project's maps where that
-begins. The sleep and wake times, IREF's move and the ratings on the edges miss
-their targets; each is in `signoff/pending` with its figures and notes. `make wake` runs the wake
+devices, from 70 C up with typical ones, and 3.2 V and 85 C with fast ones, seen in runs outside
+the project's benches), EN falling does not power the macro down, and it keeps drawing
+milliamperes; no run of the project's maps where that begins. The sleep and wake times, IREF's
+move and the ratings on the edges miss their targets; each is in `signoff/pending` with its figures and notes. `make wake` runs the wake
 at 26 GHz: at tt the reference state is within 0.2 dB and 1 deg of its settled gain and phase
 129 ns after EN rises (run on commit 167b7c3, against 200 ns).
 

@@ -107,13 +107,14 @@ extracted slices and the other blocks' schematics). With VCC up and VDD12 at 0 V
 powered down by construction. You may bring the supplies up in either order, and you may hold EN low
 or tie it to VDD12 while they ramp.
 
-With EN low every current path from VCC is cut, except near the top of the supply range when
-warm, with typical or fast devices: EN falling fails to power the macro down at VCC 3.3 V from 55 C
-up with fast devices and from 70 C up with typical devices, at VCC 3.2 V and 85 C with fast devices,
-and at VCC 3.25 V and 85 C with typical devices. No run of the project's maps where the failure
-begins. There VB_LOW stays up after EN falls, and the macro keeps drawing milliamperes through
-the npn sinks on VB_LOW at a Vce over their vce_max of 1.6 V (see "What is not met yet"). The
-paths, and what cuts them:
+With EN low every current path from VCC is cut, except near the top of the supply range when warm,
+with typical or fast devices: EN falling fails to power the macro down at VCC 3.3 V from 55 C up
+with fast devices and from 70 C up with typical devices, at VCC 3.2 V and 85 C with fast devices,
+and at VCC 3.25 V and 85 C with typical devices. These cases come from runs outside the project's
+benches (p = 0, a = 0, EN falling in 1 ns, the supply current read 2.5 us later), and no run of the
+project's maps where the failure begins. There VB_LOW stays up after EN falls, and the macro keeps
+drawing milliamperes through the npn sinks on VB_LOW at a Vce over their vce_max of 1.6 V (see "What
+is not met yet"). The paths, and what cuts them:
 
 | Path | Cut by |
 |---|---|
@@ -468,8 +469,8 @@ Every item below is listed in signoff/pending, which CI prints.
   up with typical devices, at VCC 3.2 V and 85 C with fast devices, and at VCC 3.25 V and 85 C with
   typical devices. VB_LOW stays up, and the npn sinks on it (the quad bleed sinks, the follower
   sinks, the sign drivers' lower cascodes) keep drawing milliamperes at a Vce over their vce_max of
-  1.6 V. No bench of the project runs power-down there, so no run of the project's maps where the
-  failure begins.
+  1.6 V. These cases come from runs outside the project's benches. No bench of the project runs
+  power-down there, so no run of the project's maps where the failure begins.
 - The DAC's droop at 3.3 V and 85 C with fast devices is 0.257 % against the project's 0.25 %,
   now that VB_IN no longer follows VCC (CI run of commit e8a06eb).
 - RMS phase error after trim is within the specification's stretch row of 2 deg on the model at
