@@ -93,7 +93,7 @@ flow:
 	tclsh flow/run.tcl
 
 # The project's own tests (encoder in Icarus, trim procedure)
-test: codes
+test: codes $(GDS)
 	$(PYTHON) -m pytest -q tests
 
 # The sign-off check, whole

@@ -244,6 +244,9 @@ for bit in range(6):
         inputs[name], outputs[name] = inverter(x, y, NMOS_W[name][bit])
     hwire("Metal1", y + 0.54, VSS_X - 0.3, INVERTER_X["k"] + 4.6, 0.32)
     kit_cell("ptap1", VSS_X - 0.39, y + 0.15)
+    # tie the substrate between the a and b switches to the VSS spine
+    kit_cell("ptap1", 51.6, y + 6.11)
+    hwire("Metal1", y + 6.5, 51.6, VSS_X, 0.4)
     hwire("Metal1", y + 8.46, INVERTER_X["i"] - 0.5, VDD12_X + 0.2, 0.32)
     via(1, VDD12_X, y + 8.46, True, False)
     kit_cell("ntap1", 92.0, y + 6.5, {"w": 1e-6, "l": 1e-6})

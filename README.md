@@ -270,7 +270,7 @@ specification's own are the project's, each holding a finding of the design revi
 | `python3 -m logic` | the encoder's self-checking bench around the model through d_cosim, and the reset test in Icarus |
 | `make flow` | the encoder through the kit's stock OpenROAD flow (`flow/run.tcl`) |
 | `python3 doc/plots.py build/signoff/noon_vector/spec/model` | the datasheet's plots from a sign-off run's model folders (needs matplotlib) |
-| `make test` | the project's own tests (pytest: encoder in Icarus, table generator, trim procedure and sweep on stand-ins, the model's fits and deck, the logic bench's arithmetic) |
+| `make test` | the project's own tests (pytest: encoder in Icarus, table generator, trim procedure and sweep on stand-ins, the model's fits and deck, the logic bench's arithmetic, and the drawn core's substrate ties: every part of its N+ active outside NWell within 20 um of a tie); draws the core first if needed |
 | `make signoff` | `signoff run signoff/noon_vector.toml` |
 
 **The test command** (what `.ci/run` runs, after installing what it uses): `make test`, then
