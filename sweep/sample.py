@@ -28,15 +28,14 @@ class SweepBench(Bench):
         levels = {"si": code["si"], "sq": code["sq"]}
         levels |= bits(code["ci"], PINS_CI) | bits(code["cq"], PINS_CQ)
         levels |= bits(qt, PINS_QT) | bits(gt, PINS_GT)
-        cmds = self._set(levels) + ["destroy all", f"ac lin {POINTS} {F_START:g} {F_STOP:g}",
-                                    "let sw = v(rfout_p)-v(rfout_n)"]
+        cmds = [f"ac lin {POINTS} {F_START:g} {F_STOP:g}", "let sw = v(rfout_p)-v(rfout_n)"]
         names = []
         for i in range(POINTS):
             cmds += [f"let sw_re{i} = real(sw[{i}])", f"let sw_im{i} = imag(sw[{i}])",
                      f"let sw_f{i} = real(frequency[{i}])"]
             names += [f"sw_re{i}", f"sw_im{i}", f"sw_f{i}"]
         cmds.append("print " + " ".join(names))
-        out = self.s.run(cmds, what=what)
+        out = self.run_ac(levels, cmds, what)
         self.runs += 1
 
         # read every point back, and its frequency

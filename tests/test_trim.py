@@ -331,3 +331,46 @@ def test_ngspice_that_dies(tmp_path):
     with pytest.raises(SimError, match="exit code 3"):
         s.run(["source x.sp"], what="source")
     s.close()
+
+
+# ---- the bench's way round an operating point that no stepping path reaches --------------------
+class StuckSession:
+    """Stands in for ngspice: the AC run of any state with SI high fails its operating point
+    unless direct Newton is on."""
+
+    OUT = "real(v(rfout_p)-v(rfout_n)) = 0.25", "imag(v(rfout_p)-v(rfout_n)) = -0.5"
+
+    def __init__(self):
+        self.sent, self.newton, self.si = [], False, 0.0
+
+    def run(self, commands, what=""):
+        self.sent += commands
+        for command in commands:
+            if command.startswith("option noopiter"):
+                self.newton = command.endswith("=0")
+            elif command.startswith("alter vsi"):
+                self.si = float(command.split("=")[1])
+            elif command.startswith("ac") and self.si > 0 and not self.newton:
+                raise SimError(f"ngspice failed ({what}): Error: The operating point could not be "
+                               "simulated successfully.")
+        return list(self.OUT)
+
+
+def stuck_bench():
+    from trim.bench import Bench
+    return Bench(StuckSession(), Path("unread.sp"), [], 1.2)
+
+
+def test_newton_from_the_last_converged_state():
+    bench = stuck_bench()
+    assert bench.state(16, 8, dict(si=0, sq=0, ci=8, cq=63)) == complex(0.25, -0.5)
+    assert bench.state(16, 8, dict(si=1, sq=0, ci=8, cq=63)) == complex(0.25, -0.5)
+    sent = bench.s.sent
+    retry = sent.index("option noopiter=0")
+    assert "op" in sent[:retry] and "alter vsi dc=0" in sent[sent.index("alter vsi dc=1.2"):retry]
+    assert sent[-1] == "option noopiter" and not bench.s.newton
+
+
+def test_operating_point_missed_at_the_first_state_fails():
+    with pytest.raises(SimError, match="operating point"):
+        stuck_bench().state(16, 8, dict(si=1, sq=0, ci=8, cq=63))

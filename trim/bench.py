@@ -33,6 +33,8 @@ PINS_CQ = [f"cq{b}" for b in range(5, -1, -1)]
 PINS_QT = [f"qt{b}" for b in range(3, -1, -1)]
 PINS_GT = [f"gt{b}" for b in range(4, -1, -1)]
 LOGIC_PINS = ["si", "sq"] + PINS_CI + PINS_CQ + PINS_QT + PINS_GT
+# ngspice's words when gmin stepping, source stepping and the transient all miss the point
+OP_FAILED = re.compile(r"operating point (failed|could not be simulated)", re.IGNORECASE)
 VM_TOP_PORTS = (["rfin_p", "rfin_n", "rfout_p", "rfout_n"] + LOGIC_PINS + ["en", "iref", "vcc", "vdd12", "0"])
 
 
@@ -284,6 +286,7 @@ class Bench:
         self.codes = codes
         self.vdd12 = vdd12
         self.pins: dict[str, int | None] = {p: None for p in LOGIC_PINS}
+        self.converged: dict[str, int] | None = None
         self.runs = 0
         self.gains: dict[tuple[int, int], tuple[float, float]] = {}
         self.s.run(["set num_threads=1", "set numdgt=10", f"source {Path(deck).resolve()}"],
@@ -299,14 +302,34 @@ class Bench:
                 self.pins[pin] = b
         return cmds
 
+    def run_ac(self, levels: dict[str, int], analysis: list[str], what: str) -> list[str]:
+        """Sets the pins and runs the AC commands. Where no stepping path reaches the operating
+        point, Newton starts from that of the last state that converged."""
+        try:
+            out = self.s.run(self._set(levels) + ["destroy all"] + analysis, what=what)
+        except SimError as e:
+            if self.converged is None or not OP_FAILED.search(str(e)):
+                raise
+            out = self._from_converged(levels, analysis, what)
+        self.converged = dict(levels)
+        return out
+
+    def _from_converged(self, levels, analysis, what):
+        # back to the last converged point, then plain Newton to this one
+        self.s.run(self._set(self.converged) + ["op"], what=f"the last converged state, before {what}")
+        try:
+            return self.s.run(["option noopiter=0"] + self._set(levels) + ["destroy all"] + analysis,
+                              what=f"{what}, Newton from the last converged state")
+        finally:
+            self.s.run(["option noopiter"], what="set noopiter")
+
     def state(self, gt: int, qt: int, code: dict) -> complex:
         lv = {"si": code["si"], "sq": code["sq"]}
         lv |= bits(code["ci"], PINS_CI) | bits(code["cq"], PINS_CQ)
         lv |= bits(qt, PINS_QT) | bits(gt, PINS_GT)
-        cmds = self._set(lv) + ["destroy all", f"ac lin 1 {F_TRIM:g} {F_TRIM:g}",
-                                "print real(v(rfout_p)-v(rfout_n)) imag(v(rfout_p)-v(rfout_n))"]
         what = f"ac at GT={gt}, QT={qt}, state {code}"
-        out = self.s.run(cmds, what=what)
+        out = self.run_ac(lv, [f"ac lin 1 {F_TRIM:g} {F_TRIM:g}",
+                               "print real(v(rfout_p)-v(rfout_n)) imag(v(rfout_p)-v(rfout_n))"], what)
         self.runs += 1
         val = Session.values(out)
         re_, im_ = val.get("real(v(rfout_p)-v(rfout_n))"), val.get("imag(v(rfout_p)-v(rfout_n))")
