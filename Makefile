@@ -92,7 +92,7 @@ states: codes
 flow:
 	tclsh flow/run.tcl
 
-# The project's own tests (encoder in Icarus, trim procedure)
+# The project's own tests (encoder in Icarus, trim procedure, the drawn core's ties)
 test: codes $(GDS)
 	$(PYTHON) -m pytest -q tests
 

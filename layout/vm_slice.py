@@ -245,6 +245,8 @@ for bit in range(6):
     hwire("Metal1", y + 0.54, VSS_X - 0.3, INVERTER_X["k"] + 4.6, 0.32)
     kit_cell("ptap1", VSS_X - 0.39, y + 0.15)
     # tie the substrate between the a and b switches to the VSS spine
+    # One contact is enough: LU.b asks for a tie within 20 um of every part of N+ active, so the
+    # tie's place counts, not its area.
     kit_cell("ptap1", 51.6, y + 6.11)
     hwire("Metal1", y + 6.5, 51.6, VSS_X, 0.4)
     hwire("Metal1", y + 8.46, INVERTER_X["i"] - 0.5, VDD12_X + 0.2, 0.32)

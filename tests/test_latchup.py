@@ -12,13 +12,14 @@ GDS = ROOT / "build/layout/vm_slice.gds"
 SCRIPT = ROOT / "layout/vm_slice.py"
 PLANTED = ROOT / "tests/cases/layout_no_switch_ties.patch"
 REACH_UM = 20.0
+PYTHON = os.environ.get("PYTHON_EXE", "python3")
 
 
 def far_parts(gds):
-    """Parts of N+ Activ outside NWell farther than REACH_UM from every substrate tie, in the kit's Python."""
-    python = os.environ.get("PYTHON_EXE", "python3")
-    run = subprocess.run([python, __file__, str(gds)], capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, f"{python} {__file__} failed:\n{run.stderr}"
+    """Parts of N+ Activ outside NWell farther than REACH_UM from every substrate tie, measured
+    in the kit's Python."""
+    run = subprocess.run([PYTHON, __file__, str(gds)], capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, f"{PYTHON} {__file__} failed:\n{run.stderr}"
     lines = run.stdout.splitlines()
     assert lines and re.fullmatch(r"far \d+", lines[-1]), f"unparsed output:\n{run.stdout}"
     boxes = [line for line in lines[:-1] if line.startswith("part ")]
@@ -29,9 +30,9 @@ def far_parts(gds):
 
 def test_every_nplus_part_near_a_tie():
     assert GDS.exists(), f"{GDS.relative_to(ROOT)} is missing: make layout draws it"
-    assert GDS.stat().st_mtime >= SCRIPT.stat().st_mtime, f"{GDS.relative_to(ROOT)} is older than {SCRIPT.relative_to(ROOT)}"
+    assert GDS.stat().st_mtime >= SCRIPT.stat().st_mtime, f"{GDS.relative_to(ROOT)} is older than its script"
     far = far_parts(GDS)
-    assert not far, f"{len(far)} parts of N+ Activ lie over {REACH_UM} um from a substrate tie:\n" + "\n".join(far)
+    assert not far, f"{len(far)} parts of N+ Activ lie over {REACH_UM} um from a tie:\n" + "\n".join(far)
 
 
 def test_planted_missing_ties_found(tmp_path):
@@ -40,8 +41,7 @@ def test_planted_missing_ties_found(tmp_path):
     copy.parent.mkdir()
     shutil.copy(SCRIPT, copy)
     subprocess.run(["git", "apply", str(PLANTED)], cwd=tmp_path, check=True, capture_output=True)
-    python = os.environ.get("PYTHON_EXE", "python3")
-    subprocess.run([python, str(copy)], cwd=tmp_path, check=True, capture_output=True, timeout=300)
+    subprocess.run([PYTHON, str(copy)], cwd=tmp_path, check=True, capture_output=True, timeout=300)
     far = far_parts(tmp_path / "build/layout/vm_slice.gds")
     assert far, "the slice without its switch-row ties shows no part of N+ Activ out of reach"
 

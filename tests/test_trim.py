@@ -336,12 +336,12 @@ def test_ngspice_that_dies(tmp_path):
 # ---- the bench's way round an operating point that no stepping path reaches --------------------
 class StuckSession:
     """Stands in for ngspice: the AC run of any state with SI high fails its operating point
-    unless direct Newton is on."""
+    unless direct Newton is on, or with transient set reaches it only through the transient."""
 
     OUT = "real(v(rfout_p)-v(rfout_n)) = 0.25", "imag(v(rfout_p)-v(rfout_n)) = -0.5"
 
-    def __init__(self):
-        self.sent, self.newton, self.si = [], False, 0.0
+    def __init__(self, transient=False):
+        self.sent, self.newton, self.si, self.transient = [], False, 0.0, transient
 
     def run(self, commands, what=""):
         self.sent += commands
@@ -351,14 +351,17 @@ class StuckSession:
             elif command.startswith("alter vsi"):
                 self.si = float(command.split("=")[1])
             elif command.startswith("ac") and self.si > 0 and not self.newton:
+                if self.transient:
+                    return ["Note: Transient op started", "Note: Transient op finished successfully",
+                            *self.OUT]
                 raise SimError(f"ngspice failed ({what}): Error: The operating point could not be "
                                "simulated successfully.")
         return list(self.OUT)
 
 
-def stuck_bench():
+def stuck_bench(transient=False):
     from trim.bench import Bench
-    return Bench(StuckSession(), Path("unread.sp"), [], 1.2)
+    return Bench(StuckSession(transient), Path("unread.sp"), [], 1.2)
 
 
 def test_newton_from_the_last_converged_state():
@@ -374,3 +377,12 @@ def test_newton_from_the_last_converged_state():
 def test_operating_point_missed_at_the_first_state_fails():
     with pytest.raises(SimError, match="operating point"):
         stuck_bench().state(16, 8, dict(si=1, sq=0, ci=8, cq=63))
+
+
+def test_point_from_the_transient_is_not_taken():
+    bench = stuck_bench(transient=True)
+    bench.state(16, 8, dict(si=0, sq=0, ci=8, cq=63))
+    assert bench.state(16, 8, dict(si=1, sq=0, ci=8, cq=63)) == complex(0.25, -0.5)
+    assert "option noopiter=0" in bench.s.sent
+    with pytest.raises(SimError, match="transient"):
+        stuck_bench(transient=True).state(16, 8, dict(si=1, sq=0, ci=8, cq=63))

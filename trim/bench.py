@@ -35,6 +35,9 @@ PINS_GT = [f"gt{b}" for b in range(4, -1, -1)]
 LOGIC_PINS = ["si", "sq"] + PINS_CI + PINS_CQ + PINS_QT + PINS_GT
 # ngspice's words when gmin stepping, source stepping and the transient all miss the point
 OP_FAILED = re.compile(r"operating point (failed|could not be simulated)", re.IGNORECASE)
+# A point that only ngspice's transient reaches is the end of a short transient, which need not be
+# a DC solution, so it counts as failed.
+TRANSIENT_OP = re.compile(r"transient op started", re.IGNORECASE)
 VM_TOP_PORTS = (["rfin_p", "rfin_n", "rfout_p", "rfout_n"] + LOGIC_PINS + ["en", "iref", "vcc", "vdd12", "0"])
 
 
@@ -304,9 +307,10 @@ class Bench:
 
     def run_ac(self, levels: dict[str, int], analysis: list[str], what: str) -> list[str]:
         """Sets the pins and runs the AC commands. Where no stepping path reaches the operating
-        point, Newton starts from that of the last state that converged."""
+        point, the run is repeated from the last converged state's point with ngspice's direct
+        Newton iterations on."""
         try:
-            out = self.s.run(self._set(levels) + ["destroy all"] + analysis, what=what)
+            out = self._ac(levels, analysis, what)
         except SimError as e:
             if self.converged is None or not OP_FAILED.search(str(e)):
                 raise
@@ -314,12 +318,18 @@ class Bench:
         self.converged = dict(levels)
         return out
 
+    def _ac(self, levels, analysis, what):
+        out = self.s.run(self._set(levels) + ["destroy all"] + analysis, what=what)
+        if any(TRANSIENT_OP.search(line) for line in out):
+            raise SimError(f"the operating point failed ({what}): only ngspice's transient reached it")
+        return out
+
     def _from_converged(self, levels, analysis, what):
-        # back to the last converged point, then plain Newton to this one
-        self.s.run(self._set(self.converged) + ["op"], what=f"the last converged state, before {what}")
+        # solve the last converged state again, then start this one from its point
+        self._ac(self.converged, ["op"], f"the last converged state, before {what}")
+        self.s.run(["option noopiter=0"], what="direct Newton on")
         try:
-            return self.s.run(["option noopiter=0"] + self._set(levels) + ["destroy all"] + analysis,
-                              what=f"{what}, Newton from the last converged state")
+            return self._ac(levels, analysis, f"{what}, from the last converged state")
         finally:
             self.s.run(["option noopiter"], what="set noopiter")
 

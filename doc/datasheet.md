@@ -53,8 +53,9 @@ other blocks are simulated as their schematics.
 rows of the input pair, quad and replica pair are at the top, and the DAC's unit sources sit in a
 common-centroid array with a ring of dummies at the lower left, beside the switches and cascodes.
 In the CI run of commit e8a06eb its configuration, signoff/vm_slice.toml, passed with zero DRC
-errors, an LVS match and its DAC headroom row met. Every part of its N+ active outside NWell lies
-within 20 um of a substrate tie, which `make test` checks.*
+errors, an LVS match and its DAC headroom row met. In the CI run of commit 9d66145 the substrate-tie
+test of `make test` found every part of its N+ active outside NWell within 20 um of a tie, a rule
+the sign-off DRC judges only per shape.*
 
 ## Pins
 
